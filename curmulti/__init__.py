@@ -1,0 +1,1 @@
+"""curmulti: a programmable capacitance multiplier on SKY130."""

@@ -1,0 +1,80 @@
+"""SKY130 layers and rules."""
+
+# Database unit and drawing grid, in nm
+DBU_UM = 0.001
+GRID_NM = 5
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "met1.label": (68, 5),
+}
+
+# Rule values in um, named after the kit's periphery rules
+RULES = {
+    "difftap.2": 0.42,     # transistor channel width
+    "difftap.3": 0.27,     # diff or tap spacing
+    "difftap.8": 0.18,     # nwell enclosure of p+ diff
+    "difftap.10": 0.18,    # nwell enclosure of n+ tap
+    "nwell.1": 0.84,
+    "poly.1a": 0.15,       # gate length
+    "poly.2": 0.21,
+    "poly.4": 0.075,       # poly on field to diff
+    "poly.7": 0.25,        # diff extension beyond gate
+    "poly.8": 0.13,        # poly endcap beyond diff
+    "licon.1": 0.17,
+    "licon.2": 0.17,
+    "licon.5c": 0.06,      # diff enclosure of licon, one direction
+    "licon.7": 0.12,       # tap enclosure of licon, one direction
+    "licon.8": 0.05,       # poly enclosure of licon
+    "licon.8a": 0.08,      # poly enclosure of licon, one direction
+    "licon.11": 0.055,     # licon on diff to gate
+    "licon.14": 0.19,      # licon on poly to diff
+    "licon.9": 0.11,       # licon on poly to psdm
+    "licon.13": 0.09,      # npc to licon on diff or tap
+    "licon.15": 0.1,       # npc enclosure of licon on poly
+    "npc.1": 0.27,
+    "npc.4": 0.09,         # npc to gate
+    "nsdm.1": 0.38,
+    "nsdm.2": 0.38,
+    "psd.5a": 0.125,       # implant enclosure of diff or tap
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,          # li enclosure of licon, one direction
+    "li.6": 0.0561,        # li area, um2
+    "ct.1": 0.17,
+    "ct.2": 0.19,
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,
+    "m1.5": 0.06,          # m1 enclosure of mcon, one direction
+    "m1.6": 0.083,         # m1 area, um2
+}
+
+# Model bins of nfet_01v8 and pfet_01v8, in um
+MODEL_LIMITS = {
+    "model.lmax": 100.0,
+    "model.wmax": 100.0,
+}
+
+# Kit device names of the primitives
+DEVICES = {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+}
+
+
+def nm(name):
+    """Return a rule value in whole nanometres."""
+    return int(round(RULES[name] * 1000))

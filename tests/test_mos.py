@@ -1,0 +1,156 @@
+"""MOS primitive tests."""
+
+import os
+import re
+
+import klayout.db as kdb
+import pytest
+
+from curmulti import tech
+from curmulti.primitives import matrix, mos, nfet, pfet
+from curmulti.primitives.params import ParameterError
+
+GENERATORS = [nfet, pfet]
+GOOD = dict(w=4, l=0.5, fingers=2, multiplier=2)
+
+
+def files_in(folder):
+    found = []
+    for root, _, names in os.walk(folder):
+        found += [os.path.join(root, name) for name in names]
+    return found
+
+
+def refused(module, tmp_path, **changes):
+    values = dict(GOOD, **changes)
+    with pytest.raises(ParameterError) as caught:
+        module.write(outdir=str(tmp_path), **values)
+    assert files_in(tmp_path) == [], "a refused call wrote a file"
+    return str(caught.value)
+
+
+def accepted(module, tmp_path, **changes):
+    values = dict(GOOD, **changes)
+    name = module.write(outdir=str(tmp_path), **values)
+    assert os.path.isfile(tmp_path / "gds" / f"{name}.gds")
+    assert os.path.isfile(tmp_path / "netlist" / f"{name}.spice")
+    return name
+
+
+def netlist_device(path):
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("XM")]
+    assert len(lines) == 1
+    fields = dict(re.findall(r"(\w+)=(\S+)", lines[0]))
+    return lines[0].split()[5], fields
+
+
+# Limits: one value just past, one just inside
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("changes, rule", [
+    (dict(w=0.415, fingers=1, multiplier=1), "difftap.2"),
+    (dict(w=0.83, fingers=2), "difftap.2"),
+    (dict(l=0.145), "poly.1a"),
+    (dict(l=100.005), "model.lmax"),
+    (dict(w=100.005, fingers=1), "model.wmax"),
+    (dict(fingers=0), "under 1"),
+    (dict(multiplier=0), "under 1"),
+    (dict(w=0.421), "grid"),
+    (dict(l=0.1525), "grid"),
+    (dict(w=1.0, fingers=3), "split"),
+])
+def test_past_limit_refused(module, tmp_path, changes, rule):
+    message = refused(module, tmp_path, **changes)
+    assert rule in message
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("changes", [
+    dict(w=0.42, l=0.15, fingers=1, multiplier=1),
+    dict(w=0.84, fingers=2),
+    dict(l=100),
+    dict(w=100, fingers=1, multiplier=1),
+    dict(fingers=1),
+    dict(multiplier=1),
+])
+def test_inside_limit_accepted(module, tmp_path, changes):
+    accepted(module, tmp_path, **changes)
+
+
+# Garbled and missing parameters
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("name, value", [
+    ("w", "4"), ("w", "abc"), ("l", None), ("l", float("nan")), ("w", float("inf")),
+    ("fingers", 2.0), ("fingers", "2"), ("multiplier", True), ("multiplier", 1.5),
+])
+def test_garbled_refused(module, tmp_path, name, value):
+    message = refused(module, tmp_path, **{name: value})
+    assert message.startswith(f"{name}:")
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("missing", ["w", "l", "fingers", "multiplier"])
+def test_missing_refused(module, tmp_path, missing):
+    values = dict(GOOD)
+    del values[missing]
+    with pytest.raises(ParameterError, match=f"^{missing}: missing"):
+        module.write(outdir=str(tmp_path), **values)
+    assert files_in(tmp_path) == []
+
+
+def test_unknown_kit_name_refused(tmp_path):
+    with pytest.raises(ParameterError, match="nokit"):
+        mos.write("nokit", outdir=str(tmp_path), **GOOD)
+    assert files_in(tmp_path) == []
+
+
+# Netlist written from the parameters
+@pytest.mark.parametrize("module, device", [(nfet, "nfet_01v8"), (pfet, "pfet_01v8")])
+@pytest.mark.parametrize("w, l, fingers, multiplier", [
+    (0.42, 0.15, 1, 1), (4, 2, 1, 1), (4, 0.5, 2, 2), (7.5, 1.25, 3, 4),
+])
+def test_netlist_matches_parameters(module, device, tmp_path, w, l, fingers, multiplier):
+    name = module.write(w, l, fingers, multiplier, outdir=str(tmp_path))
+    model, fields = netlist_device(tmp_path / "netlist" / f"{name}.spice")
+    assert model == tech.DEVICES[device]
+    assert float(fields["w"]) == pytest.approx(w)
+    assert float(fields["l"]) == pytest.approx(l)
+    assert int(fields["nf"]) == fingers
+    assert int(fields["m"]) == multiplier
+
+
+def test_cell_names_carry_parameters(tmp_path):
+    assert nfet.write(4, 0.5, 2, 1, outdir=str(tmp_path)) == "nfet_w4p0_l0p5_f2_m1"
+    assert pfet.write(0.42, 0.15, 1, 3, outdir=str(tmp_path)) == "pfet_w0p42_l0p15_f1_m3"
+    assert "nfet_w4p0_l0p5_f2_m1" not in tech.DEVICES.values()
+
+
+# Gates counted on the GDS against a hand count
+def test_gate_count_and_width_on_gds(tmp_path):
+    # nfet_w3p0_l0p15_f3_m2: 3 fingers of 1 um in each of 2 copies, so 6 gates and 6 um
+    name = nfet.write(3, 0.15, 3, 2, outdir=str(tmp_path))
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"])))
+    gates = (poly & diff).merged()
+    assert gates.count() == 6
+    total_um = sum(gate.bbox().height() for gate in gates.each()) * layout.dbu
+    assert total_um == pytest.approx(6.0)
+    assert all(gate.bbox().width() == 150 for gate in gates.each())
+
+
+# Size matrix
+def test_matrix_has_required_cells():
+    for module in GENERATORS:
+        rows = [row for row in matrix.MOS if row[0] is module]
+        assert len(rows) >= 3
+        assert (module, 0.42, 0.15, 1, 1) in rows
+        assert any(row[3] > 1 and row[4] > 1 for row in rows)
+
+
+def test_matrix_listed_in_signoff_config(tmp_path):
+    with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "curmulti.toml")) as handle:
+        listed = re.findall(r'"((?:n|p)fet_w\w+)"', handle.read())
+    assert listed == matrix.build(str(tmp_path))
