@@ -78,3 +78,8 @@ DEVICES = {
 def nm(name):
     """Return a rule value in whole nanometres."""
     return int(round(RULES[name] * 1000))
+
+
+def nm2(name):
+    """Return an area rule in whole square nanometres."""
+    return int(round(RULES[name] * 1e6))

@@ -60,3 +60,11 @@ def row(start, end, size, space, margin):
 
 def snap_down(value):
     return value - value % tech.GRID_NM
+
+
+def snap_up(value):
+    return value + (-value) % tech.GRID_NM
+
+
+def ceil_div(numerator, denominator):
+    return -(-numerator // denominator)

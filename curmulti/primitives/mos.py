@@ -4,37 +4,49 @@ import os
 
 from curmulti import tech
 from curmulti.primitives import params
-from curmulti.primitives.layout import Drawing, row
+from curmulti.primitives.layout import Drawing, ceil_div, row, snap_up
 from curmulti.primitives.params import ParameterError
 
 PORTS = ("D", "G", "S", "B")
 
-# Horizontal pitch, nm
+# Contacts and metal, nm
 CONTACT = tech.nm("licon.1")
 CONTACT_SPACE = tech.nm("licon.2")
+MCON = tech.nm("ct.1")
+MCON_SPACE = tech.nm("ct.2")
+M1_SIDE = tech.nm("m1.4")
+M1_END = tech.nm("m1.5")
+M1_SPACE = tech.nm("m1.2")
+IMPLANT = tech.nm("psd.5a")
+TAP_ENCLOSURE = tech.nm("licon.7")
+BAR_ENCLOSURE = tech.nm("licon.8a")
+
+# Extend li one grid step past li.5, so that a one-contact strip clears the li.6 area
+LI_EXTENSION = tech.nm("li.5") + tech.GRID_NM
+
+# Horizontal plan, nm
 GATE_TO_CONTACT = tech.nm("licon.11")
 DIFF_ENCLOSURE = tech.nm("licon.5c")
 INNER = 2 * GATE_TO_CONTACT + CONTACT
 OUTER = GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSURE
-COPY_SPACE = 420
-GATE_PAD = 600
+COPY_SPACE = tech.nm("difftap.3")
+PAD_HEIGHT = CONTACT + 2 * M1_SIDE
+PAD_LENGTH = max(MCON + 2 * M1_END, snap_up(ceil_div(tech.nm2("m1.6"), PAD_HEIGHT)))
+GATE_PAD = BAR_ENCLOSURE - M1_END + PAD_LENGTH + M1_SPACE
+BUS_WIDTH = 300
 
-# Vertical plan, nm, from the diffusion's lower edge (0) and upper edge (wf)
+# Vertical plan, nm, above the diffusion's upper edge and below its lower edge
 ENDCAP = tech.nm("poly.8")
-BAR_LOW = 170
-BAR_HIGH = 500
-GATE_CONTACT_LOW = 250
-DRAIN_BUS = (600, 900)
-SOURCE_BUS = (-500, -200)
-TAP = (-1170, -760)
-
-MCON = tech.nm("ct.1")
-MCON_SPACE = tech.nm("ct.2")
-LI_EXTENSION = 85
-M1_SIDE = tech.nm("m1.4")
-M1_END = tech.nm("m1.5")
-IMPLANT = tech.nm("psd.5a")
-TAP_ENCLOSURE = tech.nm("licon.7")
+GATE_CONTACT_LOW = max(tech.nm("licon.14"),
+                       IMPLANT + tech.nm("licon.9"),
+                       LI_EXTENSION - DIFF_ENCLOSURE + tech.nm("li.3"),
+                       tech.nm("npc.4") + tech.nm("licon.15"))
+BAR = (GATE_CONTACT_LOW - BAR_ENCLOSURE, GATE_CONTACT_LOW + CONTACT + BAR_ENCLOSURE)
+DRAIN_BUS_LOW = GATE_CONTACT_LOW + CONTACT + M1_SIDE + M1_SPACE
+SOURCE_BUS = (-M1_SPACE - BUS_WIDTH, -M1_SPACE)
+TAP_HIGH = min(-tech.nm("difftap.3"), -2 * IMPLANT,
+               SOURCE_BUS[0] - M1_SPACE - M1_SIDE + TAP_ENCLOSURE)
+TAP = (TAP_HIGH - CONTACT - 2 * TAP_ENCLOSURE, TAP_HIGH)
 
 
 def check(device, w, l, fingers, multiplier):
@@ -84,7 +96,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     copy_length = 2 * OUTER + fingers * l_nm + (fingers - 1) * INNER
     row_end = multiplier * copy_length + (multiplier - 1) * COPY_SPACE
 
-    # Contact columns and gates of each copy
+    # Place the gates and contact columns of each copy
     sources, drains, gates = [], [], []
     for copy in range(multiplier):
         x0 = copy * (copy_length + COPY_SPACE)
@@ -98,7 +110,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
                 centre = x0 + OUTER + column * pitch - INNER + GATE_TO_CONTACT + CONTACT // 2
             (sources if column % 2 == 0 else drains).append(centre)
 
-    # Source and drain contacts, li and met1 strips
+    # Contact the sources and drains
     contacts = row(0, finger, CONTACT, CONTACT_SPACE, DIFF_ENCLOSURE)
     span = (contacts[0], contacts[-1] + CONTACT)
     mcons = row(span[0], span[1], MCON, MCON_SPACE, 0)
@@ -114,35 +126,38 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
         if centre in sources:
             strip_low = SOURCE_BUS[0]
         else:
-            strip_high = finger + DRAIN_BUS[1]
+            strip_high = finger + DRAIN_BUS_LOW + BUS_WIDTH
         drawing.box("met1", left - M1_SIDE, strip_low, left + CONTACT + M1_SIDE, strip_high)
 
-    # Source and drain buses
+    # Join the sources below the row and the drains above it
     source_bus = drawing.box("met1", min(sources) - CONTACT // 2 - M1_SIDE, SOURCE_BUS[0],
                              max(sources) + CONTACT // 2 + M1_SIDE, SOURCE_BUS[1])
-    drain_bus = drawing.box("met1", min(drains) - CONTACT // 2 - M1_SIDE, finger + DRAIN_BUS[0],
-                            max(drains) + CONTACT // 2 + M1_SIDE, finger + DRAIN_BUS[1])
+    drain_bus = drawing.box("met1", min(drains) - CONTACT // 2 - M1_SIDE, finger + DRAIN_BUS_LOW,
+                            max(drains) + CONTACT // 2 + M1_SIDE,
+                            finger + DRAIN_BUS_LOW + BUS_WIDTH)
 
-    # Gates joined by a poly bar, strapped in li
+    # Join the gates with a poly bar strapped in li
     bar_left, bar_right = -GATE_PAD, gates[-1] + l_nm
     for left in gates:
-        drawing.box("poly", left, -ENDCAP, left + l_nm, finger + BAR_LOW)
-    drawing.box("poly", bar_left, finger + BAR_LOW, bar_right, finger + BAR_HIGH)
+        drawing.box("poly", left, -ENDCAP, left + l_nm, finger + BAR[0])
+    drawing.box("poly", bar_left, finger + BAR[0], bar_right, finger + BAR[1])
     gate_low = finger + GATE_CONTACT_LOW
     gate_high = gate_low + CONTACT
-    bar_contacts = row(bar_left, bar_right, CONTACT, CONTACT_SPACE, tech.nm("licon.8a"))
+    bar_contacts = row(bar_left, bar_right, CONTACT, CONTACT_SPACE, BAR_ENCLOSURE)
     for x in bar_contacts:
         drawing.box("licon1", x, gate_low, x + CONTACT, gate_high)
     npc = tech.nm("licon.15")
     drawing.box("npc", bar_contacts[0] - npc, gate_low - npc, bar_contacts[-1] + CONTACT + npc,
                 gate_high + npc)
     drawing.box("li1", bar_left, gate_low, bar_right, gate_high)
-    pad_mcon = bar_contacts[0]
-    drawing.box("mcon", pad_mcon, gate_low, pad_mcon + MCON, gate_high)
-    gate_pad = drawing.box("met1", pad_mcon - M1_END, gate_low - M1_SIDE, pad_mcon + 370,
-                           gate_high + M1_SIDE)
 
-    # Body tap stripe under the row
+    # Bring the gate up to a met1 pad left of the row
+    pad_mcon = bar_left + BAR_ENCLOSURE
+    drawing.box("mcon", pad_mcon, gate_low, pad_mcon + MCON, gate_high)
+    gate_pad = drawing.box("met1", pad_mcon - M1_END, gate_low - M1_SIDE,
+                           pad_mcon - M1_END + PAD_LENGTH, gate_high + M1_SIDE)
+
+    # Tie the body with a tap stripe under the row
     tap_left, tap_right = bar_left, row_end
     drawing.box("tap", tap_left, TAP[0], tap_right, TAP[1])
     tap_contact_low = TAP[0] + TAP_ENCLOSURE
@@ -157,7 +172,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     body = drawing.box("met1", tap_mcons[0] - M1_END, tap_contact_low - M1_SIDE,
                        tap_mcons[-1] + MCON + M1_END, tap_contact_low + CONTACT + M1_SIDE)
 
-    # Implants and well
+    # Add the implants and the well
     channel_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
     drawing.box(channel_implant, -IMPLANT, -IMPLANT, row_end + IMPLANT, finger + IMPLANT)
     drawing.box(tap_implant, tap_left - IMPLANT, TAP[0] - IMPLANT, tap_right + IMPLANT,
@@ -166,7 +181,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
         well = tech.nm("difftap.8")
         drawing.box("nwell", tap_left - well, TAP[0] - well, row_end + well, finger + well)
 
-    # Ports
+    # Label the ports
     drawing.port("D", drain_bus)
     drawing.port("G", gate_pad)
     drawing.port("S", source_bus)
