@@ -97,7 +97,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     row_end = multiplier * copy_length + (multiplier - 1) * COPY_SPACE
 
     # Place the gates and contact columns of each copy
-    sources, drains, gates = [], [], []
+    columns, gates = [], []
     for copy in range(multiplier):
         x0 = copy * (copy_length + COPY_SPACE)
         drawing.box("diff", x0, 0, x0 + copy_length, finger)
@@ -108,13 +108,15 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
                 centre = x0 + OUTER - GATE_TO_CONTACT - CONTACT // 2
             else:
                 centre = x0 + OUTER + column * pitch - INNER + GATE_TO_CONTACT + CONTACT // 2
-            (sources if column % 2 == 0 else drains).append(centre)
+            columns.append((centre, column % 2 == 0))
+    sources = [centre for centre, source in columns if source]
+    drains = [centre for centre, source in columns if not source]
 
     # Contact the sources and drains
     contacts = row(0, finger, CONTACT, CONTACT_SPACE, DIFF_ENCLOSURE)
     span = (contacts[0], contacts[-1] + CONTACT)
     mcons = row(span[0], span[1], MCON, MCON_SPACE, 0)
-    for centre in sources + drains:
+    for centre, source in columns:
         left = centre - CONTACT // 2
         for y in contacts:
             drawing.box("licon1", left, y, left + CONTACT, y + CONTACT)
@@ -123,7 +125,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
             drawing.box("mcon", left, y, left + MCON, y + MCON)
         strip_low = mcons[0] - M1_END
         strip_high = mcons[-1] + MCON + M1_END
-        if centre in sources:
+        if source:
             strip_low = SOURCE_BUS[0]
         else:
             strip_high = finger + DRAIN_BUS_LOW + BUS_WIDTH
@@ -178,8 +180,9 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     drawing.box(tap_implant, tap_left - IMPLANT, TAP[0] - IMPLANT, tap_right + IMPLANT,
                 TAP[1] + IMPLANT)
     if pmos:
-        well = tech.nm("difftap.8")
-        drawing.box("nwell", tap_left - well, TAP[0] - well, row_end + well, finger + well)
+        tap_well, diff_well = tech.nm("difftap.10"), tech.nm("difftap.8")
+        drawing.box("nwell", tap_left - tap_well, TAP[0] - tap_well, row_end + diff_well,
+                    finger + diff_well)
 
     # Label the ports
     drawing.port("D", drain_bus)
