@@ -52,6 +52,6 @@ Cell names carry the parameters, such as nfet_w4p0_l0p5_f2_m1. The limits are th
 |---|---|
 | curmulti/ | Python package: tech.py (layers and rule values), primitives/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
-| doc/ | Design review |
+| doc/ | Design review, CI times |
 | tests/ | Tests |
 | build/ | Everything generated; never committed |
