@@ -1,7 +1,7 @@
 Design review of curmulti
 =========================
 
-This table keeps each fault found by reading the design, with its failing case, its fix and the test or run that covers it. The findings of the first review of the plan are entered with the hand sizing, which is where their fixes are first computed, and signoff/pending keeps that part open until then.
+This table keeps each fault found by reading the design, with its failing case, its fix and the test or run that covers it. The twenty findings of the first design review are entered with the hand sizing, where their fixes are first computed, and signoff/pending keeps that part open until then.
 
 Second review
 -------------
