@@ -27,35 +27,26 @@ RULES = {
     "difftap.3": 0.27,     # diff or tap spacing
     "difftap.8": 0.18,     # nwell enclosure of p+ diff
     "difftap.10": 0.18,    # nwell enclosure of n+ tap
-    "nwell.1": 0.84,
     "poly.1a": 0.15,       # gate length
-    "poly.2": 0.21,
-    "poly.4": 0.075,       # poly on field to diff
     "poly.7": 0.25,        # diff extension beyond gate
     "poly.8": 0.13,        # poly endcap beyond diff
     "licon.1": 0.17,
     "licon.2": 0.17,
     "licon.5c": 0.06,      # diff enclosure of licon, one direction
     "licon.7": 0.12,       # tap enclosure of licon, one direction
-    "licon.8": 0.05,       # poly enclosure of licon
     "licon.8a": 0.08,      # poly enclosure of licon, one direction
     "licon.11": 0.055,     # licon on diff to gate
     "licon.14": 0.19,      # licon on poly to diff
     "licon.9": 0.11,       # licon on poly to psdm
     "licon.13": 0.09,      # npc to licon on diff or tap
     "licon.15": 0.1,       # npc enclosure of licon on poly
-    "npc.1": 0.27,
     "npc.4": 0.09,         # npc to gate
-    "nsdm.1": 0.38,
-    "nsdm.2": 0.38,
     "psd.5a": 0.125,       # implant enclosure of diff or tap
-    "li.1": 0.17,
     "li.3": 0.17,
     "li.5": 0.08,          # li enclosure of licon, one direction
     "li.6": 0.0561,        # li area, um2
     "ct.1": 0.17,
     "ct.2": 0.19,
-    "m1.1": 0.14,
     "m1.2": 0.14,
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction

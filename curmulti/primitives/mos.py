@@ -21,14 +21,15 @@ IMPLANT = tech.nm("psd.5a")
 TAP_ENCLOSURE = tech.nm("licon.7")
 BAR_ENCLOSURE = tech.nm("licon.8a")
 
-# Extend li one grid step past li.5, so that a one-contact strip clears the li.6 area
-LI_EXTENSION = tech.nm("li.5") + tech.GRID_NM
+# Extend li one grid step past the li.6 area, so that a one-contact strip is strictly over it
+LI_EXTENSION = snap_up(max(tech.nm("li.5"),
+                           ceil_div(ceil_div(tech.nm2("li.6"), CONTACT) - CONTACT, 2))) + tech.GRID_NM
 
 # Horizontal plan, nm
 GATE_TO_CONTACT = tech.nm("licon.11")
 DIFF_ENCLOSURE = tech.nm("licon.5c")
 INNER = 2 * GATE_TO_CONTACT + CONTACT
-OUTER = GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSURE
+OUTER = max(GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSURE, tech.nm("poly.7"))
 COPY_SPACE = tech.nm("difftap.3")
 PAD_HEIGHT = CONTACT + 2 * M1_SIDE
 PAD_LENGTH = max(MCON + 2 * M1_END, snap_up(ceil_div(tech.nm2("m1.6"), PAD_HEIGHT)))
@@ -40,7 +41,8 @@ ENDCAP = tech.nm("poly.8")
 GATE_CONTACT_LOW = max(tech.nm("licon.14"),
                        IMPLANT + tech.nm("licon.9"),
                        LI_EXTENSION - DIFF_ENCLOSURE + tech.nm("li.3"),
-                       tech.nm("npc.4") + tech.nm("licon.15"))
+                       tech.nm("npc.4") + tech.nm("licon.15"),
+                       tech.nm("licon.13") + tech.nm("licon.15") - DIFF_ENCLOSURE)
 BAR = (GATE_CONTACT_LOW - BAR_ENCLOSURE, GATE_CONTACT_LOW + CONTACT + BAR_ENCLOSURE)
 DRAIN_BUS_LOW = GATE_CONTACT_LOW + CONTACT + M1_SIDE + M1_SPACE
 SOURCE_BUS = (-M1_SPACE - BUS_WIDTH, -M1_SPACE)
@@ -181,8 +183,8 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
                 TAP[1] + IMPLANT)
     if pmos:
         tap_well, diff_well = tech.nm("difftap.10"), tech.nm("difftap.8")
-        drawing.box("nwell", tap_left - tap_well, TAP[0] - tap_well, row_end + diff_well,
-                    finger + diff_well)
+        drawing.box("nwell", tap_left - tap_well, TAP[0] - tap_well,
+                    row_end + max(tap_well, diff_well), finger + diff_well)
 
     # Label the ports
     drawing.port("D", drain_bus)
