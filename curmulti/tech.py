@@ -30,6 +30,7 @@ RULES = {
     "poly.1a": 0.15,       # gate length
     "poly.7": 0.25,        # diff extension beyond gate
     "poly.8": 0.13,        # poly endcap beyond diff
+    "poly.5": 0.055,       # poly on field to tap
     "licon.1": 0.17,
     "licon.2": 0.17,
     "licon.5c": 0.06,      # diff enclosure of licon, one direction
@@ -51,6 +52,10 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction
     "m1.6": 0.083,         # m1 area, um2
+    # Magic's deck grows each tap contact by 14.915 um, so a diffusion must lie that close to a
+    # contact of its tap, which is stricter than the rule book's 15 um from the tap
+    "LU.2": 14.915,        # n-diff to p-tap contact
+    "LU.3": 14.915,        # p-diff to n-tap contact
 }
 
 # Model bins of nfet_01v8 and pfet_01v8, in um

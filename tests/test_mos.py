@@ -69,12 +69,94 @@ def test_past_limit_refused(module, tmp_path, changes, rule):
     dict(w=0.42, l=0.15, fingers=1, multiplier=1),
     dict(w=0.84, fingers=2),
     dict(l=100),
-    dict(w=100, fingers=1, multiplier=1),
+    dict(w=100, fingers=4, multiplier=1),
     dict(fingers=1),
     dict(multiplier=1),
 ])
 def test_inside_limit_accepted(module, tmp_path, changes):
     accepted(module, tmp_path, **changes)
+
+
+# Finger limit of the tap stripes
+LATCHUP = [(nfet, "LU.2"), (pfet, "LU.3")]
+
+
+@pytest.mark.parametrize("module, rule", LATCHUP)
+@pytest.mark.parametrize("changes", [
+    dict(w=28.18, fingers=1, multiplier=1),
+    dict(w=56.36, fingers=2),
+    dict(w=100, fingers=1, multiplier=1),
+])
+def test_finger_past_tap_reach_refused(module, rule, tmp_path, changes):
+    message = refused(module, tmp_path, **changes)
+    assert message.startswith("w:") and rule in message
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("changes", [
+    dict(w=28.175, fingers=1, multiplier=1),
+    dict(w=56.35, fingers=2),
+    dict(w=14.305, fingers=1),
+    dict(w=14.31, fingers=1),
+])
+def test_finger_inside_tap_reach_accepted(module, tmp_path, changes):
+    accepted(module, tmp_path, **changes)
+
+
+def test_finger_limits_by_hand():
+    # Magic grows each tap contact by 14.915 um. The contacts below the row end 0.61 um under the
+    # diffusion, and those above it start 1.045 um over the finger's top, so one stripe reaches
+    # a 14.305 um finger and two reach 2 * 14.915 - 0.61 - 1.045 = 28.175 um.
+    for device in ("nfet_01v8", "pfet_01v8"):
+        assert mos.finger_limits(device) == (14305, 28175)
+
+
+def read_cell(folder, name):
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+
+    def region(key):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[key]))).merged()
+    return layout, top, region
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+@pytest.mark.parametrize("w, stripes", [(14.305, 1), (14.31, 2), (28.175, 2)])
+def test_tap_stripes_on_gds(module, tmp_path, w, stripes):
+    name = module.write(w, 0.15, 1, 1, outdir=str(tmp_path))
+    _, _, region = read_cell(tmp_path, name)
+    assert region("tap").count() == stripes
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+def test_tap_contacts_measured_on_gds(module, tmp_path):
+    # Take the limits again from the drawn contacts of a two-stripe cell
+    finger = 20000
+    name = module.write(finger / 1000, 0.15, 1, 1, outdir=str(tmp_path))
+    _, _, region = read_cell(tmp_path, name)
+    contacts = region("licon1") & region("tap")
+    below = max(box.top for box in (c.bbox() for c in contacts.each()) if box.top < 0)
+    above = min(box.bottom for box in (c.bbox() for c in contacts.each()) if box.bottom > finger)
+    reach = tech.nm(mos.latchup_rule(module.DEVICE))
+    assert mos.finger_limits(module.DEVICE) == (below + reach,
+                                                 2 * reach + below - (above - finger))
+
+
+@pytest.mark.parametrize("module", GENERATORS)
+def test_body_strap_joins_both_stripes(module, tmp_path):
+    name = module.write(28.175, 0.15, 1, 1, outdir=str(tmp_path))
+    layout, top, region = read_cell(tmp_path, name)
+    labels = [shape.text for shape in top.shapes(layout.layer(*tech.LAYERS["met1.label"])).each()
+              if shape.is_text() and shape.text.string == "B"]
+    assert len(labels) == 1
+    spot = labels[0].trans.disp
+    body = [polygon for polygon in region("met1").each() if polygon.inside(spot)]
+    assert len(body) == 1
+    tap_mcons = region("mcon") & region("tap")
+    reached = tap_mcons.interacting(kdb.Region(body[0]))
+    assert reached.count() == tap_mcons.count() > 0
+    assert {box.bottom < 0 for box in (m.bbox() for m in reached.each())} == {True, False}
 
 
 # Garbled and missing parameters
@@ -148,6 +230,11 @@ def test_matrix_has_required_cells():
         assert len(rows) >= 3
         assert (module, 0.42, 0.15, 1, 1) in rows
         assert any(row[3] > 1 and row[4] > 1 for row in rows)
+
+        # Hold the widest finger and the one-stripe limit in the matrix
+        fingers = {round(row[1] * 1000) // row[3] for row in rows}
+        one, two = mos.finger_limits(module.DEVICE)
+        assert one in fingers and two in fingers
 
 
 def test_matrix_listed_in_signoff_config(tmp_path):

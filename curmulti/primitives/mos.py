@@ -49,6 +49,28 @@ SOURCE_BUS = (-M1_SPACE - BUS_WIDTH, -M1_SPACE)
 TAP_HIGH = min(-tech.nm("difftap.3"), -2 * IMPLANT,
                SOURCE_BUS[0] - M1_SPACE - M1_SIDE + TAP_ENCLOSURE)
 TAP = (TAP_HIGH - CONTACT - 2 * TAP_ENCLOSURE, TAP_HIGH)
+TAP_CONTACT_HIGH = TAP_HIGH - TAP_ENCLOSURE
+
+# Second tap stripe above the drain bus, for fingers that the lower stripe cannot reach
+TOP_TAP_LOW = max(tech.nm("difftap.3"), 2 * IMPLANT,
+                  BAR[1] + tech.nm("poly.5"),
+                  GATE_CONTACT_LOW + CONTACT + tech.nm("licon.15") + tech.nm("licon.13")
+                  - TAP_ENCLOSURE,
+                  DRAIN_BUS_LOW + BUS_WIDTH + M1_SPACE + M1_SIDE - TAP_ENCLOSURE)
+TOP_TAP_CONTACT_LOW = TOP_TAP_LOW + TAP_ENCLOSURE
+
+
+def latchup_rule(device):
+    """Return the latch-up rule that the device's body taps serve."""
+    return "LU.3" if device.startswith("pfet") else "LU.2"
+
+
+def finger_limits(device):
+    """Return the widest finger that one tap stripe reaches and that two reach, in nm."""
+    reach = tech.nm(latchup_rule(device))
+    one = TAP_CONTACT_HIGH + reach
+    two = 2 * reach + TAP_CONTACT_HIGH - TOP_TAP_CONTACT_LOW
+    return one, two
 
 
 def check(device, w, l, fingers, multiplier):
@@ -71,6 +93,11 @@ def check(device, w, l, fingers, multiplier):
     if finger_nm > round(tech.MODEL_LIMITS["model.wmax"] * 1000):
         raise ParameterError(f"w: {finger_nm / 1000:g} um fingers are over the "
                              f"{tech.MODEL_LIMITS['model.wmax']} um of model.wmax")
+    widest = finger_limits(device)[1]
+    if finger_nm > widest:
+        raise ParameterError(f"w: {finger_nm / 1000:g} um fingers are over the "
+                             f"{widest / 1000:g} um that {latchup_rule(device)} allows "
+                             f"between tap stripes below and above the row")
     return w_nm, l_nm, fingers, multiplier
 
 
@@ -161,30 +188,28 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     gate_pad = drawing.box("met1", pad_mcon - M1_END, gate_low - M1_SIDE,
                            pad_mcon - M1_END + PAD_LENGTH, gate_high + M1_SIDE)
 
-    # Tie the body with a tap stripe under the row
-    tap_left, tap_right = bar_left, row_end
-    drawing.box("tap", tap_left, TAP[0], tap_right, TAP[1])
-    tap_contact_low = TAP[0] + TAP_ENCLOSURE
-    tap_contacts = row(tap_left, tap_right, CONTACT, CONTACT_SPACE, TAP_ENCLOSURE)
-    for x in tap_contacts:
-        drawing.box("licon1", x, tap_contact_low, x + CONTACT, tap_contact_low + CONTACT)
-    drawing.box("li1", tap_contacts[0] - tech.nm("li.5"), tap_contact_low,
-                tap_contacts[-1] + CONTACT + tech.nm("li.5"), tap_contact_low + CONTACT)
-    tap_mcons = row(tap_contacts[0], tap_contacts[-1] + CONTACT, MCON, MCON_SPACE, 0)
-    for x in tap_mcons:
-        drawing.box("mcon", x, tap_contact_low, x + MCON, tap_contact_low + MCON)
-    body = drawing.box("met1", tap_mcons[0] - M1_END, tap_contact_low - M1_SIDE,
-                       tap_mcons[-1] + MCON + M1_END, tap_contact_low + CONTACT + M1_SIDE)
-
-    # Add the implants and the well
+    # Tie the body with a tap stripe under the row, and one above it where a finger is too tall
     channel_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+    tap_left, tap_right = bar_left, row_end
+    body = tap_stripe(drawing, tap_left, tap_right, TAP[0], tap_implant)
+    tap_high = TAP[1]
+    if finger > finger_limits(device)[0]:
+        tap_high = finger + TOP_TAP_LOW + CONTACT + 2 * TAP_ENCLOSURE
+        upper = tap_stripe(drawing, tap_left, tap_right, finger + TOP_TAP_LOW, tap_implant)
+
+        # Strap both stripes in met1 right of the row
+        strap_left = max(centre for centre, _ in columns) + CONTACT // 2 + M1_SIDE + M1_SPACE
+        strap_right = strap_left + BUS_WIDTH
+        body = drawing.box("met1", body[0], body[1], strap_right, body[3])
+        drawing.box("met1", upper[0], upper[1], strap_right, upper[3])
+        drawing.box("met1", strap_left, body[1], strap_right, upper[3])
+
+    # Add the channel implant and the well
     drawing.box(channel_implant, -IMPLANT, -IMPLANT, row_end + IMPLANT, finger + IMPLANT)
-    drawing.box(tap_implant, tap_left - IMPLANT, TAP[0] - IMPLANT, tap_right + IMPLANT,
-                TAP[1] + IMPLANT)
     if pmos:
         tap_well, diff_well = tech.nm("difftap.10"), tech.nm("difftap.8")
         drawing.box("nwell", tap_left - tap_well, TAP[0] - tap_well,
-                    row_end + max(tap_well, diff_well), finger + diff_well)
+                    row_end + max(tap_well, diff_well), max(finger + diff_well, tap_high + tap_well))
 
     # Label the ports
     drawing.port("D", drain_bus)
@@ -192,6 +217,24 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     drawing.port("S", source_bus)
     drawing.port("B", body)
     return drawing
+
+
+def tap_stripe(drawing, left, right, low, implant):
+    """Draw a contacted tap stripe from its lower edge and return its met1 strip."""
+    drawing.box("tap", left, low, right, low + CONTACT + 2 * TAP_ENCLOSURE)
+    contact_low = low + TAP_ENCLOSURE
+    contacts = row(left, right, CONTACT, CONTACT_SPACE, TAP_ENCLOSURE)
+    for x in contacts:
+        drawing.box("licon1", x, contact_low, x + CONTACT, contact_low + CONTACT)
+    drawing.box("li1", contacts[0] - tech.nm("li.5"), contact_low,
+                contacts[-1] + CONTACT + tech.nm("li.5"), contact_low + CONTACT)
+    mcons = row(contacts[0], contacts[-1] + CONTACT, MCON, MCON_SPACE, 0)
+    for x in mcons:
+        drawing.box("mcon", x, contact_low, x + MCON, contact_low + MCON)
+    drawing.box(implant, left - IMPLANT, low - IMPLANT, right + IMPLANT,
+                low + CONTACT + 2 * TAP_ENCLOSURE + IMPLANT)
+    return drawing.box("met1", mcons[0] - M1_END, contact_low - M1_SIDE,
+                       mcons[-1] + MCON + M1_END, contact_low + CONTACT + M1_SIDE)
 
 
 def write(device, w=None, l=None, fingers=None, multiplier=None, outdir="build"):

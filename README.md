@@ -44,7 +44,15 @@ A MOS cell holds `multiplier` copies in a row, each of `fingers` gates that shar
 | S | met1 bus below the row |
 | B | met1 over the body tap stripe (P+ tap for nfet, N+ tap in the n-well for pfet) |
 
-Cell names carry the parameters, such as nfet_w4p0_l0p5_f2_m1. The limits are the kit's rules, named in curmulti/tech.py: a channel width per finger of at least 0.42 um (difftap.2), a length of at least 0.15 um (poly.1a), both on the 5 nm grid, and at most 100 um each, the range of the kit's model bins. The size matrix in curmulti/primitives/matrix.py sets the cells that are signed off.
+The body is tied by a tap stripe under the row. Magic's latch-up checks (LU.2 for nfet, LU.3 for pfet) need every diffusion within 14.915 um of a contact of its tap. A finger taller than 14.305 um therefore gets a second stripe above the drain bus, joined to the first by a met1 strap right of the row, and the label B stays on the lower stripe.
+
+| Finger width | Body taps |
+|---|---|
+| up to 14.305 um | one stripe below the row |
+| 14.31 um to 28.175 um | stripes below and above the row, strapped in met1 |
+| over 28.175 um | refused (LU.2 or LU.3); draw the device with more fingers |
+
+Cell names carry the parameters, such as nfet_w4p0_l0p5_f2_m1. The limits are the kit's rules, named in curmulti/tech.py: a channel width per finger of at least 0.42 um (difftap.2), a length of at least 0.15 um (poly.1a), both on the 5 nm grid, at most 100 um each (the range of the kit's model bins), and the finger limit of the tap stripes above, which the generator derives from its own plan and the LU rule values. The size matrix in curmulti/primitives/matrix.py sets the cells that are signed off, and it holds, for each device, a cell at the one-stripe limit and at the widest finger accepted.
 
 ## Layout of the repository
 
