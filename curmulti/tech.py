@@ -52,8 +52,8 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction
     "m1.6": 0.083,         # m1 area, um2
-    # Magic's deck grows each tap contact by 14.915 um, so a diffusion must lie that close to a
-    # contact of its tap, which is stricter than the rule book's 15 um from the tap
+    # Magic's deck grows each tap contact by 14.915 um and flags the diffusion left outside, so
+    # these are reaches from a contact, a little under the 15 um that its messages name
     "LU.2": 14.915,        # n-diff to p-tap contact
     "LU.3": 14.915,        # p-diff to n-tap contact
 }

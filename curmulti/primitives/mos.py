@@ -48,7 +48,8 @@ DRAIN_BUS_LOW = GATE_CONTACT_LOW + CONTACT + M1_SIDE + M1_SPACE
 SOURCE_BUS = (-M1_SPACE - BUS_WIDTH, -M1_SPACE)
 TAP_HIGH = min(-tech.nm("difftap.3"), -2 * IMPLANT,
                SOURCE_BUS[0] - M1_SPACE - M1_SIDE + TAP_ENCLOSURE)
-TAP = (TAP_HIGH - CONTACT - 2 * TAP_ENCLOSURE, TAP_HIGH)
+TAP_HEIGHT = CONTACT + 2 * TAP_ENCLOSURE
+TAP = (TAP_HIGH - TAP_HEIGHT, TAP_HIGH)
 TAP_CONTACT_HIGH = TAP_HIGH - TAP_ENCLOSURE
 
 # Second tap stripe above the drain bus, for fingers that the lower stripe cannot reach
@@ -194,7 +195,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     body = tap_stripe(drawing, tap_left, tap_right, TAP[0], tap_implant)
     tap_high = TAP[1]
     if finger > finger_limits(device)[0]:
-        tap_high = finger + TOP_TAP_LOW + CONTACT + 2 * TAP_ENCLOSURE
+        tap_high = finger + TOP_TAP_LOW + TAP_HEIGHT
         upper = tap_stripe(drawing, tap_left, tap_right, finger + TOP_TAP_LOW, tap_implant)
 
         # Strap both stripes in met1 right of the row
@@ -221,7 +222,7 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
 
 def tap_stripe(drawing, left, right, low, implant):
     """Draw a contacted tap stripe from its lower edge and return its met1 strip."""
-    drawing.box("tap", left, low, right, low + CONTACT + 2 * TAP_ENCLOSURE)
+    drawing.box("tap", left, low, right, low + TAP_HEIGHT)
     contact_low = low + TAP_ENCLOSURE
     contacts = row(left, right, CONTACT, CONTACT_SPACE, TAP_ENCLOSURE)
     for x in contacts:
@@ -231,8 +232,7 @@ def tap_stripe(drawing, left, right, low, implant):
     mcons = row(contacts[0], contacts[-1] + CONTACT, MCON, MCON_SPACE, 0)
     for x in mcons:
         drawing.box("mcon", x, contact_low, x + MCON, contact_low + MCON)
-    drawing.box(implant, left - IMPLANT, low - IMPLANT, right + IMPLANT,
-                low + CONTACT + 2 * TAP_ENCLOSURE + IMPLANT)
+    drawing.box(implant, left - IMPLANT, low - IMPLANT, right + IMPLANT, low + TAP_HEIGHT + IMPLANT)
     return drawing.box("met1", mcons[0] - M1_END, contact_low - M1_SIDE,
                        mcons[-1] + MCON + M1_END, contact_low + CONTACT + M1_SIDE)
 

@@ -8,12 +8,12 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
-| Whole .ci/run | 9.5 |
-| signoff run, as printed by .ci/run | 5 |
-| drc, 8 cells | 3.7 |
-| lvs, 8 cells | 2.6 |
-| pex, 8 cells | 2.6 |
-| lock, spec (no bench yet) | under 0.1 |
-| make test, 71 tests | 0.4 |
+| Whole .ci/run | 15.5 |
+| signoff run, as printed by .ci/run | 8 |
+| drc, 14 cells | 7.4 |
+| lvs, 14 cells | 6.9 |
+| pex, 14 cells | 6.9 |
+| lock, spec (no bench yet) | 0.2 |
+| make test, 96 tests | 0.7 |
 
-Run: commit d40fb6a, 8 MOS matrix cells, on this project's 8-core CI machine under taskset -c 0,1.
+Run: commit 80d237e, 14 MOS matrix cells, on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1.
