@@ -211,12 +211,8 @@ def test_cell_names_carry_parameters(tmp_path):
 def test_gate_count_and_width_on_gds(tmp_path):
     # nfet_w3p0_l0p15_f3_m2: 3 fingers of 1 um in each of 2 copies, so 6 gates and 6 um
     name = nfet.write(3, 0.15, 3, 2, outdir=str(tmp_path))
-    layout = kdb.Layout()
-    layout.read(str(tmp_path / "gds" / f"{name}.gds"))
-    top = layout.top_cell()
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"])))
-    gates = (poly & diff).merged()
+    layout, _, region = read_cell(tmp_path, name)
+    gates = (region("poly") & region("diff")).merged()
     assert gates.count() == 6
     total_um = sum(gate.bbox().height() for gate in gates.each()) * layout.dbu
     assert total_um == pytest.approx(6.0)
