@@ -20,9 +20,11 @@ M1_SPACE = tech.nm("m1.2")
 IMPLANT = tech.nm("psd.5a")
 TAP_ENCLOSURE = tech.nm("licon.7")
 BAR_ENCLOSURE = tech.nm("licon.8a")
+NPC_ENCLOSURE = tech.nm("licon.15")
+LI_ENCLOSURE = tech.nm("li.5")
 
 # Extend li one grid step past the li.6 area, so that a one-contact strip is strictly over it
-LI_EXTENSION = snap_up(max(tech.nm("li.5"),
+LI_EXTENSION = snap_up(max(LI_ENCLOSURE,
                            ceil_div(ceil_div(tech.nm2("li.6"), CONTACT) - CONTACT, 2))) + tech.GRID_NM
 
 # Horizontal plan, nm
@@ -41,8 +43,8 @@ ENDCAP = tech.nm("poly.8")
 GATE_CONTACT_LOW = max(tech.nm("licon.14"),
                        IMPLANT + tech.nm("licon.9"),
                        LI_EXTENSION - DIFF_ENCLOSURE + tech.nm("li.3"),
-                       tech.nm("npc.4") + tech.nm("licon.15"),
-                       tech.nm("licon.13") + tech.nm("licon.15") - DIFF_ENCLOSURE)
+                       tech.nm("npc.4") + NPC_ENCLOSURE,
+                       tech.nm("licon.13") + NPC_ENCLOSURE - DIFF_ENCLOSURE)
 BAR = (GATE_CONTACT_LOW - BAR_ENCLOSURE, GATE_CONTACT_LOW + CONTACT + BAR_ENCLOSURE)
 DRAIN_BUS_LOW = GATE_CONTACT_LOW + CONTACT + M1_SIDE + M1_SPACE
 SOURCE_BUS = (-M1_SPACE - BUS_WIDTH, -M1_SPACE)
@@ -55,7 +57,7 @@ TAP_CONTACT_HIGH = TAP_HIGH - TAP_ENCLOSURE
 # Second tap stripe above the drain bus, for fingers that the lower stripe cannot reach
 TOP_TAP_LOW = max(tech.nm("difftap.3"), 2 * IMPLANT,
                   BAR[1] + tech.nm("poly.5"),
-                  GATE_CONTACT_LOW + CONTACT + tech.nm("licon.15") + tech.nm("licon.13")
+                  GATE_CONTACT_LOW + CONTACT + NPC_ENCLOSURE + tech.nm("licon.13")
                   - TAP_ENCLOSURE,
                   DRAIN_BUS_LOW + BUS_WIDTH + M1_SPACE + M1_SIDE - TAP_ENCLOSURE)
 TOP_TAP_CONTACT_LOW = TOP_TAP_LOW + TAP_ENCLOSURE
@@ -178,9 +180,8 @@ def draw(device, name, w_nm, l_nm, fingers, multiplier):
     bar_contacts = row(bar_left, bar_right, CONTACT, CONTACT_SPACE, BAR_ENCLOSURE)
     for x in bar_contacts:
         drawing.box("licon1", x, gate_low, x + CONTACT, gate_high)
-    npc = tech.nm("licon.15")
-    drawing.box("npc", bar_contacts[0] - npc, gate_low - npc, bar_contacts[-1] + CONTACT + npc,
-                gate_high + npc)
+    drawing.box("npc", bar_contacts[0] - NPC_ENCLOSURE, gate_low - NPC_ENCLOSURE,
+                bar_contacts[-1] + CONTACT + NPC_ENCLOSURE, gate_high + NPC_ENCLOSURE)
     drawing.box("li1", bar_left, gate_low, bar_right, gate_high)
 
     # Bring the gate up to a met1 pad left of the row
@@ -227,8 +228,8 @@ def tap_stripe(drawing, left, right, low, implant):
     contacts = row(left, right, CONTACT, CONTACT_SPACE, TAP_ENCLOSURE)
     for x in contacts:
         drawing.box("licon1", x, contact_low, x + CONTACT, contact_low + CONTACT)
-    drawing.box("li1", contacts[0] - tech.nm("li.5"), contact_low,
-                contacts[-1] + CONTACT + tech.nm("li.5"), contact_low + CONTACT)
+    drawing.box("li1", contacts[0] - LI_ENCLOSURE, contact_low,
+                contacts[-1] + CONTACT + LI_ENCLOSURE, contact_low + CONTACT)
     mcons = row(contacts[0], contacts[-1] + CONTACT, MCON, MCON_SPACE, 0)
     for x in mcons:
         drawing.box("mcon", x, contact_low, x + MCON, contact_low + MCON)
