@@ -19,6 +19,16 @@ LAYERS = {
     "met1": (68, 20),
     "met1.pin": (68, 16),
     "met1.label": (68, 5),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "capm": (89, 44),
+    "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "met4.label": (71, 5),
 }
 
 # Rule values in um, named after the kit's periphery rules
@@ -42,6 +52,7 @@ RULES = {
     "licon.13": 0.09,      # npc to licon on diff or tap
     "licon.15": 0.1,       # npc enclosure of licon on poly
     "npc.4": 0.09,         # npc to gate
+    "psd.2": 0.38,         # implant spacing
     "psd.5a": 0.125,       # implant enclosure of diff or tap
     "li.3": 0.17,
     "li.5": 0.08,          # li enclosure of licon, one direction
@@ -52,6 +63,29 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction
     "m1.6": 0.083,         # m1 area, um2
+    "m1.7": 0.14,          # m1 hole area, um2
+    "m3.1": 0.3,
+    "via3.1": 0.2,
+    "via3.2": 0.2,
+    "m4.1": 0.3,
+    "m4.3": 0.065,         # m4 enclosure of via3
+    "capm.1": 1.0,
+    "capm.2a": 0.84,
+    "capm.3": 0.14,        # m3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.6": 20,          # longest side over shortest, no unit
+    "poly.2": 0.21,
+    "licon.1b": 0.19,      # slot width on a precision resistor
+    "licon.1c": 2.0,       # slot length on a precision resistor
+    "licon.2c": 0.51,      # slot spacing, side by side
+    "rpm.1a": 1.27,
+    "rpm.3": 0.2,          # rpm enclosure of the resistor poly
+    "rpm.4": 0.11,         # psdm enclosure of the resistor poly
+    "rpm.5": 0.095,        # npc enclosure of the resistor poly
+    # Magic names poly.9 for the space from a precision resistor to diffusion or tap, and
+    # P+ poly.1a for the least width of its body, which the body's length must meet too
+    "poly.9": 0.48,
+    "P+ poly.1a": 0.35,
     # Magic's deck grows each tap contact by 14.915 um and flags the diffusion left outside, so
     # these are reaches from a contact, a little under the 15 um that its messages name
     "LU.2": 14.915,        # n-diff to p-tap contact
@@ -64,10 +98,15 @@ MODEL_LIMITS = {
     "model.wmax": 100.0,
 }
 
+# Widths of res_high_po that the kit models (rpm.1b to rpm.1f), in um
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
 # Kit device names of the primitives
 DEVICES = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
+    "res_high_po": "sky130_fd_pr__res_high_po",
 }
 
 

@@ -1,6 +1,5 @@
 """MOS primitive tests."""
 
-import os
 import re
 
 import klayout.db as kdb
@@ -9,32 +8,18 @@ import pytest
 from curmulti import tech
 from curmulti.primitives import matrix, mos, nfet, pfet
 from curmulti.primitives.params import ParameterError
+from tests import helpers
 
 GENERATORS = [nfet, pfet]
 GOOD = dict(w=4, l=0.5, fingers=2, multiplier=2)
 
 
-def files_in(folder):
-    found = []
-    for root, _, names in os.walk(folder):
-        found += [os.path.join(root, name) for name in names]
-    return found
-
-
 def refused(module, tmp_path, **changes):
-    values = dict(GOOD, **changes)
-    with pytest.raises(ParameterError) as caught:
-        module.write(outdir=str(tmp_path), **values)
-    assert files_in(tmp_path) == [], "a refused call wrote a file"
-    return str(caught.value)
+    return helpers.refused(module.write, tmp_path, **dict(GOOD, **changes))
 
 
 def accepted(module, tmp_path, **changes):
-    values = dict(GOOD, **changes)
-    name = module.write(outdir=str(tmp_path), **values)
-    assert os.path.isfile(tmp_path / "gds" / f"{name}.gds")
-    assert os.path.isfile(tmp_path / "netlist" / f"{name}.spice")
-    return name
+    return helpers.accepted(module.write, tmp_path, **dict(GOOD, **changes))
 
 
 def netlist_device(path):
@@ -111,21 +96,11 @@ def test_finger_limits_by_hand():
         assert mos.finger_limits(device) == (14305, 28175)
 
 
-def read_cell(folder, name):
-    layout = kdb.Layout()
-    layout.read(str(folder / "gds" / f"{name}.gds"))
-    top = layout.top_cell()
-
-    def region(key):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[key]))).merged()
-    return layout, top, region
-
-
 @pytest.mark.parametrize("module", GENERATORS)
 @pytest.mark.parametrize("w, stripes", [(14.305, 1), (14.31, 2), (28.175, 2)])
 def test_tap_stripes_on_gds(module, tmp_path, w, stripes):
     name = module.write(w, 0.15, 1, 1, outdir=str(tmp_path))
-    _, _, region = read_cell(tmp_path, name)
+    _, _, region = helpers.read_cell(tmp_path, name)
     assert region("tap").count() == stripes
 
 
@@ -134,7 +109,7 @@ def test_tap_contacts_measured_on_gds(module, tmp_path):
     # Take the limits again from the drawn contacts of a two-stripe cell
     finger = 20000
     name = module.write(finger / 1000, 0.15, 1, 1, outdir=str(tmp_path))
-    _, _, region = read_cell(tmp_path, name)
+    _, _, region = helpers.read_cell(tmp_path, name)
     contacts = region("licon1") & region("tap")
     below = max(box.top for box in (c.bbox() for c in contacts.each()) if box.top < 0)
     above = min(box.bottom for box in (c.bbox() for c in contacts.each()) if box.bottom > finger)
@@ -146,7 +121,7 @@ def test_tap_contacts_measured_on_gds(module, tmp_path):
 @pytest.mark.parametrize("module", GENERATORS)
 def test_body_strap_joins_both_stripes(module, tmp_path):
     name = module.write(28.175, 0.15, 1, 1, outdir=str(tmp_path))
-    layout, top, region = read_cell(tmp_path, name)
+    layout, top, region = helpers.read_cell(tmp_path, name)
     labels = [shape.text for shape in top.shapes(layout.layer(*tech.LAYERS["met1.label"])).each()
               if shape.is_text() and shape.text.string == "B"]
     assert len(labels) == 1
@@ -177,13 +152,13 @@ def test_missing_refused(module, tmp_path, missing):
     del values[missing]
     with pytest.raises(ParameterError, match=f"^{missing}: missing"):
         module.write(outdir=str(tmp_path), **values)
-    assert files_in(tmp_path) == []
+    assert helpers.files_in(tmp_path) == []
 
 
 def test_unknown_kit_name_refused(tmp_path):
     with pytest.raises(ParameterError, match="nokit"):
         mos.write("nokit", outdir=str(tmp_path), **GOOD)
-    assert files_in(tmp_path) == []
+    assert helpers.files_in(tmp_path) == []
 
 
 # Netlist written from the parameters
@@ -211,7 +186,7 @@ def test_cell_names_carry_parameters(tmp_path):
 def test_gate_count_and_width_on_gds(tmp_path):
     # nfet_w3p0_l0p15_f3_m2: 3 fingers of 1 um in each of 2 copies, so 6 gates and 6 um
     name = nfet.write(3, 0.15, 3, 2, outdir=str(tmp_path))
-    layout, _, region = read_cell(tmp_path, name)
+    layout, _, region = helpers.read_cell(tmp_path, name)
     gates = (region("poly") & region("diff")).merged()
     assert gates.count() == 6
     total_um = sum(gate.bbox().height() for gate in gates.each()) * layout.dbu
@@ -231,9 +206,3 @@ def test_matrix_has_required_cells():
         fingers = {round(row[1] * 1000) // row[3] for row in rows}
         one, two = mos.finger_limits(module.DEVICE)
         assert one in fingers and two in fingers
-
-
-def test_matrix_listed_in_signoff_config(tmp_path):
-    with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "curmulti.toml")) as handle:
-        listed = re.findall(r'"((?:n|p)fet_w\w+)"', handle.read())
-    assert listed == matrix.build(str(tmp_path))

@@ -39,9 +39,50 @@ class Drawing:
         centre = kdb.Trans((x0 + x1) // 2, (y0 + y1) // 2)
         self.cell.shapes(self.layer(f"{metal}.label")).insert(kdb.Text(name, centre))
 
+    def ports(self):
+        """Return each labelled port's pin rectangle and metal, by name."""
+        found = {}
+        for key in self._index:
+            if not key.endswith(".label"):
+                continue
+            metal = key[:-len(".label")]
+            pins = self.cell.shapes(self.layer(f"{metal}.pin"))
+            for text in self.cell.shapes(self.layer(key)).each():
+                spot = text.text.trans.disp
+                for pin in pins.each():
+                    if pin.box.contains(spot):
+                        found[text.text.string] = ((pin.box.left, pin.box.bottom,
+                                                    pin.box.right, pin.box.top), metal)
+        return found
+
+    def merge(self, other, dx, dy, keep=()):
+        """Copy another drawing's shapes flat into this cell, moved by dx and dy.
+
+        Only the ports named in keep are labelled again; the other pins and labels are left out.
+        """
+        for key, index in other._index.items():
+            if key.endswith(".pin") or key.endswith(".label"):
+                continue
+            target = self.cell.shapes(self.layer(key))
+            for shape in other.cell.shapes(index).each():
+                target.insert(shape.box.moved(dx, dy))
+        for name, (rect, metal) in other.ports().items():
+            if name in keep:
+                x0, y0, x1, y1 = rect
+                self.port(name, (x0 + dx, y0 + dy, x1 + dx, y1 + dy), metal)
+
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
+
+
+def save(drawing, text, outdir):
+    """Write a cell's GDS under outdir/gds and its netlist under outdir/netlist."""
+    drawing.write(os.path.join(outdir, "gds", f"{drawing.name}.gds"))
+    spice = os.path.join(outdir, "netlist", f"{drawing.name}.spice")
+    os.makedirs(os.path.dirname(spice), exist_ok=True)
+    with open(spice, "w") as handle:
+        handle.write(text)
 
 
 def row(start, end, size, space, margin):

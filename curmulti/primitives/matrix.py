@@ -1,6 +1,6 @@
 """Size matrix of the primitives."""
 
-from curmulti.primitives import nfet, pfet
+from curmulti.primitives import guard_ring, mim_cap, nfet, pfet, res_high_po
 
 # Module, W (um), L (um), fingers, multiplier
 MOS = [
@@ -20,10 +20,44 @@ MOS = [
     (pfet, 56.35, 0.5, 2, 2),
 ]
 
+# Unit W (um), unit L (um), multiplier
+MIM = [
+    (1, 1, 1),
+    (1, 20, 2),
+    (8, 8, 4),
+    (16, 16, 1),
+]
+
+# W (um), L of one body (um), segments, multiplier
+RES = [
+    (0.35, 0.51, 1, 1),
+    (0.69, 5, 2, 1),
+    (1.41, 10, 3, 2),
+    (2.85, 4, 4, 2),
+    (5.73, 2, 1, 3),
+    (0.35, 20, 2, 3),
+]
+
+# Kind, inner width (um), inner length (um), contact rows; each ring holds the smallest MOS
+RINGS = [
+    ("p", 2.505, 3.33, 1),
+    ("p", 5, 4, 2),
+    ("p", 20, 15, 3),
+    ("n", 2.615, 3.385, 1),
+    ("n", 5, 4, 2),
+    ("n", 20, 15, 3),
+]
+
 
 def build(outdir="build"):
     """Write every matrix cell and return the names in order."""
     names = []
     for module, w, l, fingers, multiplier in MOS:
         names.append(module.write(w, l, fingers, multiplier, outdir))
+    for w, l, multiplier in MIM:
+        names.append(mim_cap.write(w, l, multiplier, outdir))
+    for w, l, segments, multiplier in RES:
+        names.append(res_high_po.write(w, l, segments, multiplier, outdir))
+    for kind, width, length, rows in RINGS:
+        names.append(guard_ring.write_around(kind, width, length, rows, outdir))
     return names

@@ -1,10 +1,8 @@
 """MOS transistor primitive."""
 
-import os
-
 from curmulti import tech
 from curmulti.primitives import params
-from curmulti.primitives.layout import Drawing, ceil_div, row, snap_up
+from curmulti.primitives.layout import Drawing, ceil_div, row, save, snap_up
 from curmulti.primitives.params import ParameterError
 
 PORTS = ("D", "G", "S", "B")
@@ -247,9 +245,5 @@ def write(device, w=None, l=None, fingers=None, multiplier=None, outdir="build")
     name = cell_name(device, w_nm, l_nm, fingers, multiplier)
     drawing = draw(device, name, w_nm, l_nm, fingers, multiplier)
     text = netlist(device, name, w_nm, l_nm, fingers, multiplier)
-    drawing.write(os.path.join(outdir, "gds", f"{name}.gds"))
-    spice = os.path.join(outdir, "netlist", f"{name}.spice")
-    os.makedirs(os.path.dirname(spice), exist_ok=True)
-    with open(spice, "w") as handle:
-        handle.write(text)
+    save(drawing, text, outdir)
     return name
