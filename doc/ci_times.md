@@ -8,12 +8,14 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
-| Whole .ci/run | 15.5 |
-| signoff run, as printed by .ci/run | 8 |
-| drc, 14 cells | 7.4 |
-| lvs, 14 cells | 6.9 |
-| pex, 14 cells | 6.9 |
-| lock, spec (no bench yet) | 0.2 |
-| make test, 96 tests | 0.7 |
+| Whole .ci/run | 29.1 |
+| signoff run, as printed by .ci/run | 10 |
+| drc, 30 cells | 5.8 |
+| lvs, 30 cells | 9.0 |
+| pex, 30 cells | 9.0 |
+| lock, spec (no bench yet) | 0.1 |
+| make test, 209 tests | 14.2 |
 
-Run: commit 80d237e, 14 MOS matrix cells, on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1.
+The tests' time is mostly one ngspice run that loads the kit's typical corner to compare the MIM and resistor figures with the models.
+
+Run: commit ae14b55, 30 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring), on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1.
