@@ -17,6 +17,8 @@ HEAD = SLOT_LENGTH + HEAD_END
 
 # Magic reads the body as the poly between the slots less HEAD_END at each end
 L_MIN = tech.nm("P+ poly.1a") + 2 * HEAD_END
+
+# Head wiring, nm
 MCON = tech.nm("ct.1")
 MCON_SPACE = tech.nm("ct.2")
 LI_ENCLOSURE = tech.nm("li.5")
