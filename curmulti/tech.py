@@ -63,11 +63,9 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction
     "m1.6": 0.083,         # m1 area, um2
-    "m1.7": 0.14,          # m1 hole area, um2
     "m3.1": 0.3,
     "via3.1": 0.2,
     "via3.2": 0.2,
-    "m4.1": 0.3,
     "m4.3": 0.065,         # m4 enclosure of via3
     "capm.1": 1.0,
     "capm.2a": 0.84,

@@ -53,7 +53,7 @@ MCONS = row(-SLOT_LENGTH, 0, MCON, MCON_SPACE, 0)
 HEAD_METAL = (MCONS[0] - M1_END, MCONS[-1] + MCON + M1_END)
 BOTTOM_BUS = (HEAD_METAL[0] - M1_SPACE - BUS_WIDTH, HEAD_METAL[0] - M1_SPACE)
 TAP_LOW = min(-HEAD - tech.nm("poly.9") - mos.TAP_HEIGHT,
-              BOTTOM_BUS[0] - M1_SPACE - (mos.TAP_ENCLOSURE + mos.CONTACT + M1_SIDE))
+              BOTTOM_BUS[0] - M1_SPACE - mos.TAP_METAL[1])
 
 
 def check(w, l, segments, multiplier):
@@ -115,18 +115,17 @@ def body_places(w_nm, segments, multiplier):
 
 def head(drawing, x0, w_nm, low):
     """Draw the slots, li, mcons and met1 of one head whose slots start at low; return the met1."""
+    front = low + SLOT_LENGTH
     slots = row(x0, x0 + w_nm, SLOT_WIDTH, SLOT_SPACE, HEAD_END)
-    for x in slots:
-        drawing.box("licon1", x, low, x + SLOT_WIDTH, low + SLOT_LENGTH)
-        left = x + (SLOT_WIDTH - MCON) // 2
+    columns = [x + (SLOT_WIDTH - MCON) // 2 for x in slots]
+    for x, left in zip(slots, columns):
+        drawing.box("licon1", x, low, x + SLOT_WIDTH, front)
         for y in MCONS:
-            drawing.box("mcon", left, low + SLOT_LENGTH + y, left + MCON, low + SLOT_LENGTH + y + MCON)
+            drawing.box("mcon", left, front + y, left + MCON, front + y + MCON)
     drawing.box("li1", slots[0] - LI_ENCLOSURE, low - LI_ENCLOSURE,
-                slots[-1] + SLOT_WIDTH + LI_ENCLOSURE, low + SLOT_LENGTH + LI_ENCLOSURE)
-    mcon_left = slots[0] + (SLOT_WIDTH - MCON) // 2
-    mcon_right = slots[-1] + (SLOT_WIDTH - MCON) // 2 + MCON
-    return drawing.box("met1", mcon_left - M1_SIDE, low + SLOT_LENGTH + HEAD_METAL[0],
-                       mcon_right + M1_SIDE, low + SLOT_LENGTH + HEAD_METAL[1])
+                slots[-1] + SLOT_WIDTH + LI_ENCLOSURE, front + LI_ENCLOSURE)
+    return drawing.box("met1", columns[0] - M1_SIDE, front + HEAD_METAL[0],
+                       columns[-1] + MCON + M1_SIDE, front + HEAD_METAL[1])
 
 
 def draw(name, w_nm, l_nm, segments, multiplier):
