@@ -77,11 +77,8 @@ def test_unknown_kind_refused(tmp_path, kind):
 
 @pytest.mark.parametrize("missing", ["width", "length", "rows"])
 def test_missing_refused(tmp_path, missing):
-    values = dict(GOOD)
-    del values[missing]
-    with pytest.raises(ParameterError, match=f"^{missing}: missing"):
-        guard_ring.write("n", outdir=str(tmp_path), **values)
-    assert helpers.files_in(tmp_path) == []
+    values = {name: value for name, value in GOOD.items() if name != missing}
+    assert helpers.refused(write("n"), tmp_path, **values) == f"{missing}: missing"
 
 
 # Drawn ring

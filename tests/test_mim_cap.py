@@ -7,7 +7,6 @@ import pytest
 
 from curmulti import tech
 from curmulti.primitives import matrix, mim_cap
-from curmulti.primitives.params import ParameterError
 from tests import helpers
 
 GOOD = dict(w=4, l=5, multiplier=2)
@@ -57,11 +56,8 @@ def test_garbled_refused(tmp_path, name, value):
 
 @pytest.mark.parametrize("missing", ["w", "l", "multiplier"])
 def test_missing_refused(tmp_path, missing):
-    values = dict(GOOD)
-    del values[missing]
-    with pytest.raises(ParameterError, match=f"^{missing}: missing"):
-        mim_cap.write(outdir=str(tmp_path), **values)
-    assert helpers.files_in(tmp_path) == []
+    values = {name: value for name, value in GOOD.items() if name != missing}
+    assert helpers.refused(mim_cap.write, tmp_path, **values) == f"{missing}: missing"
 
 
 # Netlist written from the parameters, top plate first

@@ -148,11 +148,8 @@ def test_garbled_refused(module, tmp_path, name, value):
 @pytest.mark.parametrize("module", GENERATORS)
 @pytest.mark.parametrize("missing", ["w", "l", "fingers", "multiplier"])
 def test_missing_refused(module, tmp_path, missing):
-    values = dict(GOOD)
-    del values[missing]
-    with pytest.raises(ParameterError, match=f"^{missing}: missing"):
-        module.write(outdir=str(tmp_path), **values)
-    assert helpers.files_in(tmp_path) == []
+    values = {name: value for name, value in GOOD.items() if name != missing}
+    assert helpers.refused(module.write, tmp_path, **values) == f"{missing}: missing"
 
 
 def test_unknown_kit_name_refused(tmp_path):

@@ -7,7 +7,6 @@ import pytest
 
 from curmulti import tech
 from curmulti.primitives import matrix, res_high_po
-from curmulti.primitives.params import ParameterError
 from tests import helpers
 
 GOOD = dict(w=0.69, l=4, segments=2, multiplier=2)
@@ -60,11 +59,8 @@ def test_garbled_refused(tmp_path, name, value):
 
 @pytest.mark.parametrize("missing", ["w", "l", "segments", "multiplier"])
 def test_missing_refused(tmp_path, missing):
-    values = dict(GOOD)
-    del values[missing]
-    with pytest.raises(ParameterError, match=f"^{missing}: missing"):
-        res_high_po.write(outdir=str(tmp_path), **values)
-    assert helpers.files_in(tmp_path) == []
+    values = {name: value for name, value in GOOD.items() if name != missing}
+    assert helpers.refused(res_high_po.write, tmp_path, **values) == f"{missing}: missing"
 
 
 # Netlist written from the parameters: chains of bodies in parallel
