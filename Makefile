@@ -3,17 +3,20 @@
 PYTHON ?= python3
 CONFIG := signoff/curmulti.toml
 
-.PHONY: all build signoff test clean
+.PHONY: all build check-layout signoff test clean
 
 all: signoff
 
 build:
 	$(PYTHON) -m curmulti.build build
 
+check-layout: build
+	$(PYTHON) -m curmulti.checks.built_cells build
+
 signoff: build
 	signoff run $(CONFIG)
 
-test:
+test: check-layout
 	$(PYTHON) -m pytest -v
 
 clean:

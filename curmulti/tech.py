@@ -19,6 +19,11 @@ LAYERS = {
     "met1": (68, 20),
     "met1.pin": (68, 16),
     "met1.label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "met2.label": (69, 5),
+    "via2": (69, 44),
     "polyres": (66, 13),
     "rpm": (86, 20),
     "met3": (70, 20),
@@ -63,7 +68,23 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,          # m1 enclosure of mcon, one direction
     "m1.6": 0.083,         # m1 area, um2
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,       # m1 enclosure of via
+    "via.5a": 0.085,       # m1 enclosure of via, one direction
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,         # m2 enclosure of via
+    "m2.5": 0.085,         # m2 enclosure of via, one direction
+    "m2.6": 0.0676,        # m2 area, um2
+    "via2.1a": 0.2,
+    "via2.2": 0.2,
+    "via2.4": 0.04,        # m2 enclosure of via2
+    "via2.5": 0.085,       # m2 enclosure of via2, one direction
     "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.4": 0.065,         # m3 enclosure of via2
+    "m3.6": 0.24,          # m3 area, um2
     "via3.1": 0.2,
     "via3.2": 0.2,
     "m4.3": 0.065,         # m4 enclosure of via3

@@ -16,6 +16,13 @@ def files_in(folder):
     return found
 
 
+def bind(write, *leading):
+    """Return a generator call with its leading arguments fixed."""
+    def call(**values):
+        return write(*leading, **values)
+    return call
+
+
 def refused(write, tmp_path, **values):
     """Call a generator that must refuse, and check that it wrote nothing."""
     with pytest.raises(ParameterError) as caught:

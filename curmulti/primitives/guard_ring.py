@@ -2,7 +2,7 @@
 
 from curmulti import tech
 from curmulti.primitives import mos, params
-from curmulti.primitives.layout import Drawing, row, save, snap_down
+from curmulti.primitives.layout import Drawing, row, save, snap_down, write_regions
 from curmulti.primitives.params import ParameterError
 
 # Ring types: implant, well, port, and the MOS device that sits inside
@@ -90,9 +90,12 @@ def cuts(drawing, key, outer, inner, size, space, margin, rows):
             drawing.box(key, outer[2] - offset - size, y, outer[2] - offset, y + size)
 
 
-def draw(kind, name, width_nm, length_nm, rows):
-    """Draw the ring around an opening at the origin and return its Drawing."""
-    implant, well, port, _ = KINDS[kind]
+def draw(kind, name, width_nm, length_nm, rows, port=None):
+    """Draw the ring around an opening at the origin and return its Drawing.
+
+    The ring is labelled with its supply, or with port where one is given.
+    """
+    implant, well, supply, _ = KINDS[kind]
     drawing = Drawing(name)
     thickness = band(rows)
     inner = (0, 0, width_nm, length_nm)
@@ -114,7 +117,7 @@ def draw(kind, name, width_nm, length_nm, rows):
     if well:
         drawing.box(well, outer[0] - WELL, outer[1] - WELL, outer[2] + WELL, outer[3] + WELL)
 
-    drawing.port(port, metal)
+    drawing.port(port or supply, metal)
     return drawing
 
 
@@ -179,4 +182,10 @@ def write_around(kind, width=None, length=None, rows=None, outdir="build"):
             + mos.device_line(device, *SMALLEST, body=port)
             + ".ends\n")
     save(drawing, text, outdir)
+
+    # List the device as guarded; a lone test device has no dummies
+    guarded = (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+    write_regions(outdir, name, "curmulti.primitives.guard_ring", [dict(
+        name="device", box=guarded, kind=kind, supply=port,
+        spacing=IMPLANT + DEVICE_CLEARANCE, dummies=False)])
     return name

@@ -1,6 +1,6 @@
 """Size matrix of the primitives."""
 
-from curmulti.primitives import guard_ring, mim_cap, nfet, pfet, res_high_po
+from curmulti.primitives import diff_pair, guard_ring, mim_cap, mirror_array, nfet, pfet, res_high_po
 
 # Module, W (um), L (um), fingers, multiplier
 MOS = [
@@ -48,6 +48,29 @@ RINGS = [
     ("n", 20, 15, 3),
 ]
 
+# The design's mirror arrays: the reference unit R and the unit copy N beside the centre,
+# and the groups of 7, 8, 16 and 32 copies (A, B, C, D) on the centre, 4/2 units
+DESIGN_PATTERN = ("ADBDCDCADBDCD/CDDCDBDDCDBDC/DADCDRANDCDAD/"
+                  "CDBDCDDBDCDDC/DCDBDACDCDBDA")
+
+# Device, unit W (um), unit L (um), fingers, pattern
+MIRRORS = [
+    ("nfet_01v8", 0.42, 0.15, 1, "AB"),
+    ("pfet_01v8", 0.42, 0.15, 1, "AB"),
+    ("nfet_01v8", 14.305, 0.15, 1, "ABBA"),
+    ("pfet_01v8", 4, 0.5, 2, "CDDDC/DBABD/CDDDC"),
+    ("nfet_01v8", 4, 2, 1, DESIGN_PATTERN),
+    ("pfet_01v8", 4, 2, 1, DESIGN_PATTERN),
+]
+
+# Device, unit W (um), unit L (um), fingers, multiplier, form
+PAIRS = [
+    ("nfet_01v8", 0.42, 0.15, 1, 2, "row"),
+    ("nfet_01v8", 10, 1, 2, 2, "cross"),
+    ("pfet_01v8", 4, 0.5, 1, 4, "row"),
+    ("pfet_01v8", 14.305, 0.15, 1, 2, "cross"),
+]
+
 
 def build(outdir="build"):
     """Write every matrix cell and return the names in order."""
@@ -60,4 +83,8 @@ def build(outdir="build"):
         names.append(res_high_po.write(w, l, segments, multiplier, outdir))
     for kind, width, length, rows in RINGS:
         names.append(guard_ring.write_around(kind, width, length, rows, outdir))
+    for device, w, l, fingers, pattern in MIRRORS:
+        names.append(mirror_array.write(device, w, l, fingers, pattern, outdir))
+    for device, w, l, fingers, multiplier, form in PAIRS:
+        names.append(diff_pair.write(device, w, l, fingers, multiplier, form, outdir))
     return names

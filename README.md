@@ -2,7 +2,7 @@
 
 curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
-At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po and the P+ and N+ guard rings. The blocks, schematics and benches follow, and signoff/pending lists every part that is not built or not met yet.
+At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. The blocks, schematics and benches follow, and signoff/pending lists every part that is not built or not met yet.
 
 ## Ports
 
@@ -18,11 +18,12 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS and netlist, then runs `signoff run signoff/curmulti.toml` |
-| `make test` | Runs the tests (pytest) |
-| `make build` | Writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell |
+| `make test` | Runs `make check-layout`, then the tests (pytest) |
+| `make build` | Writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, and build/regions/CELL.toml for every cell with a guard ring |
+| `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
 | `make signoff` | Builds, then runs the sign-off |
 
-You need Python 3.10 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
+You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
 
 CI runs `.ci/run`, which installs the package, runs `make test` and `make signoff`, prints signoff/pending and fails when the sign-off fails.
 
@@ -37,6 +38,8 @@ Each primitive is one module in curmulti/primitives that writes one cell for the
 | mim_cap.py | sky130_fd_pr__cap_mim_m3_1 | w, l (one unit, um), multiplier |
 | res_high_po.py | sky130_fd_pr__res_high_po | w, l (one body, um), segments, multiplier |
 | guard_ring.py | none | kind (p or n), width, length (the opening, um), rows |
+| mirror_array.py | nfet_01v8 or pfet_01v8 units | device, w, l, fingers (one unit), pattern |
+| diff_pair.py | nfet_01v8 or pfet_01v8 units | device, w, l, fingers (one unit), multiplier (units a side), form (row or cross) |
 
 ### MOS transistors
 
@@ -88,6 +91,42 @@ A guard ring is a tap ring around an opening of width by length, with `rows` row
 
 A ring alone holds no device, and sign-off cannot match a cell without one. `guard_ring.write_around()` therefore places the smallest MOS primitive of the ring's type in the middle (nfet_w0p42_l0p15_f1_m1 in a P+ ring, pfet_w0p42_l0p15_f1_m1 in an N+ ring), keeps its implants 0.38 um (psd.2) from the ring's, and ties its body to the ring through the substrate or the shared n-well. These cells carry the ring's name and the device's, such as ringp_w5p0_l4p0_r2_nfet_w0p42_l0p15_f1_m1, with ports D, G, S and the ring's supply, and they are the ones signed off.
 
+### Mirror array
+
+A mirror array is a grid of equal units of w, l and fingers that share one gate G and one source S. The pattern gives each unit's group by a capital letter, rows joined by / with the first row on top, and each group's drains are joined to a port of their own, D and the letter (DA, DB and so on). The design's arrays use R for the reference unit, N for the unit copy at N, and A, B, C and D for the groups of 7, 8, 16 and 32 copies.
+
+| Port | Where |
+|---|---|
+| D and the group's letter | met3 riser right of the rows |
+| G | met3 riser right of the rows |
+| S | met3 riser over the left end of the rows |
+| B | met1 of the guard ring |
+
+Each row is drawn like a MOS cell with one copy a unit. Every unit has a gate bar of its own, its sources go down to the row's source bus, and its drains and gate go up in met1 to met2 tracks above the row, one track a net. The tracks of all rows meet their met3 riser on the right. A dummy unit stands at both ends of every row, with its gate, source and drain tied in met1 to the row's body tap, so LVS drops it as a shorted device. Every row has a tap stripe below it, joined in met1 to a two-row guard ring around the array: a P+ ring for nfet, and an N+ ring in an n-well that covers the whole array for pfet. The ring keeps the array's bounding box 0.505 um clear of its tap, which keeps the implants apart by psd.2 and every diffusion at least 0.63 um from the ring.
+
+The generator refuses a pattern that is not common-centroid. A group of two or more units must have its centroid exactly on the array's, and a single unit may lie at most one unit pitch off it in each direction, because only one unit can sit at the centre. The design's pattern puts A on the centre and R and N one pitch to either side of it.
+
+```
+ADBDCDCADBDCD
+CDDCDBDDCDBDC
+DADCDRANDCDAD
+CDBDCDDBDCDDC
+DCDBDACDCDBDA
+```
+
+A finger must stay within the reach of one tap stripe (14.305 um, LU.2 or LU.3). The netlist holds one device a unit and one a dummy, with m=1, so that the kit's mismatch models draw each unit apart.
+
+### Differential pair
+
+A differential pair is two devices A and B, each of `multiplier` units, placed on one centroid: ABBA repeated in one row (form row), or AB repeated over BA repeated (form cross). It is drawn like a mirror array whose groups have gates of their own, with a dummy at both ends of every row and a guard ring. Both forms need an even multiplier.
+
+| Port | Where |
+|---|---|
+| DA, DB | met3 risers right of the rows |
+| GA, GB | met3 risers right of the rows |
+| S | met3 riser over the left end of the rows |
+| B | met1 of the guard ring |
+
 ### Size matrix
 
 The size matrix in curmulti/primitives/matrix.py sets the cells that are signed off, and signoff/curmulti.toml lists the same cells in the same order.
@@ -98,15 +137,52 @@ The size matrix in curmulti/primitives/matrix.py sets the cells that are signed 
 | mim_cap | 4: a 1 um unit, 1 by 20 um units at the capm.6 limit, four 8 um units, and one 16 um unit of 0.52 pF |
 | res_high_po | 6: every width, the shortest body, one to four segments, one to three copies |
 | guard_ring | 3 of each kind: the tightest opening around the smallest MOS, 5 by 4 um with 2 rows, 20 by 15 um with 3 rows |
+| mirror_array | 6: a 1:1 mirror (AB) of the smallest unit of each type, the one-stripe finger limit, four groups in three rows, and the design's 65-unit array of 4/2 units for nfet and pfet |
+| diff_pair | 4: the smallest unit in a row, 10/1 units crossed, four 4/0.5 units a side in a row, and the one-stripe finger limit crossed |
 
-The tests check each generator's limits, compare the drawn MIM area, resistor squares and ring opening with figures worked by hand, and compare `capacitance()` and `resistance()` with the kit's models in ngspice at 30 C.
+The tests check each generator's limits, compare the drawn MIM area, resistor squares, ring opening and each mirror group's centroid with figures worked by hand, and compare `capacitance()` and `resistance()` with the kit's models in ngspice at 30 C.
+
+## Guard-ring and dummy check
+
+R-C extraction cannot see guard rings or dummies, so the project's own check reads them from the GDS. You give it a GDS and a list of the regions that must be guarded, and it reports each item of each region as it goes.
+
+```
+python -m curmulti.checks.guard_rings build/gds/CELL.gds build/regions/CELL.toml
+```
+
+| Item | Passes when |
+|---|---|
+| Devices | The region's box holds at least one gate |
+| Ring | A tap polygon with a hole holds every diffusion of the region. Tap on all four sides with no hole is reported as a ring that is not closed |
+| Implant and well | A P+ ring lies under psdm, clear of nsdm and outside the n-well. An N+ ring lies under nsdm, clear of psdm and inside the n-well |
+| Supply | The ring's net, traced from the tap through li1 and the metals up to met4, carries the region's supply label and no other |
+| Clearance | The least distance from the ring to the region's diffusion is at least the designed spacing |
+| Dummies | Where the region asks for them, the first and last diffusion of every row have every gate, source and drain on the ring's net |
+| Coverage | Every gate of the cell lies in a listed region |
+
+It also prints the least clearance over all regions. The exit status is 0 when every item passes, 1 on any miss, and 2 when the input can't be read: a missing or garbled GDS or region list, an unknown cell, an empty list, or a missing, unknown or ill-typed key.
+
+Each region is one table of a TOML file.
+
+```
+[[region]]
+cell = "mirn_w0p42_l0p15_f1_AB"
+name = "array"
+box = [0.505, 0.505, 6.23, 4.12]   # um, the devices to be guarded
+kind = "p"                         # p: P+ ring in the substrate, n: N+ ring in an n-well
+supply = "B"                       # label the ring must carry
+spacing = 0.63                     # designed clearance from the ring to the diffusion, um
+dummies = true                     # every row must end in a dummy at both ends
+```
+
+The generators write these lists under build/regions. A mirror array or differential pair lists its rows with a spacing of 0.63 um and asks for dummies, and a ring cell lists its one device without them. `make check-layout` runs the check on every built cell that has a list, and fails a built cell whose GDS holds a ring but has no list. `make test` runs it first.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| curmulti/ | Python package: tech.py (layers and rule values), primitives/ |
+| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
 | doc/ | Design review, CI times |
-| tests/ | Tests |
+| tests/ | Tests, and cases/ with the scripts and decks that make their inputs |
 | build/ | Everything generated; never committed |
