@@ -8,14 +8,15 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
-| Whole .ci/run | 29.1 |
-| signoff run, as printed by .ci/run | 10 |
-| drc, 30 cells | 5.8 |
-| lvs, 30 cells | 9.0 |
-| pex, 30 cells | 9.0 |
-| lock, spec (no bench yet) | 0.1 |
-| make test, 209 tests | 14.2 |
+| Whole .ci/run | 52.3 |
+| signoff run, as printed by .ci/run | 18 |
+| drc, 40 cells | 13.2 |
+| lvs, 40 cells | 16.6 |
+| pex, 40 cells | 16.6 |
+| lock, spec (no bench yet) | 0.2 |
+| pytest, 381 tests | 24.9 |
+| make check-layout, 16 cells, build included | 2.9 |
 
-The tests' time is mostly one ngspice run that loads the kit's typical corner to compare the MIM and resistor figures with the models.
+The tests' time is mostly one ngspice run that loads the kit's typical corner to compare the MIM and resistor figures with the models, and the guard-ring check's cases.
 
-Run: commit ae14b55, 30 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring), on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1.
+Run: commit f4640fc, 40 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring, 6 mirror array, 4 differential pair), on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1. make check-layout was timed apart on the same clone after that run.
