@@ -11,7 +11,7 @@ from curmulti.primitives import guard_ring, mirror_array, nfet
 
 def build(tmp_path):
     folder = str(tmp_path)
-    names = [mirror_array.write("nfet_01v8", 0.42, 0.15, 1, "AB", outdir=folder),
+    names = [mirror_array.write("nfet_01v8", 0.42, 0.15, 1, "ABBA", outdir=folder),
              guard_ring.write_around("n", 5, 4, 2, outdir=folder),
              nfet.write(4, 0.5, 2, 1, outdir=folder)]
     print(f"built {', '.join(names)}")
@@ -26,6 +26,28 @@ def test_clean_build_passes(tmp_path):
 def test_ring_without_list_fails(tmp_path, capsys):
     names = build(tmp_path)
     os.remove(tmp_path / "regions" / f"{names[1]}.toml")
+    assert built_cells.run(str(tmp_path)) == 1
+    assert f"{names[1]}: a ring but no region list" in capsys.readouterr().out
+
+
+def test_open_ring_without_list_fails(tmp_path, capsys):
+    # Cut a 0.4 um gap in the bottom of the ring cell's ring and drop its region list
+    names = build(tmp_path)
+    os.remove(tmp_path / "regions" / f"{names[1]}.toml")
+    path = tmp_path / "gds" / f"{names[1]}.gds"
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    layer = layout.layer(*tech.LAYERS["tap"])
+    taps = kdb.Region(top.shapes(layer)).merged()
+    box = taps.bbox()
+    middle = box.center().x
+    cut = taps - kdb.Region(kdb.Box(middle - 200, box.bottom, middle + 200, box.bottom + 1000))
+    assert all(polygon.holes() == 0 for polygon in cut.each())
+    top.shapes(layer).clear()
+    top.shapes(layer).insert(cut)
+    layout.write(str(path))
+
     assert built_cells.run(str(tmp_path)) == 1
     assert f"{names[1]}: a ring but no region list" in capsys.readouterr().out
 
@@ -50,17 +72,17 @@ def test_garbled_layout_without_list_fails(tmp_path, capsys):
 
 
 def test_spacing_just_past_drawn_fails(tmp_path):
-    # The array's ring stands exactly 0.63 um from its diffusion; ask for 5 nm more
+    # The array's ring stands exactly 0.63 um from its diffusion; ask for 1 nm more
     names = build(tmp_path)
     path = tmp_path / "regions" / f"{names[0]}.toml"
     text = path.read_text()
     assert "spacing = 0.63\n" in text
-    path.write_text(text.replace("spacing = 0.63\n", "spacing = 0.635\n"))
+    path.write_text(text.replace("spacing = 0.63\n", "spacing = 0.631\n"))
     assert built_cells.run(str(tmp_path)) == 1
 
 
 def test_untied_dummy_of_a_drawn_array_caught(tmp_path, capsys):
-    # Cut the met1 strips that tie the left dummy of a drawn 1:1 mirror to its tap
+    # Cut the met1 strips that tie the left dummy of a drawn ABBA mirror to its tap
     names = build(tmp_path)
     path = tmp_path / "gds" / f"{names[0]}.gds"
     layout = kdb.Layout()

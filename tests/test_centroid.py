@@ -87,14 +87,15 @@ def test_design_array_centroids(tmp_path):
         assert offsets[group] == pytest.approx((right, up), abs=0.001)
 
 
-def test_one_to_one_centroids(tmp_path):
-    # AB of the smallest unit: 2 * 0.285 + 0.15 + 0.27 = 0.99 um a unit, so each group sits
-    # half of that from the centre, A on the left
-    name = mirror_array.write("pfet_01v8", 0.42, 0.15, 1, "AB", outdir=str(tmp_path))
+def test_lone_units_beside_centre(tmp_path):
+    # AABACAA of the smallest unit: 2 * 0.285 + 0.15 + 0.27 = 0.99 um a unit, B one unit
+    # left of the centre and C one unit right of it
+    name = mirror_array.write("pfet_01v8", 0.42, 0.15, 1, "AABACAA", outdir=str(tmp_path))
     offsets, counts = centroid_offsets_um(tmp_path, name)
-    assert counts == dict(DA=1, DB=1, dummy=2)
-    assert offsets["DA"] == pytest.approx((-0.495, 0), abs=0.001)
-    assert offsets["DB"] == pytest.approx((0.495, 0), abs=0.001)
+    assert counts == dict(DA=5, DB=1, DC=1, dummy=2)
+    assert offsets["DA"] == pytest.approx((0, 0), abs=0.001)
+    assert offsets["DB"] == pytest.approx((-0.99, 0), abs=0.001)
+    assert offsets["DC"] == pytest.approx((0.99, 0), abs=0.001)
 
 
 def test_two_finger_rows_centroids(tmp_path):
@@ -106,15 +107,16 @@ def test_two_finger_rows_centroids(tmp_path):
         assert offsets[group] == pytest.approx((0, 0), abs=0.001)
 
 
-def test_stacked_one_to_one_centroids(tmp_path):
-    # A over B of the smallest unit, three tracks a row (G, DA, DB). Above the 0.42 um
-    # diffusion the highest via pad ends at 0.575 (first track) + 2 * 0.44 (track pitch)
-    # + 0.075 + 0.15 + 0.085 (via in its track and its met1 end) = 1.765 um, and the next
+def test_lone_units_above_and_below_centre(tmp_path):
+    # ABA/AAA/ACA of the smallest unit, four tracks a row (G, DA, DB, DC). Above the 0.42 um
+    # diffusion the highest via pad ends at 0.575 (first track) + 3 * 0.44 (track pitch)
+    # + 0.075 + 0.15 + 0.085 (via in its track and its met1 end) = 2.205 um, and the next
     # row's tap metal starts 0.14 um higher, 0.09 um over its tap, so the tap starts at
-    # 1.815 um. A row's tap starts 0.9 um under its diffusion. Rows are therefore
-    # 0.42 + 1.815 + 0.9 = 3.135 um apart, and each group sits half of that off the centre.
-    name = mirror_array.write("pfet_01v8", 0.42, 0.15, 1, "A/B", outdir=str(tmp_path))
+    # 2.255 um. A row's tap starts 0.9 um under its diffusion. Rows are therefore
+    # 0.42 + 2.255 + 0.9 = 3.575 um apart, with B one row over the centre and C one under.
+    name = mirror_array.write("pfet_01v8", 0.42, 0.15, 1, "ABA/AAA/ACA", outdir=str(tmp_path))
     offsets, counts = centroid_offsets_um(tmp_path, name)
-    assert counts == dict(DA=1, DB=1, dummy=4)
-    assert offsets["DA"] == pytest.approx((0, 1.5675), abs=0.001)
-    assert offsets["DB"] == pytest.approx((0, -1.5675), abs=0.001)
+    assert counts == dict(DA=7, DB=1, DC=1, dummy=6)
+    assert offsets["DA"] == pytest.approx((0, 0), abs=0.001)
+    assert offsets["DB"] == pytest.approx((0, 3.575), abs=0.001)
+    assert offsets["DC"] == pytest.approx((0, -3.575), abs=0.001)

@@ -80,7 +80,8 @@ def test_command_line(tmp_path):
     ("wrong_implant_n", {"implant"}, "implant", ["not under nsdm", "touches psdm"]),
     ("n_ring_no_well", {"implant"}, "implant", ["N+ ring not wholly inside nwell"]),
     ("p_ring_in_well", {"implant"}, "implant", ["P+ ring overlaps nwell"]),
-    ("too_close", {"clearance"}, "clearance", ["clearance 0.5 um (designed 0.63)"]),
+    ("too_close", {"clearance"}, "clearance", ["clearance 0.5 um ", "(designed 0.63)"]),
+    ("stray_diff", {"clearance"}, "clearance", ["clearance 0.1 um ", "(designed 0.63)"]),
     ("short", {"supply"}, "supply", ["ring labels B, D1", "shorted to D1"]),
 ])
 def test_planted_fault_caught(tmp_path, case, topics, topic, words):
@@ -141,7 +142,7 @@ def test_dummies_not_asked(tmp_path):
 # Spacing limit and least clearance
 @pytest.mark.parametrize("case, status", [("at_spacing", "pass"), ("under_spacing", "miss")])
 def test_spacing_limit(tmp_path, case, status):
-    # The ring's left side stands 0.63 um and 0.625 um from the diff, against 0.63 um listed
+    # The ring's left side stands 0.63 um and 0.629 um from the diff, against 0.63 um listed
     result = run(tmp_path, case)
     assert item(result, "clearance").status == status
     assert result.passed == (status == "pass")
@@ -302,6 +303,7 @@ def test_unreadable_region_file_refused(tmp_path, capsys):
     (dict(box=[6.6, 0.0, 0.0, 5.15]), "x0 < x1 and y0 < y1"),
     (dict(box=[0.0, 5.15, 6.6, 5.15]), "x0 < x1 and y0 < y1"),
     (dict(box=[0.0, 0.0, 6.6, 5.1505]), "off the 0.001 um database grid"),
+    (dict(box=[0.0, 0.0, 1e12, 5.15]), "beyond the reach of a GDS coordinate"),
     (dict(kind="P"), "kind 'P' is not p or n"),
     (dict(kind="x"), "kind 'x' is not p or n"),
     (dict(kind=1), "kind 1 is not p or n"),

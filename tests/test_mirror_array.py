@@ -5,7 +5,7 @@ from fractions import Fraction
 import pytest
 
 from curmulti import tech
-from curmulti.primitives import matrix, mirror_array, mos, unit_array
+from curmulti.primitives import matrix, mirror_array, unit_array
 from curmulti.primitives.params import ParameterError
 from tests import helpers
 
@@ -41,7 +41,7 @@ def test_past_limit_refused(device, tmp_path, changes, start, rule):
 @pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("changes", [
     dict(w=0.42, l=0.15, fingers=1), dict(w=14.305, fingers=1), dict(w=28.61, fingers=2),
-    dict(pattern="AB"), dict(pattern="AB/BA"), dict(pattern="AABACAA"),
+    dict(pattern="ABBA"), dict(pattern="AB/BA"), dict(pattern="AABACAA"),
 ])
 def test_inside_limit_accepted(device, tmp_path, changes):
     accepted(device, tmp_path, **changes)
@@ -55,6 +55,12 @@ def test_inside_limit_accepted(device, tmp_path, changes):
 def test_off_centroid_refused(tmp_path, pattern, group):
     message = refused("nfet_01v8", tmp_path, pattern=pattern)
     assert message.startswith(f"pattern: group {group} ") and "common centroid" in message
+
+
+@pytest.mark.parametrize("pattern", ["AB", "A/B", "ABC", "AB/CD"])
+def test_lone_units_only_refused(tmp_path, pattern):
+    message = refused("nfet_01v8", tmp_path, pattern=pattern)
+    assert message.startswith("pattern:") and "no group of two or more units" in message
 
 
 def test_centroid_offsets_by_hand():
@@ -129,15 +135,15 @@ def test_cell_names_carry_parameters(tmp_path):
 
 
 def test_regions_written(tmp_path):
-    name = mirror_array.write("nfet_01v8", 0.42, 0.15, 1, "AB", outdir=str(tmp_path))
+    name = mirror_array.write("nfet_01v8", 0.42, 0.15, 1, "ABBA", outdir=str(tmp_path))
     text = (tmp_path / "regions" / f"{name}.toml").read_text()
     assert f'cell = "{name}"' in text and 'kind = "p"' in text and "dummies = true" in text
-    assert f"spacing = {(mos.IMPLANT + 505) / 1000:g}" in text
+    assert "spacing = 0.63\n" in text
 
 
 # Rows and dummies counted on the GDS against a hand count
 def test_units_on_gds(tmp_path):
-    # AB/BA with 2 fingers a unit: 2 rows of 2 units and 2 dummies, so 12 diffusions of 2 gates
+    # AB/BA with 2 fingers a unit: 2 rows of 2 units and 2 dummies, so 8 diffusions of 2 gates
     name = mirror_array.write("nfet_01v8", 4, 0.5, 2, "AB/BA", outdir=str(tmp_path))
     layout, _, region = helpers.read_cell(tmp_path, name)
     assert region("diff").count() == 8
@@ -152,7 +158,7 @@ def test_units_on_gds(tmp_path):
 def test_matrix_has_required_cells():
     rows = matrix.MIRRORS
     assert len(rows) >= 3
-    assert any(row[4] == "AB" for row in rows)
+    assert any(row[4] == "ABBA" for row in rows)
     assert any(len(set(row[4].replace("/", ""))) >= 4 for row in rows)
     assert {row[0] for row in rows if row[4] == matrix.DESIGN_PATTERN} == set(DEVICES)
-    assert ("nfet_01v8", 0.42, 0.15, 1, "AB") in rows
+    assert ("nfet_01v8", 0.42, 0.15, 1, "ABBA") in rows

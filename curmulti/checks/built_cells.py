@@ -11,18 +11,36 @@ from curmulti.checks import guard_rings
 
 
 def has_ring(path):
-    """Tell whether a GDS holds a tap polygon with a hole, that is a ring.
+    """Tell whether a GDS holds a ring, closed or open.
 
-    Raise CheckError when the file can't be read.
+    A closed ring is a tap polygon with a hole. An open one shows as tap on all four sides of
+    the devices, within the check's search margin. Raise CheckError when the file can't be
+    read.
     """
     layout = kdb.Layout()
     try:
         layout.read(path)
     except RuntimeError as error:
         raise guard_rings.CheckError(f"{path}: not a readable GDS ({error})") from error
+    margin = round(guard_rings.SEARCH_MARGIN_UM / layout.dbu)
     for top in layout.top_cells():
-        taps = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["tap"]))).merged()
+        def region(key):
+            return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[key]))).merged()
+        taps = region("tap")
         if any(polygon.holes() for polygon in taps.each()):
+            return True
+
+        # Look for tap on every side of the diffusion, or of the poly where there is none
+        devices = region("diff") if not region("diff").is_empty() else region("poly")
+        if devices.is_empty():
+            continue
+        box = devices.bbox()
+        outside = taps - kdb.Region(box)
+        windows = [kdb.Box(box.left - margin, box.bottom, box.left, box.top),
+                   kdb.Box(box.left, box.bottom - margin, box.right, box.bottom),
+                   kdb.Box(box.right, box.bottom, box.right + margin, box.top),
+                   kdb.Box(box.left, box.top, box.right, box.top + margin)]
+        if all(not (outside & kdb.Region(window)).is_empty() for window in windows):
             return True
     return False
 

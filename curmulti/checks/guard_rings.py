@@ -14,6 +14,9 @@ from curmulti import tech
 # Reach of the search for the pieces of a ring that is not closed, um
 SEARCH_MARGIN_UM = 10.0
 
+# Largest coordinate a GDS holds, in database units
+COORDINATE_LIMIT = 2 ** 31 - 1
+
 KEYS = ("cell", "name", "box", "kind", "supply", "spacing", "dummies")
 
 # Ring kinds: name, own implant, other implant, and whether the ring sits in the n-well
@@ -242,6 +245,8 @@ def whole_units(value, dbu, what):
     whole = round(units)
     if abs(units - whole) > 1e-6:
         raise CheckError(f"{what} {value} um is off the {dbu:g} um database grid")
+    if abs(whole) > COORDINATE_LIMIT:
+        raise CheckError(f"{what} {value} um is beyond the reach of a GDS coordinate")
     return whole
 
 
@@ -316,14 +321,15 @@ def um(value):
 # Judgement
 
 def rings_around(shapes, diffs):
-    """Return every tap polygon with a hole that holds all the diffs, with that hole's area."""
+    """Return every tap polygon with a hole that holds all the diffs, with that hole's area
+    and the hole itself."""
     extent = diffs.bbox()
     found = []
     for polygon in shapes["tap"].each():
         for index in range(polygon.holes()):
             hole = kdb.Polygon(list(polygon.each_point_hole(index)))
             if extent.inside(hole.bbox()) and (diffs - kdb.Region(hole)).is_empty():
-                found.append((polygon, hole.area()))
+                found.append((polygon, hole.area(), hole))
     return found
 
 
@@ -471,13 +477,13 @@ def judge(shapes, spec, echo):
         return result
 
     # Prefer a ring of the right implant, then the innermost
-    judged = [(bool(implant_misses(shapes, polygon, spec.kind)), area, polygon)
-              for polygon, area in candidates]
-    _, _, ring = min(judged, key=lambda entry: entry[:2])
+    judged = [(bool(implant_misses(shapes, polygon, spec.kind)), area, polygon, hole)
+              for polygon, area, hole in candidates]
+    _, _, ring, hole = min(judged, key=lambda entry: entry[:2])
     result.ring = "closed"
     add("ring", "pass", f"ring closed around {diffs.count()} diff islands")
 
-    # Implant and well
+    # Judge the implant and well
     name, implant, other, in_well = KINDS[spec.kind]
     misses = implant_misses(shapes, ring, spec.kind)
     placement = "inside nwell" if in_well else "outside nwell"
@@ -486,7 +492,7 @@ def judge(shapes, spec, echo):
     else:
         add("implant", "pass", f"{name} ring under {implant}, clear of {other}, {placement}")
 
-    # Supply
+    # Trace the ring's net to its labels
     reached = net_of(shapes, ring)
     result.labels = labels_on(shapes, reached)
     shorts = [label for label in result.labels if label != spec.supply]
@@ -497,13 +503,16 @@ def judge(shapes, spec, echo):
         text += f" (shorted to {', '.join(shorts)})"
     add("supply", verdict(spec.supply in result.labels and not shorts), text)
 
-    # Clearance, compared squared and exactly so that a clearance equal to the spacing passes
-    result.distance2 = least_distance2(ring, diffs)
+    # Measure the clearance to every diff in the ring, not only the listed box's. The squares
+    # are compared exactly, so that a clearance equal to the spacing passes.
+    enclosed = shapes["diff"].overlapping(kdb.Region(hole))
+    result.distance2 = least_distance2(ring, enclosed)
     result.clearance_um = math.sqrt(result.distance2) * dbu
     add("clearance", verdict(result.distance2 >= spec.spacing ** 2),
-        f"clearance {um(result.clearance_um)} um (designed {spec.spacing_um:g})")
+        f"clearance {um(result.clearance_um)} um to {enclosed.count()} diff islands in the "
+        f"ring (designed {spec.spacing_um:g})")
 
-    # Dummies at the ends of every row
+    # Look for dummies at the ends of every row
     if not spec.dummies:
         add("dummies", "not asked", "dummies")
         return result
@@ -586,14 +595,6 @@ def summary(result):
         lines = [f"least clearance: {result.least_region} {um(result.least_um)} um"]
     lines.append(f"guard rings: {len(result.regions)} regions, {len(result.misses)} misses")
     return lines
-
-
-def report(result, out=print):
-    """Print every item of a Result and its summary."""
-    for item in result.items:
-        out(item.line())
-    for line in summary(result):
-        out(line)
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """Size matrix of the primitives."""
 
-from curmulti.primitives import diff_pair, guard_ring, mim_cap, mirror_array, nfet, pfet, res_high_po
+from curmulti.primitives import (diff_pair, guard_ring, mim_cap, mirror_array, nfet, pfet,
+                                 res_high_po)
 
 # Module, W (um), L (um), fingers, multiplier
 MOS = [
@@ -49,14 +50,15 @@ RINGS = [
 ]
 
 # The design's mirror arrays: the reference unit R and the unit copy N beside the centre,
-# and the groups of 7, 8, 16 and 32 copies (A, B, C, D) on the centre, 4/2 units
+# and the groups of 7, 8, 16 and 32 copies (A, B, C, D) on the centre, in units of
+# W = 4 um and L = 2 um
 DESIGN_PATTERN = ("ADBDCDCADBDCD/CDDCDBDDCDBDC/DADCDRANDCDAD/"
                   "CDBDCDDBDCDDC/DCDBDACDCDBDA")
 
 # Device, unit W (um), unit L (um), fingers, pattern
 MIRRORS = [
-    ("nfet_01v8", 0.42, 0.15, 1, "AB"),
-    ("pfet_01v8", 0.42, 0.15, 1, "AB"),
+    ("nfet_01v8", 0.42, 0.15, 1, "ABBA"),
+    ("pfet_01v8", 0.42, 0.15, 1, "ABBA"),
     ("nfet_01v8", 14.305, 0.15, 1, "ABBA"),
     ("pfet_01v8", 4, 0.5, 2, "CDDDC/DBABD/CDDDC"),
     ("nfet_01v8", 4, 2, 1, DESIGN_PATTERN),

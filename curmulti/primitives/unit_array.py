@@ -101,10 +101,15 @@ def centroid_offsets(rows):
 def check_centroids(rows):
     """Refuse a pattern whose groups are not common-centroid.
 
-    A group of two or more units must have its centroid exactly on the array's. A single
-    unit can't always be, because only one unit can sit at the centre, so it may lie up to
-    one unit pitch away in each direction.
+    A group of two or more units must have its centroid exactly on the array's, and the
+    pattern must hold at least one such group. A group of one unit can't always be on it,
+    because only one unit can sit at the centre, so it may lie up to one unit pitch away in
+    each direction.
     """
+    units = "".join(rows)
+    if all(units.count(letter) == 1 for letter in set(units)):
+        raise ParameterError(f"pattern: {'/'.join(rows)!r} holds no group of two or more "
+                             f"units, so no group lies on the array's centroid (common centroid)")
     for letter, (right, up) in centroid_offsets(rows).items():
         units = "".join(rows).count(letter)
         allowed = 0 if units > 1 else 1
@@ -185,8 +190,7 @@ def draw_unit(drawing, plan, x0, y0, nets):
     drawing.box("poly", x0, y0 + finger + mos.BAR[0], x0 + plan.length, y0 + finger + mos.BAR[1])
     gate_low = y0 + finger + mos.GATE_CONTACT_LOW
     gate_high = gate_low + mos.CONTACT
-    bar_contacts = row(x0, x0 + plan.length, mos.CONTACT, mos.CONTACT_SPACE,
-                           mos.BAR_ENCLOSURE)
+    bar_contacts = row(x0, x0 + plan.length, mos.CONTACT, mos.CONTACT_SPACE, mos.BAR_ENCLOSURE)
     for x in bar_contacts:
         drawing.box("licon1", x, gate_low, x + mos.CONTACT, gate_high)
     bar_span = (bar_contacts[0], bar_contacts[-1] + mos.CONTACT)
@@ -270,14 +274,12 @@ def draw_core(name, plan, nets):
         bus_right = max(sources) + mos.CONTACT // 2 + mos.M1_SIDE
         drawing.box("met1", bus_left, y0 + mos.SOURCE_BUS[0], bus_right, y0 + mos.SOURCE_BUS[1])
 
-        # Stack via1 and via2 on the bus's left end
+        # Stack via1 and a met2 pad on the bus's left end, for the riser's via2
         stack = bus_left + VIA_M1_END + VIA // 2
         drawing.box("via", stack - VIA // 2, y0 + bus_y - VIA // 2,
                     stack + VIA // 2, y0 + bus_y + VIA // 2)
         drawing.box("met2", stack - STACK_PAD // 2, y0 + mos.SOURCE_BUS[0],
                     stack + STACK_PAD // 2, y0 + mos.SOURCE_BUS[1])
-        drawing.box("via2", stack - VIA2 // 2, y0 + bus_y - VIA2 // 2,
-                    stack + VIA2 // 2, y0 + bus_y + VIA2 // 2)
         stacks.append((stack, y0 + bus_y))
 
         # Cover the channels, and tie the body under the row
@@ -338,8 +340,8 @@ def draw(name, plan, nets):
 
 def write_array(device, name, w_nm, l_nm, fingers, rows, nets, generator, outdir):
     """Draw and write one array cell, its netlist and its guarded region."""
-    tracks = sorted({gate for _, gate in nets.values()}) + sorted({drain for drain, _ in
-                                                                    nets.values()})
+    gates = sorted({gate for _, gate in nets.values()})
+    tracks = gates + sorted({drain for drain, _ in nets.values()})
     plan = Plan(device, w_nm, l_nm, fingers, rows, tracks)
     drawing, guarded = draw(name, plan, nets)
     text = netlist(device, name, w_nm, l_nm, fingers, rows, nets, generator)

@@ -37,6 +37,9 @@ SUPPLY_IMPLANTS = {"p": "psdm", "n": "nsdm"}
 # right edge and top, nm
 STUB = (1400, 1500, -600)
 
+# Gap from a stray diff island to the ring's inner edge, nm
+STRAY_GAP = 100
+
 # Planted faults, each a change to the clean block
 CASES = {
     "clean_p": [dict()],
@@ -54,8 +57,9 @@ CASES = {
     "p_ring_in_well": [dict(well=True)],
     "short": [dict(short=True)],
     "at_spacing": [dict(clearance=630)],
-    "under_spacing": [dict(clearance=625)],
+    "under_spacing": [dict(clearance=629)],
     "stub": [dict(stub=True)],
+    "stray_diff": [dict(stray=True)],
     "two_rings": [dict(name="near", clearance=700),
                   dict(name="far", clearance=765, origin=(20000, 0))],
 }
@@ -203,7 +207,7 @@ def draw_short(pen, opening, rows):
 
 def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, ring="closed",
           implant=None, well=None, ends=None, stub=False, stripe=False, short=False,
-          hierarchy=False, origin=(0, 0)):
+          hierarchy=False, stray=False, origin=(0, 0)):
     """Draw one ringed block of device rows into the top cell and return its region entry."""
     ox, oy = origin
     right = (max(rows) - 1) * PITCH + LENGTH
@@ -247,6 +251,10 @@ def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, r
                      STUB[2] + IMPLANT)
     if short:
         draw_short(ring_pen, opening, rows)
+
+    # Leave a diff island with no gate inside the ring, outside the listed box
+    if stray:
+        ring_pen.box("diff", opening[2] - STRAY_GAP - 365, 0, opening[2] - STRAY_GAP, 400)
 
     box = (ox - 100, oy - 450, ox + right + 100, oy + top_edge + 650)
     return dict(cell=top.name, name=name, box=[value / 1000 for value in box], kind=kind,

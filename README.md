@@ -102,9 +102,9 @@ A mirror array is a grid of equal units of w, l and fingers that share one gate 
 | S | met3 riser over the left end of the rows |
 | B | met1 of the guard ring |
 
-Each row is drawn like a MOS cell with one copy a unit. Every unit has a gate bar of its own, its sources go down to the row's source bus, and its drains and gate go up in met1 to met2 tracks above the row, one track a net. The tracks of all rows meet their met3 riser on the right. A dummy unit stands at both ends of every row, with its gate, source and drain tied in met1 to the row's body tap, so LVS drops it as a shorted device. Every row has a tap stripe below it, joined in met1 to a two-row guard ring around the array: a P+ ring for nfet, and an N+ ring in an n-well that covers the whole array for pfet. The ring keeps the array's bounding box 0.505 um clear of its tap, which keeps the implants apart by psd.2 and every diffusion at least 0.63 um from the ring.
+Each row is drawn like a MOS cell with one copy a unit. Every unit has a gate bar of its own, its sources go down to the row's source bus, and its drains and gate go up in met1 to met2 tracks above the row, one track a net. The tracks of all rows meet their met3 riser on the right. A dummy unit stands at both ends of every row, with its gate, source and drain tied in met1 to the row's body tap. The netlist holds each dummy with every terminal on B, and LVS matches it like any other device. Every row has a tap stripe below it, joined in met1 to a two-row guard ring around the array: a P+ ring for nfet, and an N+ ring in an n-well that covers the whole array for pfet. The ring keeps the array's bounding box 0.505 um clear of its tap, which keeps the implants apart by psd.2 and every diffusion at least 0.63 um from the ring.
 
-The generator refuses a pattern that is not common-centroid. A group of two or more units must have its centroid exactly on the array's, and a single unit may lie at most one unit pitch off it in each direction, because only one unit can sit at the centre. The design's pattern puts A on the centre and R and N one pitch to either side of it.
+The generator refuses a pattern that is not common-centroid. A group of two or more units must have its centroid exactly on the array's, and the pattern must hold at least one such group (ABBA, not AB). A group of one unit may lie at most one unit pitch off the centre in each direction, because only one unit can sit there. The design's pattern puts A on the centre and R and N one pitch to either side of it.
 
 ```
 ADBDCDCADBDCD
@@ -137,7 +137,7 @@ The size matrix in curmulti/primitives/matrix.py sets the cells that are signed 
 | mim_cap | 4: a 1 um unit, 1 by 20 um units at the capm.6 limit, four 8 um units, and one 16 um unit of 0.52 pF |
 | res_high_po | 6: every width, the shortest body, one to four segments, one to three copies |
 | guard_ring | 3 of each kind: the tightest opening around the smallest MOS, 5 by 4 um with 2 rows, 20 by 15 um with 3 rows |
-| mirror_array | 6: a 1:1 mirror (AB) of the smallest unit of each type, the one-stripe finger limit, four groups in three rows, and the design's 65-unit array of 4/2 units for nfet and pfet |
+| mirror_array | 6: a 1:1 mirror (ABBA) of the smallest unit of each type, the one-stripe finger limit, four groups in three rows, and the design's 65-unit array of 4 um by 2 um units for nfet and pfet |
 | diff_pair | 4: the smallest unit in a row, 10/1 units crossed, four 4/0.5 units a side in a row, and the one-stripe finger limit crossed |
 
 The tests check each generator's limits, compare the drawn MIM area, resistor squares, ring opening and each mirror group's centroid with figures worked by hand, and compare `capacitance()` and `resistance()` with the kit's models in ngspice at 30 C.
@@ -166,16 +166,16 @@ Each region is one table of a TOML file.
 
 ```
 [[region]]
-cell = "mirn_w0p42_l0p15_f1_AB"
+cell = "mirn_w0p42_l0p15_f1_ABBA"
 name = "array"
-box = [0.505, 0.505, 6.23, 4.12]   # um, the devices to be guarded
+box = [0.505, 0.505, 8.21, 4.12]   # um, the devices to be guarded
 kind = "p"                         # p: P+ ring in the substrate, n: N+ ring in an n-well
 supply = "B"                       # label the ring must carry
 spacing = 0.63                     # designed clearance from the ring to the diffusion, um
 dummies = true                     # every row must end in a dummy at both ends
 ```
 
-The generators write these lists under build/regions. A mirror array or differential pair lists its rows with a spacing of 0.63 um and asks for dummies, and a ring cell lists its one device without them. `make check-layout` runs the check on every built cell that has a list, and fails a built cell whose GDS holds a ring but has no list. `make test` runs it first.
+The generators write these lists under build/regions. A mirror array or differential pair lists its rows with a spacing of 0.63 um and asks for dummies, and a ring cell lists its one device without them. `make check-layout` runs the check on every built cell that has a list, and fails a built cell that has no list but whose GDS holds a ring, either a tap polygon with a hole or tap on all four sides of its devices. `make test` runs it first.
 
 ## Layout of the repository
 
