@@ -4,9 +4,6 @@ import glob
 import os
 import sys
 
-import klayout.db as kdb
-
-from curmulti import tech
 from curmulti.checks import guard_rings
 
 
@@ -17,30 +14,17 @@ def has_ring(path):
     the devices, within the check's search margin. Raise CheckError when the file can't be
     read.
     """
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise guard_rings.CheckError(f"{path}: not a readable GDS ({error})") from error
-    margin = round(guard_rings.SEARCH_MARGIN_UM / layout.dbu)
+    layout = guard_rings.read_layout(path)
+    margin = guard_rings.whole_units(guard_rings.SEARCH_MARGIN_UM, layout.dbu, "search margin")
     for top in layout.top_cells():
-        def region(key):
-            return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[key]))).merged()
-        taps = region("tap")
-        if any(polygon.holes() for polygon in taps.each()):
+        shapes = guard_rings.Shapes(layout, top)
+        if any(polygon.holes() for polygon in shapes["tap"].each()):
             return True
 
         # Look for tap on every side of the diffusion, or of the poly where there is none
-        devices = region("diff") if not region("diff").is_empty() else region("poly")
-        if devices.is_empty():
-            continue
-        box = devices.bbox()
-        outside = taps - kdb.Region(box)
-        windows = [kdb.Box(box.left - margin, box.bottom, box.left, box.top),
-                   kdb.Box(box.left, box.bottom - margin, box.right, box.bottom),
-                   kdb.Box(box.right, box.bottom, box.right + margin, box.top),
-                   kdb.Box(box.left, box.top, box.right, box.top + margin)]
-        if all(not (outside & kdb.Region(window)).is_empty() for window in windows):
+        devices = shapes["diff"] if not shapes["diff"].is_empty() else shapes["poly"]
+        if not devices.is_empty() and len(guard_rings.sides_with_tap(
+                shapes, devices.bbox(), margin)) == 4:
             return True
     return False
 

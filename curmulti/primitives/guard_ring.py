@@ -39,6 +39,10 @@ INNER_MIN = 2 * IMPLANT + tech.nm("psd.2")
 # never stand closer than their spacing
 DEVICE_CLEARANCE = IMPLANT + tech.nm("psd.2")
 
+# Least clearance from the ring's tap to a diffusion inside, which the device's implant
+# enclosure adds to the above
+DIFF_CLEARANCE = IMPLANT + DEVICE_CLEARANCE
+
 
 def check(kind, width, length, rows):
     """Check the parameters and return them in nm and counts."""
@@ -153,6 +157,19 @@ def least_opening(kind):
     return opening(core.cell.bbox())
 
 
+def enclose(kind, name, core, width_nm, length_nm, rows, port=None, keep=()):
+    """Draw a ring of the given opening with a core Drawing centred in it, on the grid.
+
+    Return the Drawing, the core's shift and the core's bounding box where it now lies.
+    """
+    box = core.cell.bbox()
+    dx = snap_down((width_nm - box.width()) // 2) - box.left
+    dy = snap_down((length_nm - box.height()) // 2) - box.bottom
+    drawing = draw(kind, name, width_nm, length_nm, rows, port)
+    drawing.merge(core, dx, dy, keep=keep)
+    return drawing, (dx, dy), (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+
+
 def write_around(kind, width=None, length=None, rows=None, outdir="build"):
     """Write the ring around the smallest MOS primitive of its type and return the cell name.
 
@@ -167,13 +184,10 @@ def write_around(kind, width=None, length=None, rows=None, outdir="build"):
             raise ParameterError(f"{label}: {room / 1000:g} um is under the {least / 1000:g} um "
                                  f"that {inside} needs inside the ring (psd.2)")
 
-    # Centre the device in the opening, on the grid
-    dx = snap_down((width_nm - box.width()) // 2) - box.left
-    dy = snap_down((length_nm - box.height()) // 2) - box.bottom
-    ring = cell_name(kind, width_nm, length_nm, rows)
-    name = f"{ring}_{inside}"
-    drawing = draw(kind, name, width_nm, length_nm, rows)
-    drawing.merge(core, dx, dy, keep=("D", "G", "S"))
+    # Centre the device in the opening
+    name = f"{cell_name(kind, width_nm, length_nm, rows)}_{inside}"
+    drawing, _, guarded = enclose(kind, name, core, width_nm, length_nm, rows,
+                                  keep=("D", "G", "S"))
 
     # Write the device with its body on the ring's supply
     port, device = KINDS[kind][2:]
@@ -184,8 +198,7 @@ def write_around(kind, width=None, length=None, rows=None, outdir="build"):
     save(drawing, text, outdir)
 
     # List the device as guarded; a lone test device has no dummies
-    guarded = (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
     write_regions(outdir, name, "curmulti.primitives.guard_ring", [dict(
         name="device", box=guarded, kind=kind, supply=port,
-        spacing=IMPLANT + DEVICE_CLEARANCE, dummies=False)])
+        spacing=DIFF_CLEARANCE, dummies=False)])
     return name

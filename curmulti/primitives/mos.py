@@ -124,49 +124,65 @@ def netlist(device, name, w_nm, l_nm, fingers, multiplier):
             + ".ends\n")
 
 
-def draw(device, name, w_nm, l_nm, fingers, multiplier):
-    """Draw the cell and return its Drawing."""
-    pmos = device.startswith("pfet")
-    finger = w_nm // fingers
-    drawing = Drawing(name)
-    pitch = l_nm + INNER
-    copy_length = 2 * OUTER + fingers * l_nm + (fingers - 1) * INNER
-    row_end = multiplier * copy_length + (multiplier - 1) * COPY_SPACE
+def copy_length(l_nm, fingers):
+    """Return the diffusion length of one copy of fingers gates, in nm."""
+    return 2 * OUTER + fingers * l_nm + (fingers - 1) * INNER
 
-    # Place the gates and contact columns of each copy
-    columns, gates = [], []
-    for copy in range(multiplier):
-        x0 = copy * (copy_length + COPY_SPACE)
-        drawing.box("diff", x0, 0, x0 + copy_length, finger)
-        for index in range(fingers):
-            gates.append(x0 + OUTER + index * pitch)
-        for column in range(fingers + 1):
-            if column == 0:
-                centre = x0 + OUTER - GATE_TO_CONTACT - CONTACT // 2
-            else:
-                centre = x0 + OUTER + column * pitch - INNER + GATE_TO_CONTACT + CONTACT // 2
-            columns.append((centre, column % 2 == 0))
-    sources = [centre for centre, source in columns if source]
-    drains = [centre for centre, source in columns if not source]
 
-    # Contact the sources and drains
-    contacts = row(0, finger, CONTACT, CONTACT_SPACE, DIFF_ENCLOSURE)
+def gate_lefts(x0, l_nm, fingers):
+    """Return the left edges of a copy's gates, the copy's diffusion starting at x0."""
+    return [x0 + OUTER + index * (l_nm + INNER) for index in range(fingers)]
+
+
+def column_centres(x0, l_nm, fingers):
+    """Return the centres of a copy's contact columns, sources at even places."""
+    first = x0 + OUTER - GATE_TO_CONTACT - CONTACT // 2
+    return [first + index * (l_nm + INNER) for index in range(fingers + 1)]
+
+
+def contact_columns(drawing, centres, low, finger):
+    """Contact a diffusion from low up in licon, li and mcon at each column centre.
+
+    Return the lowest and highest edge that a met1 strip needs to cover the mcons.
+    """
+    contacts = row(low, low + finger, CONTACT, CONTACT_SPACE, DIFF_ENCLOSURE)
     span = (contacts[0], contacts[-1] + CONTACT)
     mcons = row(span[0], span[1], MCON, MCON_SPACE, 0)
-    for centre, source in columns:
+    for centre in centres:
         left = centre - CONTACT // 2
         for y in contacts:
             drawing.box("licon1", left, y, left + CONTACT, y + CONTACT)
         drawing.box("li1", left, span[0] - LI_EXTENSION, left + CONTACT, span[1] + LI_EXTENSION)
         for y in mcons:
             drawing.box("mcon", left, y, left + MCON, y + MCON)
-        strip_low = mcons[0] - M1_END
-        strip_high = mcons[-1] + MCON + M1_END
-        if source:
-            strip_low = SOURCE_BUS[0]
-        else:
-            strip_high = finger + DRAIN_BUS_LOW + BUS_WIDTH
-        drawing.box("met1", left - M1_SIDE, strip_low, left + CONTACT + M1_SIDE, strip_high)
+    return mcons[0] - M1_END, mcons[-1] + MCON + M1_END
+
+
+def draw(device, name, w_nm, l_nm, fingers, multiplier):
+    """Draw the cell and return its Drawing."""
+    pmos = device.startswith("pfet")
+    finger = w_nm // fingers
+    drawing = Drawing(name)
+    length = copy_length(l_nm, fingers)
+    row_end = multiplier * length + (multiplier - 1) * COPY_SPACE
+
+    # Place the gates and contact columns of each copy
+    columns, gates = [], []
+    for copy in range(multiplier):
+        x0 = copy * (length + COPY_SPACE)
+        drawing.box("diff", x0, 0, x0 + length, finger)
+        gates += gate_lefts(x0, l_nm, fingers)
+        columns += [(centre, index % 2 == 0)
+                    for index, centre in enumerate(column_centres(x0, l_nm, fingers))]
+    sources = [centre for centre, source in columns if source]
+    drains = [centre for centre, source in columns if not source]
+
+    # Contact the sources and drains
+    low, high = contact_columns(drawing, [centre for centre, _ in columns], 0, finger)
+    for centre, source in columns:
+        left = centre - CONTACT // 2
+        bottom, top = (SOURCE_BUS[0], high) if source else (low, finger + DRAIN_BUS_LOW + BUS_WIDTH)
+        drawing.box("met1", left - M1_SIDE, bottom, left + CONTACT + M1_SIDE, top)
 
     # Join the sources below the row and the drains above it
     source_bus = drawing.box("met1", min(sources) - CONTACT // 2 - M1_SIDE, SOURCE_BUS[0],

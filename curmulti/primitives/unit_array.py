@@ -8,9 +8,8 @@ from curmulti.primitives import guard_ring, mos, params
 from curmulti.primitives.layout import Drawing, ceil_div, row, save, snap_up, write_regions
 from curmulti.primitives.params import ParameterError
 
-# Ring around every array, and the least clearance it keeps from the diffusion, nm
+# Contact rows of the ring around every array
 RING_ROWS = 2
-RING_CLEARANCE = mos.IMPLANT + guard_ring.DEVICE_CLEARANCE
 
 # Via1 on the columns, nm
 VIA = tech.nm("via.1a")
@@ -48,7 +47,7 @@ class Plan:
         self.finger = w_nm // fingers
         self.rows = rows
         self.tracks = tracks
-        self.length = 2 * mos.OUTER + fingers * l_nm + (fingers - 1) * mos.INNER
+        self.length = mos.copy_length(l_nm, fingers)
         self.unit_pitch = self.length + mos.COPY_SPACE
         self.units = len(rows[0]) + 2
         self.row_end = self.units * self.length + (self.units - 1) * mos.COPY_SPACE
@@ -59,12 +58,6 @@ class Plan:
         next_tap = max(self.finger + mos.TOP_TAP_LOW,
                        pad_top + mos.M1_SPACE - mos.TAP_METAL[0])
         self.row_pitch = next_tap - mos.TAP[0]
-
-    def columns(self, x0):
-        """Return the centres of a unit's contact columns, sources at even places."""
-        pitch = self.l_nm + mos.INNER
-        first = x0 + mos.OUTER - mos.GATE_TO_CONTACT - mos.CONTACT // 2
-        return [first + index * pitch for index in range(self.fingers + 1)]
 
     def track_low(self, net):
         return self.finger + TRACK_LOW + self.tracks.index(net) * TRACK_PITCH
@@ -106,12 +99,12 @@ def check_centroids(rows):
     because only one unit can sit at the centre, so it may lie up to one unit pitch away in
     each direction.
     """
-    units = "".join(rows)
-    if all(units.count(letter) == 1 for letter in set(units)):
+    counts = {letter: "".join(rows).count(letter) for letter in set("".join(rows))}
+    if max(counts.values()) == 1:
         raise ParameterError(f"pattern: {'/'.join(rows)!r} holds no group of two or more "
                              f"units, so no group lies on the array's centroid (common centroid)")
     for letter, (right, up) in centroid_offsets(rows).items():
-        units = "".join(rows).count(letter)
+        units = counts[letter]
         allowed = 0 if units > 1 else 1
         if abs(right) > allowed or abs(up) > allowed:
             raise ParameterError(f"pattern: group {letter} of {units} units has its centroid "
@@ -135,10 +128,15 @@ def unit_name(device, prefix, w_nm, l_nm, fingers):
             f"_f{fingers}")
 
 
+def drains_and_gates(nets):
+    """Return the drain nets and the gate nets, each sorted."""
+    return (sorted({drain for drain, _ in nets.values()}),
+            sorted({gate for _, gate in nets.values()}))
+
+
 def ports(nets):
     """Return the ports: drains, gates, the source and the body."""
-    drains = sorted({drain for drain, _ in nets.values()})
-    gates = sorted({gate for _, gate in nets.values()})
+    drains, gates = drains_and_gates(nets)
     return drains + gates + ["S", "B"]
 
 
@@ -179,13 +177,12 @@ def draw_unit(drawing, plan, x0, y0, nets):
     its gate contacts.
     """
     finger = plan.finger
-    columns = plan.columns(x0)
+    columns = mos.column_centres(x0, plan.l_nm, plan.fingers)
     strip_side = mos.CONTACT // 2 + mos.M1_SIDE
 
     # Draw the diffusion, gates and the unit's own gate bar
     drawing.box("diff", x0, y0, x0 + plan.length, y0 + finger)
-    for index in range(plan.fingers):
-        left = x0 + mos.OUTER + index * (plan.l_nm + mos.INNER)
+    for left in mos.gate_lefts(x0, plan.l_nm, plan.fingers):
         drawing.box("poly", left, y0 - mos.ENDCAP, left + plan.l_nm, y0 + finger + mos.BAR[0])
     drawing.box("poly", x0, y0 + finger + mos.BAR[0], x0 + plan.length, y0 + finger + mos.BAR[1])
     gate_low = y0 + finger + mos.GATE_CONTACT_LOW
@@ -202,19 +199,7 @@ def draw_unit(drawing, plan, x0, y0, nets):
     drawing.box("mcon", first_column, gate_low, first_column + mos.MCON, gate_high)
 
     # Contact the sources and drains
-    contacts = row(y0, y0 + finger, mos.CONTACT, mos.CONTACT_SPACE, mos.DIFF_ENCLOSURE)
-    span = (contacts[0], contacts[-1] + mos.CONTACT)
-    mcons = row(span[0], span[1], mos.MCON, mos.MCON_SPACE, 0)
-    for centre in columns:
-        left = centre - mos.CONTACT // 2
-        for y in contacts:
-            drawing.box("licon1", left, y, left + mos.CONTACT, y + mos.CONTACT)
-        drawing.box("li1", left, span[0] - mos.LI_EXTENSION, left + mos.CONTACT,
-                    span[1] + mos.LI_EXTENSION)
-        for y in mcons:
-            drawing.box("mcon", left, y, left + mos.MCON, y + mos.MCON)
-    strip_low = mcons[0] - mos.M1_END
-    strip_high = mcons[-1] + mos.MCON + mos.M1_END
+    strip_low, strip_high = mos.contact_columns(drawing, columns, y0, finger)
 
     # Tie a dummy's columns down to the tap stripe and its gate to the first column
     if nets is None:
@@ -269,7 +254,8 @@ def draw_core(name, plan, nets):
                     spans[-1][1] + mos.NPC_ENCLOSURE, gate_low + mos.CONTACT + mos.NPC_ENCLOSURE)
 
         # Join the sources in a bus that reaches left almost to the dummy
-        dummy_strip = plan.columns(0)[-1] + mos.CONTACT // 2 + mos.M1_SIDE
+        dummy_strip = mos.column_centres(0, plan.l_nm, plan.fingers)[-1] + mos.CONTACT // 2 \
+            + mos.M1_SIDE
         bus_left = dummy_strip + mos.M1_SPACE
         bus_right = max(sources) + mos.CONTACT // 2 + mos.M1_SIDE
         drawing.box("met1", bus_left, y0 + mos.SOURCE_BUS[0], bus_right, y0 + mos.SOURCE_BUS[1])
@@ -321,32 +307,27 @@ def riser(drawing, spots):
 def draw(name, plan, nets):
     """Draw the array inside its guard ring and return the Drawing and the guarded box."""
     core, taps = draw_core(name, plan, nets)
-    box = core.cell.bbox()
-    width, length = guard_ring.opening(box)
+    width, length = guard_ring.opening(core.cell.bbox())
     kind = "n" if plan.pmos else "p"
-    drawing = guard_ring.draw(kind, name, width, length, RING_ROWS, port="B")
-    dx = guard_ring.DEVICE_CLEARANCE - box.left
-    dy = guard_ring.DEVICE_CLEARANCE - box.bottom
-    drawing.merge(core, dx, dy, keep=ports(nets))
+    drawing, (dx, dy), guarded = guard_ring.enclose(kind, name, core, width, length, RING_ROWS,
+                                                    port="B", keep=ports(nets))
 
     # Join each row's tap stripe to the ring in met1
     band = guard_ring.band(RING_ROWS)
     for x0, y0, x1, y1 in taps:
         drawing.box("met1", -band, y0 + dy, x0 + dx, y1 + dy)
         drawing.box("met1", x1 + dx, y0 + dy, width + band, y1 + dy)
-    guarded = (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
     return drawing, guarded
 
 
 def write_array(device, name, w_nm, l_nm, fingers, rows, nets, generator, outdir):
     """Draw and write one array cell, its netlist and its guarded region."""
-    gates = sorted({gate for _, gate in nets.values()})
-    tracks = gates + sorted({drain for drain, _ in nets.values()})
-    plan = Plan(device, w_nm, l_nm, fingers, rows, tracks)
+    drains, gates = drains_and_gates(nets)
+    plan = Plan(device, w_nm, l_nm, fingers, rows, gates + drains)
     drawing, guarded = draw(name, plan, nets)
     text = netlist(device, name, w_nm, l_nm, fingers, rows, nets, generator)
     save(drawing, text, outdir)
     write_regions(outdir, name, generator, [dict(
         name="array", box=guarded, kind="n" if plan.pmos else "p", supply="B",
-        spacing=RING_CLEARANCE, dummies=True)])
+        spacing=guard_ring.DIFF_CLEARANCE, dummies=True)])
     return name
