@@ -87,7 +87,10 @@ RULES = {
     "m3.6": 0.24,          # m3 area, um2
     "via3.1": 0.2,
     "via3.2": 0.2,
+    "via3.4": 0.06,        # m3 enclosure of via3
+    "via3.5": 0.09,        # m3 enclosure of via3, one direction
     "m4.3": 0.065,         # m4 enclosure of via3
+    "m4.4a": 0.24,         # m4 area, um2
     "capm.1": 1.0,
     "capm.2a": 0.84,
     "capm.3": 0.14,        # m3 enclosure of capm
@@ -111,9 +114,10 @@ RULES = {
     "LU.3": 14.915,        # p-diff to n-tap contact
 }
 
-# Model bins of nfet_01v8 and pfet_01v8, in um
+# Model bins of nfet_01v8 and pfet_01v8 in the kit's combined library, in um. No bin of
+# either device holds a length past 20.2 um, so ngspice finds no model for it.
 MODEL_LIMITS = {
-    "model.lmax": 100.0,
+    "model.lmax": 20.2,
     "model.wmax": 100.0,
 }
 

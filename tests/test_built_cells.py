@@ -4,6 +4,7 @@ import os
 
 import klayout.db as kdb
 
+from curmulti import build as builder
 from curmulti import tech
 from curmulti.checks import built_cells
 from curmulti.primitives import guard_ring, mirror_array, nfet
@@ -71,7 +72,7 @@ def test_garbled_layout_without_list_fails(tmp_path, capsys):
     assert "garbled: error:" in capsys.readouterr().out
 
 
-def test_spacing_just_past_drawn_fails(tmp_path):
+def test_spacing_just_past_drawn_fails(tmp_path, capsys):
     # The array's ring stands exactly 0.63 um from its diffusion; ask for 1 nm more
     names = build(tmp_path)
     path = tmp_path / "regions" / f"{names[0]}.toml"
@@ -79,6 +80,9 @@ def test_spacing_just_past_drawn_fails(tmp_path):
     assert "spacing = 0.63\n" in text
     path.write_text(text.replace("spacing = 0.63\n", "spacing = 0.631\n"))
     assert built_cells.run(str(tmp_path)) == 1
+    misses = [line for line in capsys.readouterr().out.splitlines() if line.endswith(": miss")]
+    assert misses == [f"{names[0]}/array: clearance 0.63 um to 6 diff islands in the ring "
+                      f"(designed 0.631): miss"]
 
 
 def test_untied_dummy_of_a_drawn_array_caught(tmp_path, capsys):
@@ -102,3 +106,30 @@ def test_untied_dummy_of_a_drawn_array_caught(tmp_path, capsys):
 
     assert built_cells.run(str(tmp_path)) == 1
     assert "left end at x" in capsys.readouterr().out
+
+
+def test_build_starts_from_empty_folders(tmp_path, capsys):
+    # Leave a stale cell from a generator that no longer writes it
+    for folder, suffix in (("gds", "gds"), ("netlist", "spice"), ("regions", "toml")):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / f"stale.{suffix}").write_text("stale\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "report.json").write_text("{}\n")
+    assert builder.main(["build", str(tmp_path)]) == 0
+    capsys.readouterr()
+    for folder in ("gds", "netlist", "regions"):
+        assert not list((tmp_path / folder).glob("stale.*")), f"stale file left in {folder}"
+    assert (tmp_path / "signoff" / "report.json").is_file()
+    assert built_cells.run(str(tmp_path)) == 0
+
+
+def test_cell_past_boolean_reach_fails(tmp_path, capsys):
+    # A cell out to 2^30 nm can't be searched for a ring, so it fails as unreadable
+    build(tmp_path)
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    top = layout.create_cell("far")
+    top.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(2 ** 30 - 1000, 0, 2 ** 30, 200))
+    layout.write(str(tmp_path / "gds" / "far.gds"))
+    assert built_cells.run(str(tmp_path)) == 1
+    assert "far: error:" in capsys.readouterr().out

@@ -36,6 +36,13 @@ def test_past_limit_refused(device, tmp_path, changes, start, rule):
     assert message.startswith(start) and rule in message
 
 
+@pytest.mark.parametrize("device, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+def test_finger_past_one_stripe_names_its_reach(device, rule, tmp_path):
+    message = refused(device, tmp_path, w=30)
+    assert message == (f"w: 30 um fingers are over the 14.305 um that {rule} allows "
+                       f"with one tap stripe a row")
+
+
 @pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("changes", [
     dict(w=0.42, l=0.15), dict(w=14.305), dict(multiplier=4), dict(form="cross"),

@@ -1,5 +1,7 @@
 """Guard ring primitive tests."""
 
+import os
+
 import klayout.db as kdb
 import pytest
 
@@ -12,18 +14,20 @@ GOOD = dict(width=5, length=4, rows=2)
 KINDS = ["p", "n"]
 
 
-def write(kind):
-    def call(**values):
-        return guard_ring.write(kind, **values)
-    return call
+def draw_bare(kind, folder, **values):
+    """Draw a bare ring and write its GDS under folder for the tests to read."""
+    name, drawing = guard_ring.bare(kind, **values)
+    drawing.write(os.path.join(str(folder), "gds", f"{name}.gds"))
+    return name
 
 
 def refused(kind, tmp_path, **changes):
-    return helpers.refused(write(kind), tmp_path, **dict(GOOD, **changes))
-
-
-def accepted(kind, tmp_path, **changes):
-    return helpers.accepted(write(kind), tmp_path, **dict(GOOD, **changes))
+    values = dict(GOOD, **changes)
+    with pytest.raises(ParameterError) as caught:
+        guard_ring.bare(kind, **values)
+    message = helpers.refused(helpers.bind(guard_ring.write_around, kind), tmp_path, **values)
+    assert message == str(caught.value)
+    return message
 
 
 # Limits: one value just past, one just inside
@@ -44,18 +48,23 @@ def test_past_limit_refused(kind, tmp_path, changes, start, rule):
     dict(width=0.63, length=0.63, rows=1), dict(rows=1), dict(rows=4),
 ])
 def test_inside_limit_accepted(kind, tmp_path, changes):
-    accepted(kind, tmp_path, **changes)
+    name = draw_bare(kind, tmp_path, **dict(GOOD, **changes))
+    assert (tmp_path / "gds" / f"{name}.gds").is_file()
 
 
-@pytest.mark.parametrize("kind", KINDS)
-def test_opening_past_device_refused(kind, tmp_path):
-    width, length = guard_ring.least_opening(kind)
-    for short, values in (("width", ((width - 5) / 1000, length / 1000)),
-                          ("length", (width / 1000, (length - 5) / 1000))):
+@pytest.mark.parametrize("kind, width, length", [("p", 2.505, 3.33), ("n", 2.615, 3.385)])
+def test_opening_past_device_refused(kind, width, length, tmp_path):
+    # nfet_w0p42_l0p15_f1_m1 spans 1.495 um: the 0.525 um gate pad, the 0.72 um diffusion
+    # (0.285 um either side of the 0.15 um gate) and the tap implant's 0.125 um at both ends. It stands 2.32 um tall, from the tap implant 1.025 um
+    # under the diffusion to the drain bus's top 0.875 um over its 0.42 um. The pfet's n-well
+    # adds 0.18 um instead of 0.125 um at the left, right and bottom: 1.605 um by 2.375 um.
+    # The ring keeps 0.505 um (psd.5a + psd.2) clear on every side.
+    assert (2.505, 3.33) == (1.495 + 2 * 0.505, 2.32 + 2 * 0.505)
+    for short, values in (("width", (width - 0.005, length)), ("length", (width, length - 0.005))):
         with pytest.raises(ParameterError, match=f"^{short}: .*psd.2"):
             guard_ring.write_around(kind, *values, 1, outdir=str(tmp_path))
         assert helpers.files_in(tmp_path) == []
-    name = guard_ring.write_around(kind, width / 1000, length / 1000, 1, outdir=str(tmp_path))
+    name = guard_ring.write_around(kind, width, length, 1, outdir=str(tmp_path))
     assert (tmp_path / "gds" / f"{name}.gds").is_file()
 
 
@@ -71,14 +80,23 @@ def test_garbled_refused(tmp_path, name, value):
 @pytest.mark.parametrize("kind", ["nokit", None, "P", ""])
 def test_unknown_kind_refused(tmp_path, kind):
     with pytest.raises(ParameterError, match="^kind:"):
-        guard_ring.write(kind, outdir=str(tmp_path), **GOOD)
+        guard_ring.write_around(kind, outdir=str(tmp_path), **GOOD)
     assert helpers.files_in(tmp_path) == []
 
 
 @pytest.mark.parametrize("missing", ["width", "length", "rows"])
 def test_missing_refused(tmp_path, missing):
     values = {name: value for name, value in GOOD.items() if name != missing}
-    assert helpers.refused(write("n"), tmp_path, **values) == f"{missing}: missing"
+    write = helpers.bind(guard_ring.write_around, "n")
+    assert helpers.refused(write, tmp_path, **values) == f"{missing}: missing"
+
+
+def test_bare_ring_is_never_written(tmp_path):
+    # A bare ring holds no device, so neither sign-off nor the layout check could pass it
+    name, drawing = guard_ring.bare("n", 5, 4, 1)
+    assert name == "ringn_w5p0_l4p0_r1" and drawing.name == name
+    assert not hasattr(guard_ring, "write")
+    assert helpers.files_in(tmp_path) == []
 
 
 # Drawn ring
@@ -87,7 +105,7 @@ def test_ring_closed_around_its_opening(kind, tmp_path):
     # ringK_w5p0_l4p0_r2: two rows of 0.17 um contacts at a 0.36 um pitch, 0.12 um of tap
     # outside them, so the band is 0.17 + 0.36 + 0.24 = 0.77 um wide. The opening encloses
     # 5 * 4 = 20 um2, and the tap covers 6.54 * 5.54 - 20 = 16.2316 um2.
-    name = guard_ring.write(kind, 5, 4, 2, outdir=str(tmp_path))
+    name = draw_bare(kind, tmp_path, width=5, length=4, rows=2)
     layout, top, region = helpers.read_cell(tmp_path, name)
     tap = region("tap")
     assert tap.count() == 1
@@ -107,7 +125,7 @@ def test_ring_closed_around_its_opening(kind, tmp_path):
 def test_contact_count_by_hand(tmp_path):
     # ringp_w5p0_l4p0_r1: each bar is 5.82 um long and holds 16 licons at a 0.34 um pitch
     # and 16 mcons at 0.36 um; each side holds 11 of each over the 4 um between the bars.
-    name = guard_ring.write("p", 5, 4, 1, outdir=str(tmp_path))
+    name = draw_bare("p", tmp_path, width=5, length=4, rows=1)
     _, _, region = helpers.read_cell(tmp_path, name)
     assert region("licon1").count() == 2 * 16 + 2 * 11
     assert region("mcon").count() == 2 * 16 + 2 * 11
@@ -115,7 +133,7 @@ def test_contact_count_by_hand(tmp_path):
 
 @pytest.mark.parametrize("kind, implant, well", [("p", "psdm", False), ("n", "nsdm", True)])
 def test_implant_and_well(kind, implant, well, tmp_path):
-    name = guard_ring.write(kind, 5, 4, 1, outdir=str(tmp_path))
+    name = draw_bare(kind, tmp_path, width=5, length=4, rows=1)
     _, _, region = helpers.read_cell(tmp_path, name)
     opening = kdb.Region(kdb.Box(0, 0, 5000, 4000))
     enclosure = tech.nm("psd.5a")
@@ -147,12 +165,6 @@ def test_ring_around_device(kind, port, device, tmp_path):
     text = (tmp_path / "netlist" / f"{name}.spice").read_text()
     assert f".subckt {name} D G S {port}" in text
     assert f"XM0 D G S {port} {device} w=0.42 l=0.15 nf=1 m=1" in text
-
-
-def test_bare_ring_netlist_holds_no_device(tmp_path):
-    name = guard_ring.write("n", 5, 4, 1, outdir=str(tmp_path))
-    lines = (tmp_path / "netlist" / f"{name}.spice").read_text().splitlines()
-    assert lines[1:] == [f".subckt {name} VDD", ".ends"]
 
 
 # Size matrix

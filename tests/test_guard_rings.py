@@ -83,6 +83,9 @@ def test_command_line(tmp_path):
     ("too_close", {"clearance"}, "clearance", ["clearance 0.5 um ", "(designed 0.63)"]),
     ("stray_diff", {"clearance"}, "clearance", ["clearance 0.1 um ", "(designed 0.63)"]),
     ("short", {"supply"}, "supply", ["ring labels B, D1", "shorted to D1"]),
+    ("untied_ring", {"supply"}, "supply", ["ring labels none", "(not tied to B)"]),
+    ("label_apart", {"supply"}, "supply", ["ring labels none", "(not tied to B)"]),
+    ("no_gate", {"devices", "dummies"}, "devices", ["0 gates on 7 diff islands"]),
 ])
 def test_planted_fault_caught(tmp_path, case, topics, topic, words):
     result = run(tmp_path, case)
@@ -137,6 +140,43 @@ def test_dummies_not_asked(tmp_path):
     assert result.passed
     assert item(result, "dummies").status == "not asked"
     assert result.regions[0].rows == []
+
+
+# Search for the pieces of an open ring
+@pytest.mark.parametrize("case, state, words", [
+    ("open_ring_in_reach", "not closed", "ring not closed, tap on all four sides within 10 um"),
+    ("open_ring_out_of_reach", "no ring", "no ring, tap on 3 of 4 sides within 10 um"),
+])
+def test_search_margin(tmp_path, case, state, words):
+    # The box's left edge is at x = -0.1 um, so its left window runs from -10.1 to -0.1 um.
+    # The ring's left side ends at x = -10.099 um, 1 nm into the window, or at -10.1 um,
+    # where it only touches the window. Tap that only touches gives an empty Region & and
+    # must not count as a side.
+    result = run(tmp_path, case)
+    assert result.regions[0].ring == state
+    assert item(result, "ring").text.startswith(words)
+    assert missed(result) == {"ring", "implant", "supply", "clearance", "dummies"}
+    assert exit_status(tmp_path, case) == 1
+
+
+# Choice between rings around the same devices
+@pytest.mark.parametrize("case, labels, implant, clearance", [
+    ("p_in_n_as_p", ["B"], "P+ ring under psdm, clear of nsdm, outside nwell", 0.765),
+    ("p_in_n_as_n", ["VDD"], "N+ ring under nsdm, clear of psdm, inside nwell", 2.0),
+    ("p_in_p", ["B"], "P+ ring under psdm, clear of nsdm, outside nwell", 0.765),
+])
+def test_ring_choice(tmp_path, case, labels, implant, clearance):
+    # A second ring stands 0.825 um outside the first, so its left side is 2.0 um from the
+    # diff against 0.765 um for the inner ring. The clearance shows which ring was judged.
+    # An N+ ring listed as n must be chosen over the inner P+ ring, and of two P+ rings
+    # the inner one.
+    result = run(tmp_path, case)
+    assert result.passed, [entry.line() for entry in result.misses]
+    region = result.regions[0]
+    assert region.labels == labels
+    assert item(result, "implant").text == implant
+    assert region.clearance_um == pytest.approx(clearance, abs=1e-9)
+    assert exit_status(tmp_path, case) == 0
 
 
 # Spacing limit and least clearance
@@ -214,6 +254,20 @@ def test_ring_net_matches_extraction(tmp_path, case):
 
 
 # Gates and devices outside the listed regions
+@pytest.mark.parametrize("case, status, words", [
+    ("gate_on_edge", "pass", "7 gates, all inside a listed region"),
+    ("gate_across_edge", "miss", "1 of 7 gates outside every listed region, at (5.95, 0.5) um"),
+])
+def test_gate_on_region_edge(tmp_path, case, status, words):
+    # The box's right edge lies on the right edge of row 1's last gate (x = 6.025 um), or
+    # 1 nm inside it
+    result = run(tmp_path, case)
+    gates = item(result, "gates")
+    assert (gates.status, gates.text) == (status, words)
+    assert {entry.topic for entry in result.misses} == ({"gates"} if status == "miss" else set())
+    assert exit_status(tmp_path, case) == (1 if status == "miss" else 0)
+
+
 def test_gate_outside_every_region(tmp_path):
     gds, regions, entries = guard_cases.write_case(tmp_path, "two_rings")
     guard_cases.write_regions(regions, entries[:1])
@@ -304,6 +358,8 @@ def test_unreadable_region_file_refused(tmp_path, capsys):
     (dict(box=[0.0, 5.15, 6.6, 5.15]), "x0 < x1 and y0 < y1"),
     (dict(box=[0.0, 0.0, 6.6, 5.1505]), "off the 0.001 um database grid"),
     (dict(box=[0.0, 0.0, 1e12, 5.15]), "beyond the reach of a GDS coordinate"),
+    (dict(box=[0.0, 0.0, 2147483.648, 5.15]), "beyond the reach of a GDS coordinate"),
+    (dict(box=[-2147483.648, 0.0, 6.6, 5.15]), "beyond the reach of a GDS coordinate"),
     (dict(kind="P"), "kind 'P' is not p or n"),
     (dict(kind="x"), "kind 'x' is not p or n"),
     (dict(kind=1), "kind 1 is not p or n"),
@@ -335,3 +391,53 @@ def test_duplicate_region_refused(tmp_path, capsys):
 def test_wrong_argument_count_refused(capsys):
     assert guard_rings.main([]) == 2
     assert capsys.readouterr().out.splitlines()[-1].startswith("guard rings: error:")
+
+
+# Reach of a GDS coordinate
+@pytest.mark.parametrize("value, units", [
+    (2147483.647, 2147483647), (-2147483.647, -2147483647), (2147483.648, None),
+    (-2147483.648, None),
+])
+def test_whole_units_reach(value, units):
+    print(f"whole_units: {value} um")
+    if units is None:
+        with pytest.raises(CheckError, match="beyond the reach of a GDS coordinate"):
+            guard_rings.whole_units(value, tech.DBU_UM, "box")
+    else:
+        assert guard_rings.whole_units(value, tech.DBU_UM, "box") == units
+
+
+@pytest.mark.parametrize("case", ["box_at_low_reach", "box_at_high_reach"])
+def test_box_at_reach_judged(tmp_path, case):
+    # KLayout's boolean operations fail or never return on a box that ends at the largest
+    # coordinate, so the check clips each box to its cell first
+    result = run(tmp_path, case)
+    assert result.passed, [entry.line() for entry in result.misses]
+    assert exit_status(tmp_path, case) == 0
+
+
+@pytest.mark.parametrize("edge, beyond", [(2 ** 30 - 1, False), (2 ** 30, True),
+                                          (-(2 ** 30 - 1), False), (-(2 ** 30), True)])
+def test_cell_past_boolean_reach(tmp_path, capsys, edge, beyond):
+    # Add a met1 strip that takes the clean cell out to the edge given, in database units
+    gds, regions, _ = guard_cases.write_case(tmp_path, "clean_p")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell("clean_p")
+    low, high = sorted((edge, edge - 1000 if edge > 0 else edge + 1000))
+    top.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(low, 20000, high, 20200))
+    layout.write(str(gds))
+    print(f"clean_p: met1 out to {edge} nm")
+    if beyond:
+        assert "beyond what the check's boolean operations take" in refused(gds, regions, capsys)
+    else:
+        assert guard_rings.check(gds, regions).passed
+
+
+def test_no_ring_at_reach(tmp_path):
+    # The box's left edge is at the lowest coordinate, so the search window left of it
+    # reaches past the coordinate range
+    result = run(tmp_path, "no_ring_at_reach")
+    assert result.regions[0].ring == "no ring"
+    assert item(result, "ring").text.startswith("no ring, tap on 0 of 4 sides")
+    assert exit_status(tmp_path, "no_ring_at_reach") == 1

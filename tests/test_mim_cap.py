@@ -125,9 +125,17 @@ def test_capacitance_by_hand(tmp_path):
     assert mim_cap.capacitance(16000, 16000, 1) > 500
 
 
-def test_capacitance_scales_with_units():
-    assert mim_cap.capacitance(8000, 8000, 4) == pytest.approx(4 * mim_cap.capacitance(8000, 8000, 1))
-    assert mim_cap.capacitance(8000, 4000, 1) == pytest.approx(mim_cap.capacitance(4000, 8000, 1))
+@pytest.mark.parametrize("w, l, multiplier, femtofarads", [
+    # Four 8 um units: 2 * 7.975^2 = 127.20 fF of area and 0.19 * 4 * 7.975 = 6.06 fF of
+    # perimeter each, 533.04 fF in all
+    (8000, 8000, 4, 533.04),
+    # One 8 um by 4 um unit, in both orders: 2 * 7.975 * 3.975 = 63.40 fF and
+    # 0.19 * 2 * 11.95 = 4.54 fF, 67.94 fF
+    (8000, 4000, 1, 67.94),
+    (4000, 8000, 1, 67.94),
+])
+def test_capacitance_of_units_by_hand(w, l, multiplier, femtofarads):
+    assert mim_cap.capacitance(w, l, multiplier) == pytest.approx(femtofarads, abs=0.01)
 
 
 # Size matrix

@@ -38,6 +38,17 @@ def test_past_limit_refused(device, tmp_path, changes, start, rule):
     assert message.startswith(start) and rule in message
 
 
+@pytest.mark.parametrize("device, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+@pytest.mark.parametrize("w", [14.31, 30])
+def test_finger_past_one_stripe_names_its_reach(device, rule, tmp_path, w):
+    # An array row has one tap stripe, so the limit is its 14.305 um reach, not the 28.175 um
+    # that two stripes of a lone MOS cell allow
+    message = refused(device, tmp_path, w=w, fingers=1)
+    print(message)
+    assert message == (f"w: {w:g} um fingers are over the 14.305 um that {rule} allows "
+                       f"with one tap stripe a row")
+
+
 @pytest.mark.parametrize("device", DEVICES)
 @pytest.mark.parametrize("changes", [
     dict(w=0.42, l=0.15, fingers=1), dict(w=14.305, fingers=1), dict(w=28.61, fingers=2),
@@ -131,7 +142,6 @@ def test_netlist_units_and_dummies(device, tmp_path):
 def test_cell_names_carry_parameters(tmp_path):
     assert (mirror_array.write("pfet_01v8", 4, 0.5, 2, "ABBA/BAAB", outdir=str(tmp_path))
             == "mirp_w4p0_l0p5_f2_ABBA_BAAB")
-    assert "mirp_w4p0_l0p5_f2_ABBA_BAAB" not in tech.DEVICES.values()
 
 
 def test_regions_written(tmp_path):

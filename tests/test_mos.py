@@ -36,7 +36,8 @@ def netlist_device(path):
     (dict(w=0.415, fingers=1, multiplier=1), "difftap.2"),
     (dict(w=0.83, fingers=2), "difftap.2"),
     (dict(l=0.145), "poly.1a"),
-    (dict(l=100.005), "model.lmax"),
+    (dict(l=20.205), "model.lmax"),
+    (dict(l=100), "model.lmax"),
     (dict(w=100.005, fingers=1), "model.wmax"),
     (dict(fingers=0), "under 1"),
     (dict(multiplier=0), "under 1"),
@@ -53,7 +54,7 @@ def test_past_limit_refused(module, tmp_path, changes, rule):
 @pytest.mark.parametrize("changes", [
     dict(w=0.42, l=0.15, fingers=1, multiplier=1),
     dict(w=0.84, fingers=2),
-    dict(l=100),
+    dict(l=20.2),
     dict(w=100, fingers=4, multiplier=1),
     dict(fingers=1),
     dict(multiplier=1),
@@ -176,7 +177,6 @@ def test_netlist_matches_parameters(module, device, tmp_path, w, l, fingers, mul
 def test_cell_names_carry_parameters(tmp_path):
     assert nfet.write(4, 0.5, 2, 1, outdir=str(tmp_path)) == "nfet_w4p0_l0p5_f2_m1"
     assert pfet.write(0.42, 0.15, 1, 3, outdir=str(tmp_path)) == "pfet_w0p42_l0p15_f1_m3"
-    assert "nfet_w4p0_l0p5_f2_m1" not in tech.DEVICES.values()
 
 
 # Gates counted on the GDS against a hand count

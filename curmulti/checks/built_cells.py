@@ -17,6 +17,7 @@ def has_ring(path):
     layout = guard_rings.read_layout(path)
     margin = guard_rings.whole_units(guard_rings.SEARCH_MARGIN_UM, layout.dbu, "search margin")
     for top in layout.top_cells():
+        guard_rings.within_reach(layout, top, path)
         shapes = guard_rings.Shapes(layout, top)
         if any(polygon.holes() for polygon in shapes["tap"].each()):
             return True

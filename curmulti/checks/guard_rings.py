@@ -17,6 +17,10 @@ SEARCH_MARGIN_UM = 10.0
 # Largest coordinate a GDS holds, in database units
 COORDINATE_LIMIT = 2 ** 31 - 1
 
+# KLayout's boolean operations fail or never return on coordinates past 2^30, so a cell must
+# lie within this reach, and every box is clipped to its cell before it is judged
+BOOLEAN_LIMIT = 2 ** 30 - 1
+
 KEYS = ("cell", "name", "box", "kind", "supply", "spacing", "dummies")
 
 # Ring kinds: name, own implant, other implant, and whether the ring sits in the n-well
@@ -350,8 +354,21 @@ def implant_misses(shapes, ring, kind):
     return misses
 
 
+def within_reach(layout, cell, path):
+    """Return the cell's extent, refusing a cell that KLayout's boolean operations can't take."""
+    extent = cell.bbox()
+    if not extent.empty() and max(abs(extent.left), abs(extent.bottom), abs(extent.right),
+                                  abs(extent.top)) > BOOLEAN_LIMIT:
+        raise CheckError(f"{path}: cell {cell.name!r} reaches past "
+                         f"{um(BOOLEAN_LIMIT * layout.dbu)} um from the origin, beyond what "
+                         f"the check's boolean operations take")
+    return extent
+
+
 def sides_with_tap(shapes, box, margin):
+    """Return the sides of a box with tap outside it that reaches within margin of it."""
     outside = shapes["tap"] - kdb.Region(box)
+    extent = shapes.cell.bbox()
     windows = {
         "left": kdb.Box(box.left - margin, box.bottom, box.left, box.top),
         "bottom": kdb.Box(box.left, box.bottom - margin, box.right, box.bottom),
@@ -359,7 +376,8 @@ def sides_with_tap(shapes, box, margin):
         "top": kdb.Box(box.left, box.top, box.right, box.top + margin),
     }
     return [side for side, window in windows.items()
-            if not (outside & kdb.Region(window)).is_empty()]
+            if not (window & extent).empty()
+            and not (outside & kdb.Region(window & extent)).is_empty()]
 
 
 def net_of(shapes, ring):
@@ -448,7 +466,7 @@ def judge(shapes, spec, echo):
         else:
             add("dummies", "not asked", "dummies")
 
-    # Find the region's devices
+    # Find the region's devices, the box clipped to its cell
     box = kdb.Region(spec.box)
     diffs = shapes["diff"].overlapping(box)
     gates = shapes["gate"] & diffs
@@ -569,9 +587,10 @@ def check(gds_path, regions_path, echo=None):
             cell = layout.cell(spec.cell)
             if cell is None:
                 raise CheckError(f"{gds_path}: no cell {spec.cell!r}")
+            within_reach(layout, cell, gds_path)
             shapes[spec.cell] = Shapes(layout, cell)
         corners = [whole_units(value, layout.dbu, f"{spec.where}: box") for value in spec.box_um]
-        spec.box = kdb.Box(*corners)
+        spec.box = kdb.Box(*corners) & shapes[spec.cell].cell.bbox()
         spec.spacing = whole_units(spec.spacing_um, layout.dbu, f"{spec.where}: spacing")
 
     regions = [judge(shapes[spec.cell], spec, echo) for spec in specs]

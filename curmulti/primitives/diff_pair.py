@@ -3,6 +3,8 @@
 from curmulti.primitives import params, unit_array
 from curmulti.primitives.params import ParameterError
 
+SIZES = "w, l, fingers, multiplier"
+
 NETS = {"A": ("DA", "GA"), "B": ("DB", "GB")}
 FORMS = ("row", "cross")
 
@@ -41,4 +43,4 @@ def write(device, w=None, l=None, fingers=None, multiplier=None, form=None, outd
     w_nm, l_nm, fingers, multiplier = check(device, w, l, fingers, multiplier, form)
     name = cell_name(device, w_nm, l_nm, fingers, multiplier, form)
     return unit_array.write_array(device, name, w_nm, l_nm, fingers, pattern(multiplier, form),
-                                  NETS, "curmulti.primitives.diff_pair", outdir)
+                                  NETS, "curmulti.primitives.diff_pair", SIZES, outdir)

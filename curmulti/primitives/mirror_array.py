@@ -3,6 +3,8 @@
 from curmulti.primitives import unit_array
 from curmulti.primitives.params import ParameterError
 
+SIZES = "w, l, fingers, pattern"
+
 
 def check(device, w, l, fingers, pattern):
     """Check the parameters and return them in nm, counts and pattern rows."""
@@ -32,4 +34,4 @@ def write(device, w=None, l=None, fingers=None, pattern=None, outdir="build"):
     w_nm, l_nm, fingers, rows = check(device, w, l, fingers, pattern)
     name = cell_name(device, w_nm, l_nm, fingers, rows)
     return unit_array.write_array(device, name, w_nm, l_nm, fingers, rows, nets(rows),
-                                  "curmulti.primitives.mirror_array", outdir)
+                                  "curmulti.primitives.mirror_array", SIZES, outdir)

@@ -40,14 +40,18 @@ def count(name, value):
     return int(value)
 
 
+def um(value_nm):
+    """Write a length in whole nm as um with every digit kept, such as 1000.005 or 4."""
+    if isinstance(value_nm, bool) or not isinstance(value_nm, numbers.Integral):
+        raise TypeError(f"{value_nm!r} is not a whole number of nm")
+    whole, part = divmod(abs(int(value_nm)), 1000)
+    text = f"{whole}.{part:03d}".rstrip("0").rstrip(".")
+    return f"-{text}" if value_nm < 0 else text
+
+
 def name_part(value_nm):
     """Write a length for a cell name, such as 4p0 for 4 um or 0p42 for 0.42 um."""
-    text = f"{value_nm / 1000:g}"
+    text = um(value_nm)
     if "." not in text:
         text += ".0"
     return text.replace(".", "p")
-
-
-def um(value_nm):
-    """Write a length in um for a netlist."""
-    return f"{value_nm / 1000:g}"

@@ -40,6 +40,15 @@ STUB = (1400, 1500, -600)
 # Gap from a stray diff island to the ring's inner edge, nm
 STRAY_GAP = 100
 
+# Gap from the ring to a second ring around it, nm. Its left side stands 2.0 um from the diff.
+OUTER_GAP = 825
+
+# Largest GDS coordinate, nm
+REACH = 2 ** 31 - 1
+
+# Last gate of row 1, nm
+LAST_GATE = ((ROWS[0] - 1) * PITCH + GATE[0], (ROWS[0] - 1) * PITCH + GATE[1])
+
 # Planted faults, each a change to the clean block
 CASES = {
     "clean_p": [dict()],
@@ -62,6 +71,19 @@ CASES = {
     "stray_diff": [dict(stray=True)],
     "two_rings": [dict(name="near", clearance=700),
                   dict(name="far", clearance=765, origin=(20000, 0))],
+    "untied_ring": [dict(label="none")],
+    "label_apart": [dict(label="apart")],
+    "p_in_n_as_p": [dict(outer="n")],
+    "p_in_n_as_n": [dict(outer="n", listed=dict(kind="n", supply="VDD", dummies=False))],
+    "p_in_p": [dict(outer="p")],
+    "no_gate": [dict(gates=False)],
+    "box_at_low_reach": [dict(box=(-REACH, -REACH, 6600, 5150))],
+    "box_at_high_reach": [dict(box=(-100, -450, REACH, REACH))],
+    "no_ring_at_reach": [dict(ring="none", box=(-REACH, -450, 6600, 5150))],
+    "open_ring_in_reach": [dict(ring="gap", clearance=10099)],
+    "open_ring_out_of_reach": [dict(ring="gap", clearance=10100)],
+    "gate_on_edge": [dict(box=(-100, -450, LAST_GATE[1], 5150))],
+    "gate_across_edge": [dict(box=(-100, -450, LAST_GATE[1] - 1, 5150))],
 }
 
 
@@ -92,28 +114,30 @@ def contact(pen, x0, y0):
     pen.box("met1", x0 - 30, y0 - 60, x0 + CUT + 30, y0 + CUT + 60)
 
 
-def island(pen, implant):
+def island(pen, implant, gate=True):
     """Draw one gate on its diff island, the gate contacted on a poly head above."""
     pen.box("diff", 0, 0, LENGTH, WIDTH)
     pen.box(implant, -IMPLANT, -IMPLANT, LENGTH + IMPLANT, WIDTH + IMPLANT)
+    contact(pen, 150, 415)
+    contact(pen, 780, 415)
+    if not gate:
+        return
     pen.box("poly", GATE[0], -130, GATE[1], 1300)
     pen.box("poly", 385, 1300, 715, 1630)
     pen.box("licon1", 465, 1380, 635, 1550)
     pen.box("li1", 385, 1300, 715, 1630)
     pen.box("mcon", 465, 1380, 635, 1550)
     pen.box("met1", *HEAD_METAL)
-    contact(pen, 150, 415)
-    contact(pen, 780, 415)
 
 
-def device_row(pen, roles, opening, number, implant):
+def device_row(pen, roles, opening, number, implant, gates=True):
     """Draw a row of islands, tie its dummies to the ring and wire the rest to their own nets.
 
     A role is "active", "left dummy" or "right dummy", and a dummy's role may end in
     "gate off" or "drain off" to leave its gate or its inner source or drain untied.
     """
     for index in range(len(roles)):
-        island(pen.moved(index * PITCH, 0), implant)
+        island(pen.moved(index * PITCH, 0), implant, gates)
 
     # Tie each dummy's source, drain and gate to the ring's met1 at pad and head height
     for index, role in enumerate(roles):
@@ -165,14 +189,21 @@ def grown(box, amount):
     return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
 
-def draw_ring(pen, opening, implant, well, supply, gap=None):
-    """Draw a tap ring around an opening, contacted and strapped in li1 and met1 all round."""
+def draw_ring(pen, opening, implant, well, supply, gap=None, label="ring"):
+    """Draw a tap ring around an opening, contacted and strapped in li1 and met1 all round.
+
+    The well is False, True for an n-well under the whole ring, or "band" for an n-well
+    under the tap alone. The supply label sits on the ring's met1, on a met1 pad below the
+    ring when label is "apart", and nowhere when it is "none".
+    """
     outer = grown(opening, BAND)
     frame(pen, "tap", outer, opening, gap)
     frame(pen, "li1", grown(outer, -40), grown(opening, 40))
     frame(pen, "met1", grown(outer, -60), grown(opening, 60))
     frame(pen, implant, grown(outer, IMPLANT), grown(opening, -IMPLANT))
-    if well:
+    if well == "band":
+        frame(pen, "nwell", grown(outer, WELL), grown(opening, -WELL))
+    elif well:
         pen.box("nwell", *grown(outer, WELL))
 
     # Place the cuts, the bottom and top rows holding the corners
@@ -188,7 +219,14 @@ def draw_ring(pen, opening, implant, well, supply, gap=None):
         pen.box("licon1", x, y, x + CUT, y + CUT)
         pen.box("mcon", x, y, x + CUT, y + CUT)
 
-    pen.label("met1", supply, (x0 + x1) // 2, (y0 + opening[1]) // 2)
+    # Label the ring, or a met1 pad clear of it
+    middle = (x0 + x1) // 2
+    if label == "ring":
+        pen.label("met1", supply, middle, (y0 + opening[1]) // 2)
+    elif label == "apart":
+        pen.box("met1", middle - 200, y0 - 1000, middle + 200, y0 - 600)
+        pen.label("met1", supply, middle, y0 - 800)
+    return outer
 
 
 def draw_short(pen, opening, rows):
@@ -207,8 +245,13 @@ def draw_short(pen, opening, rows):
 
 def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, ring="closed",
           implant=None, well=None, ends=None, stub=False, stripe=False, short=False,
-          hierarchy=False, stray=False, origin=(0, 0)):
-    """Draw one ringed block of device rows into the top cell and return its region entry."""
+          hierarchy=False, stray=False, origin=(0, 0), label="ring", outer=None, gates=True,
+          box=None, listed=None):
+    """Draw one ringed block of device rows into the top cell and return its region entry.
+
+    outer is the kind of a second ring drawn around the first, box the listed box in nm
+    from the origin, and listed a dict of entry values that replace the drawn ones.
+    """
     ox, oy = origin
     right = (max(rows) - 1) * PITCH + LENGTH
     top_edge = (len(rows) - 1) * ROW_PITCH + WIDTH
@@ -228,7 +271,8 @@ def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, r
             if row == index:
                 position = 0 if end == "left" else -1
                 roles[position] = "active" if fault == "active" else f"{roles[position]} {fault}"
-        device_row(pen.moved(0, index * ROW_PITCH), roles, opening, index + 1, device_implant)
+        device_row(pen.moved(0, index * ROW_PITCH), roles, opening, index + 1, device_implant,
+                   gates)
 
     # Add a body tap stripe between the rows, inside the region
     if stripe:
@@ -244,7 +288,11 @@ def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, r
     if ring != "none":
         middle = (opening[0] + opening[2]) // 2
         gap = (middle - 200, middle + 200) if ring == "gap" else None
-        draw_ring(ring_pen, opening, ring_implant, well, supply, gap)
+        ring_outer = draw_ring(ring_pen, opening, ring_implant, well, supply, gap, label)
+    if outer:
+        well = "band" if outer == "n" else False
+        draw_ring(ring_pen, grown(ring_outer, OUTER_GAP), SUPPLY_IMPLANTS[outer], well,
+                  SUPPLIES[outer])
     if stub:
         ring_pen.box("tap", STUB[0], opening[1], STUB[1], STUB[2])
         ring_pen.box(ring_implant, STUB[0] - IMPLANT, opening[1], STUB[1] + IMPLANT,
@@ -256,9 +304,13 @@ def block(layout, top, name="array", kind="p", rows=ROWS, clearance=CLEARANCE, r
     if stray:
         ring_pen.box("diff", opening[2] - STRAY_GAP - 365, 0, opening[2] - STRAY_GAP, 400)
 
-    box = (ox - 100, oy - 450, ox + right + 100, oy + top_edge + 650)
-    return dict(cell=top.name, name=name, box=[value / 1000 for value in box], kind=kind,
-                supply=supply, spacing=SPACING, dummies=True)
+    # List the box around the rows, or the one asked for
+    if box is None:
+        box = (-100, -450, right + 100, top_edge + 650)
+    box = (ox + box[0], oy + box[1], ox + box[2], oy + box[3])
+    entry = dict(cell=top.name, name=name, box=[value / 1000 for value in box], kind=kind,
+                 supply=supply, spacing=SPACING, dummies=True)
+    return dict(entry, **(listed or {}))
 
 
 def toml_value(value):

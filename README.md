@@ -19,7 +19,7 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 |---|---|
 | `make` | Builds every GDS and netlist, then runs `signoff run signoff/curmulti.toml` |
 | `make test` | Runs `make check-layout`, then the tests (pytest) |
-| `make build` | Writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, and build/regions/CELL.toml for every cell with a guard ring |
+| `make build` | Empties build/gds, build/netlist and build/regions, then writes CELL.gds and CELL.spice for every cell, and CELL.toml for every cell with a guard ring |
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
 | `make signoff` | Builds, then runs the sign-off |
 
@@ -29,7 +29,11 @@ CI runs `.ci/run`, which installs the package, runs `make test` and `make signof
 
 ## Primitives
 
-Each primitive is one module in curmulti/primitives that writes one cell for the given parameters, a GDS file and its reference SPICE netlist. The netlist is written from the parameters, never from the geometry. A parameter that breaks a rule stops the call with a message that names the parameter and the rule, and no file is written.
+Each primitive is one module in curmulti/primitives that writes one cell for the given parameters, a GDS file and its reference SPICE netlist. The netlist is written from the parameters, never from the geometry, and every length in names and netlists is written from whole nanometres with every digit kept. A parameter that breaks a rule stops the call with a message that names the parameter and the rule, and no file is written.
+
+Two limits hold for every cell, because the layout tools fail past them. No coordinate may lie more than 1073741.823 um from the origin (2^30 - 1 nm, where KLayout's boolean operations, and so the layout check, stop working), and a cell may hold at most 200,000 shapes. A cell past either is refused with a message that names the size parameters of its generator, such as "w, l, multiplier: the cell needs more than 200000 shapes".
+
+The drawing helpers in curmulti/primitives/layout.py are shared by every primitive and by the blocks that follow. `contact_stack()` draws a row of licon cuts with li, mcons and met1 over them, and `via_stack()` draws the vias from one metal up to another with a pad of each metal, sized for its enclosures and least area.
 
 | Module | Device | Parameters |
 |---|---|---|
@@ -60,7 +64,7 @@ The body is tied by a tap stripe under the row. Magic's latch-up checks (LU.2 fo
 | 14.31 um to 28.175 um | stripes below and above the row, strapped in met1 |
 | over 28.175 um | refused (LU.2 or LU.3); draw the device with more fingers |
 
-Cell names carry the parameters, such as nfet_w4p0_l0p5_f2_m1. The limits are the kit's rules, named in curmulti/tech.py: a channel width per finger of at least 0.42 um (difftap.2), a length of at least 0.15 um (poly.1a), both on the 5 nm grid, at most 100 um each (the range of the kit's model bins), and the finger limit of the tap stripes above, which the generator derives from its own plan and the LU rule values. For each device the size matrix holds a cell at the one-stripe limit and one at the widest finger accepted.
+Cell names carry the parameters, such as nfet_w4p0_l0p5_f2_m1. The limits are the kit's rules, named in curmulti/tech.py: a channel width per finger of at least 0.42 um (difftap.2), a length of at least 0.15 um (poly.1a), both on the 5 nm grid, a finger at most 100 um wide and a length at most 20.2 um (model.wmax and model.lmax, the last bins of the kit's combined model library, past which ngspice finds no model), and the finger limit of the tap stripes above, which the generator derives from its own plan and the LU rule values. For each device the size matrix holds a cell at the one-stripe limit and one at the widest finger accepted.
 
 ### MIM capacitor
 
@@ -89,7 +93,7 @@ The width must be one that the kit models: 0.35, 0.69, 1.41, 2.85 or 5.73 um (rp
 
 A guard ring is a tap ring around an opening of width by length, with `rows` rows of contacts, li and met1 all round. The P+ ring (kind p) sits in the substrate with psdm and is labelled VSS. The N+ ring (kind n) has nsdm and an n-well that covers the ring and the whole opening, and is labelled VDD. The implant stops 0.125 um inside the opening, so the opening must be at least 0.63 um each way (psd.2).
 
-A ring alone holds no device, and sign-off cannot match a cell without one. `guard_ring.write_around()` therefore places the smallest MOS primitive of the ring's type in the middle (nfet_w0p42_l0p15_f1_m1 in a P+ ring, pfet_w0p42_l0p15_f1_m1 in an N+ ring), keeps its implants 0.38 um (psd.2) from the ring's, and ties its body to the ring through the substrate or the shared n-well. These cells carry the ring's name and the device's, such as ringp_w5p0_l4p0_r2_nfet_w0p42_l0p15_f1_m1, with ports D, G, S and the ring's supply, and they are the ones signed off.
+A ring alone holds no device, and sign-off cannot match a cell without one, so a bare ring is never written. `guard_ring.bare()` returns its drawing for the tests, and `guard_ring.write_around()` places the smallest MOS primitive of the ring's type in the middle (nfet_w0p42_l0p15_f1_m1 in a P+ ring, pfet_w0p42_l0p15_f1_m1 in an N+ ring), keeps its implants 0.38 um (psd.2) from the ring's, and ties its body to the ring through the substrate or the shared n-well. These cells carry the ring's name and the device's, such as ringp_w5p0_l4p0_r2_nfet_w0p42_l0p15_f1_m1, with ports D, G, S and the ring's supply, and they are the ones signed off.
 
 ### Mirror array
 
@@ -140,7 +144,15 @@ The size matrix in curmulti/primitives/matrix.py sets the cells that are signed 
 | mirror_array | 6: a 1:1 mirror (ABBA) of the smallest unit of each type, the one-stripe finger limit, four groups in three rows, and the design's 65-unit array of 4 um by 2 um units for nfet and pfet |
 | diff_pair | 4: the smallest unit in a row, 10/1 units crossed, four 4/0.5 units a side in a row, and the one-stripe finger limit crossed |
 
-The tests check each generator's limits, compare the drawn MIM area, resistor squares, ring opening and each mirror group's centroid with figures worked by hand, and compare `capacitance()` and `resistance()` with the kit's models in ngspice at 30 C.
+The tests check each generator's limits, compare the drawn MIM area, resistor squares, ring opening and each mirror group's centroid with figures worked by hand, and compare `capacitance()` and `resistance()` with the kit's models in ngspice at 30 C. A test also loads nfet_01v8 and pfet_01v8 at the length limit in ngspice and shows the next 5 nm step failing.
+
+Outside CI you can draw a random set of cells over every generator and sign them off. The draw is fixed by its seed, and it writes a signoff configuration beside the cells.
+
+```
+python3 -m tests.cases.random_cells SEED COUNT OUTDIR
+cd OUTDIR && signoff run probe.toml --only drc,lvs,pex
+python3 -m curmulti.checks.built_cells OUTDIR
+```
 
 ## Guard-ring and dummy check
 
@@ -160,7 +172,7 @@ python -m curmulti.checks.guard_rings build/gds/CELL.gds build/regions/CELL.toml
 | Dummies | Where the region asks for them, the first and last diffusion of every row have every gate, source and drain on the ring's net |
 | Coverage | Every gate of the cell lies in a listed region |
 
-It also prints the least clearance over all regions. The exit status is 0 when every item passes, 1 on any miss, and 2 when the input can't be read: a missing or garbled GDS or region list, an unknown cell, an empty list, or a missing, unknown or ill-typed key.
+It also prints the least clearance over all regions. Each box is clipped to its cell's extent before it is judged, so a box larger than the cell judges the same devices. The exit status is 0 when every item passes, 1 on any miss, and 2 when the input can't be read: a missing or garbled GDS or region list, an unknown cell, an empty list, a missing, unknown or ill-typed key, a box past a GDS coordinate, or a cell that reaches past 1073741.823 um from the origin.
 
 Each region is one table of a TOML file.
 
