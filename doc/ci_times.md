@@ -8,15 +8,15 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
-| Whole .ci/run | 43.7 |
-| signoff run, as printed by .ci/run | 15 |
-| drc, 40 cells | 11.7 |
-| lvs, 40 cells | 14.2 |
-| pex, 40 cells | 14.2 |
-| lock, spec (no bench yet) | 0.1 |
-| pytest, 388 tests | 19.8 |
-| make check-layout, 16 cells, build included | 1.6 |
+| Whole .ci/run | 48.4 |
+| signoff run, as printed by .ci/run | 13 |
+| drc, 40 cells | 8 |
+| lvs, 40 cells | 11 |
+| pex, 40 cells | 11 |
+| lock, spec (no bench yet) | 0 |
+| pytest, 461 tests | 29.5 |
+| make check-layout, 16 cells, build included | 1.5 |
 
-The tests' time is mostly one ngspice run that loads the kit's typical corner to compare the MIM and resistor figures with the models. In an unpinned `pytest --durations` run at commit 0bddf37 that test took 16.0 s and no other test over 1 s.
+The tests' time is mostly two ngspice runs on the kit's models. In a `pytest --durations` run under taskset -c 0,1 on the same clone, the MIM and resistor comparison took 11.4 s and the length-limit test, four ngspice runs side by side, took 7.2 s. The shape-limit test took 1.7 s, because it fills a drawing to 200,000 shapes, and no other test took over 1.5 s.
 
-Run: commit cdc408d, 40 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring, 6 mirror array, 4 differential pair), on a clean clone with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1. make check-layout was timed apart on the same clone after that run.
+Run: commit 12b2bcc, 40 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring, 6 mirror array, 4 differential pair), on a clean clone beside the shared folder with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1. make check-layout and the durations run were timed apart on a second clean clone of the same commit.
