@@ -52,14 +52,19 @@ def test_inside_limit_accepted(kind, tmp_path, changes):
     assert (tmp_path / "gds" / f"{name}.gds").is_file()
 
 
+# The smallest MOS, by hand: nfet_w0p42_l0p15_f1_m1 spans 1.495 um (the 0.525 um gate pad,
+# the 0.72 um diffusion with 0.285 um either side of its 0.15 um gate, and the tap implant's
+# 0.125 um at both ends) and stands 2.32 um tall (the tap implant 1.025 um under the 0.42 um
+# diffusion, the drain bus's top 0.875 um over it). The pfet's n-well takes 0.18 um instead of
+# 0.125 um at the left, right and bottom, so 1.605 um by 2.375 um. The ring keeps 0.505 um
+# (psd.5a + psd.2) clear on every side.
+DEVICE_SIZES = {"p": (1.495, 2.32), "n": (1.605, 2.375)}
+
+
 @pytest.mark.parametrize("kind, width, length", [("p", 2.505, 3.33), ("n", 2.615, 3.385)])
 def test_opening_past_device_refused(kind, width, length, tmp_path):
-    # nfet_w0p42_l0p15_f1_m1 spans 1.495 um: the 0.525 um gate pad, the 0.72 um diffusion
-    # (0.285 um either side of the 0.15 um gate) and the tap implant's 0.125 um at both ends. It stands 2.32 um tall, from the tap implant 1.025 um
-    # under the diffusion to the drain bus's top 0.875 um over its 0.42 um. The pfet's n-well
-    # adds 0.18 um instead of 0.125 um at the left, right and bottom: 1.605 um by 2.375 um.
-    # The ring keeps 0.505 um (psd.5a + psd.2) clear on every side.
-    assert (2.505, 3.33) == (1.495 + 2 * 0.505, 2.32 + 2 * 0.505)
+    across, up = DEVICE_SIZES[kind]
+    assert (width, length) == pytest.approx((across + 2 * 0.505, up + 2 * 0.505), abs=1e-9)
     for short, values in (("width", (width - 0.005, length)), ("length", (width, length - 0.005))):
         with pytest.raises(ParameterError, match=f"^{short}: .*psd.2"):
             guard_ring.write_around(kind, *values, 1, outdir=str(tmp_path))

@@ -355,14 +355,13 @@ def implant_misses(shapes, ring, kind):
 
 
 def within_reach(layout, cell, path):
-    """Return the cell's extent, refusing a cell that KLayout's boolean operations can't take."""
+    """Refuse a cell that reaches past what KLayout's boolean operations take."""
     extent = cell.bbox()
     if not extent.empty() and max(abs(extent.left), abs(extent.bottom), abs(extent.right),
                                   abs(extent.top)) > BOOLEAN_LIMIT:
         raise CheckError(f"{path}: cell {cell.name!r} reaches past "
                          f"{um(BOOLEAN_LIMIT * layout.dbu)} um from the origin, beyond what "
                          f"the check's boolean operations take")
-    return extent
 
 
 def sides_with_tap(shapes, box, margin):
@@ -466,7 +465,7 @@ def judge(shapes, spec, echo):
         else:
             add("dummies", "not asked", "dummies")
 
-    # Find the region's devices, the box clipped to its cell
+    # Find the region's devices
     box = kdb.Region(spec.box)
     diffs = shapes["diff"].overlapping(box)
     gates = shapes["gate"] & diffs
@@ -590,6 +589,7 @@ def check(gds_path, regions_path, echo=None):
             within_reach(layout, cell, gds_path)
             shapes[spec.cell] = Shapes(layout, cell)
         corners = [whole_units(value, layout.dbu, f"{spec.where}: box") for value in spec.box_um]
+        # Clip the box to its cell, so that no boolean operation runs past the cell's extent
         spec.box = kdb.Box(*corners) & shapes[spec.cell].cell.bbox()
         spec.spacing = whole_units(spec.spacing_um, layout.dbu, f"{spec.where}: spacing")
 

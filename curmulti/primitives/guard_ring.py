@@ -163,8 +163,9 @@ def write_around(kind, width=None, length=None, rows=None, outdir="build"):
     box = core.cell.bbox()
     for label, room, least in zip(("width", "length"), (width_nm, length_nm), opening(box)):
         if room < least:
-            raise ParameterError(f"{label}: {params.um(room)} um is under the {params.um(least)} um "
-                                 f"that {inside} needs inside the ring (psd.2)")
+            raise ParameterError(f"{label}: {params.um(room)} um is under the "
+                                 f"{params.um(least)} um that {inside} needs inside the ring "
+                                 f"(psd.2)")
 
     # Centre the device in the opening
     name = f"{cell_name(kind, width_nm, length_nm, rows)}_{inside}"
