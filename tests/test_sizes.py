@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from curmulti.primitives import guard_ring, layout, mim_cap, nfet, params, res_high_po
+from curmulti.primitives import guard_ring, mim_cap, nfet, params, res_high_po
 from curmulti.primitives.layout import COORDINATE_LIMIT, SHAPE_LIMIT, Drawing
 from curmulti.primitives.params import ParameterError
 from tests import helpers
@@ -90,6 +90,7 @@ def test_too_many_vias_refused(tmp_path):
 
 def test_shape_limit_exactly():
     # Fill a drawing to the limit with pins and labels, which count like any shape
+    assert SHAPE_LIMIT == 200000
     drawing = Drawing("limit", "w, l")
     for index in range(SHAPE_LIMIT // 2):
         drawing.port(f"P{index}", (index * 10, 0, index * 10 + 5, 5))
@@ -125,4 +126,3 @@ def test_merge_counts_and_bounds():
     assert whole.count == 1
     with pytest.raises(ParameterError, match="^width: "):
         whole.merge(part, COORDINATE_LIMIT - 50, 0)
-    assert layout.SHAPE_LIMIT == 200000
