@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/curmulti.toml
 
-.PHONY: all build check-layout signoff test clean
+.PHONY: all build check-layout signoff sizing test clean
 
 all: signoff
 
@@ -12,6 +12,11 @@ build:
 
 check-layout: build
 	$(PYTHON) -m curmulti.checks.built_cells build
+
+sizing:
+	$(PYTHON) -m curmulti.sizing.characterise
+	$(PYTHON) -m curmulti.sizing --search
+	$(PYTHON) -m curmulti.sizing.characterise --check curmulti/sizing/sizes.toml
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,22 +1,204 @@
 Design review of curmulti
 =========================
 
-This table keeps each fault found by reading the design, with its failing case, its fix and the test or run that covers it. The twenty findings of the first design review are entered with the hand sizing, where their fixes are first computed, and signoff/pending keeps that part open until then.
+The plan of curmulti in the architecture was read in a design review before the hand sizing, and each of its findings has a row in the table below, findings 1 to 20 first and the later cases S1 to S10 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
 
-Second review
--------------
+The figures in the failing cases are the design review's. Findings 1 to 20 keep the severity that the design review gave them, and a later case is major where it would make a row of the specification fail and minor otherwise. A row is Covered when its covering test exists and runs in CI, Partly covered when some of it does and the rest comes in a later part, and Not built yet otherwise. The parts are those of the architecture, section Order of work:
+
+1. The primitives
+2. The hand sizing, with this table
+3. The schematics and benches over corners and mismatch
+4. The layout, its extraction and every row on the extracted netlist, with the planted faults
+5. The views and the datasheet
+6. The integrator
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 12 24
+   :widths: 5 28 7 25 9 26
 
    * - No.
      - Failing case
-     - Fix
+     - Severity
+     - Fix (or the reason for none)
      - Status
      - Covered by
-   * - S1
-     - A start-up gate coupled to VDD through a small capacitor and pulled low by the running reference fires on the 10 us and 1 ms ramps and then releases, so it passes both start-up rows and both start-up faults. On a 100 ms ramp its coupling current falls to about 18 pA, which pull-down leakage can absorb when hot, and the reference can stay at zero current. Nothing limits the supply ramp time.
-     - The startup bench also ramps VDD in 100 ms, and dips VDD to 0.5 V with a slow recovery. Each of these is held to the startup and startup_release limits at every corner, like the two existing ramps.
+   * - 1
+     - The first estimate of 30 minutes of sign-off on 8 cores is about 240 CPU-minutes, up to 120 minutes on the 2-core machine that CI may use against a limit of 60. Each ngspice run also spends about 6.5 s loading the kit.
+     - blocker
+     - The budget is set in 2-core wall time, at most 45 minutes for the sign-off and 10 for the rest of the CI script. Each bench is one ngspice run per corner with the codes stepped inside the deck, and the sizing characterises the devices in one deck per corner.
+     - Partly covered
+     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, cover Part 1 and are measured again in each part. The benches, the 40 mismatch samples and the planted faults, which take most of the time, come in Parts 3 and 4, and the table is a recorded run, not a CI check.
+   * - 2
+     - Above about 1 MHz the bank looks from X like an inductance, which rings with the capacitance at X near 12 MHz with a damping of 0.08 (tt, 27 C, G = 64), and a second pole in the copy path makes it oscillate. Every bench held X with a voltage source, so none could see it.
+     - major
+     - The xdrive bench drives X with a current, its DC level set through 1 MOhm, and xdrive_g8 to xdrive_g64 hold the least damping ratio at X to 0.4 at every octave code and corner. The compensation is the R-C branch at N with a plain capacitor on each gate line (the architecture, section Principle).
+     - Partly covered
+     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. Part 3, the xdrive bench on the schematic, and Part 4, the xdrive rows on the extracted netlist; not built yet.
+   * - 3
+     - The loop zeroes the net current of the N copy only, so every X copy passes its NMOS-to-PMOS mismatch on to X, about 2.3 uA (1 sigma) at G = 64 for 1 uA units of 4/2. Every bench absorbed it in its source.
+     - major
+     - The dc bench and the Monte Carlo print the current into X, the stretch row ix_g64_3sigma holds it within 2 uA, and the datasheet states its bound and that X needs a DC path. The integrator's loss is that path.
+     - Partly covered
+     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. Part 3, the 40-sample sigma of the dc bench against that formula, and Part 6, the integrator's output DC level under mismatch; not built yet.
+   * - 4
+     - At sf, -40 C a start-up device that does not fire leaves the reference at zero current, and the operating point of the same netlist can settle there too, so a ratio against it reads 1.00 and passes. A start-up device that never turns off also reads 1.00.
+     - major
+     - The startup row holds the reference after power-up to 0.5 to 2 times the sizing's predicted typical value, startup_release holds the settled start-up current to 1% of the reference, and the fault startup_disabled ties the start-up gate off.
      - Not built yet
-     - The startup bench, when it is written. Its pending row names the four supply waveforms.
+     - Part 3, the startup bench at every corner and at 1.62 V in the crossings, and Part 4, the fault startup_disabled; not built yet.
+   * - 5
+     - A sampled row that names no corner runs at the first typical corner of the list, which was tt at -40 C.
+     - major
+     - tt_27 is the first corner of the specification, and every sampled row names it.
+     - Not built yet
+     - Part 3, a test that reads signoff's report and confirms that every sampled row ran at tt_27; not built yet. Until then the lock check keeps the specification that holds the fix.
+   * - 6
+     - A deck learns only the corner's models, temperature and supply, so a Verilog-A model with fixed parameters cannot follow ss or ff, and model_q would fail at the extremes or need a limit too loose to catch a factor of 2.
+     - major
+     - model_ceq and model_q are held at tt_27, and the specification gives that reason.
+     - Not built yet
+     - Part 5, the model bench, and one recorded run of it at ss_m40 and ff_125 whose spread the datasheet states; not built yet.
+   * - 7
+     - The first plan charged the gate lines' phase lag to Re(Y), but the N copy shares the lines, so a common lag only scales the series loss and its budget would have cost about 8 uA of diode current for nothing. The loss from the capacitance at N was missing.
+     - major
+     - The lag budget is gone, and Re(Y) = G w^2 C (C + Cn) Rs + gX with Cn budgeted at 0.5 pF (the architecture, section Budgets). The sizing's derivation gives w^2 C ((K + 1) C + K Cn) / Gm + gX, which differs from it by 1/G on the Cn term.
+     - Partly covered
+     - tests/test_sizing_derivation.py derives Y(s) and shows that 0.5 pF added at N raises Re(Y) at G = 64 and 10 kHz by about 0.025 uS and that halving or doubling the diode current moves Q by under 2%. Part 3, the same two cases on the ac bench at tt; not built yet.
+   * - 8
+     - Without a locked pending list a row once met could be added back to the list after a regression, and CI would end SIGNOFF OPEN with exit 0.
+     - major
+     - The pending list is locked with every row that may stand, so the project's list can only drop or narrow rows.
+     - Covered
+     - The lock check of every sign-off run. Run on a scratch copy at commit 843a1d1 with the row ``curmulti:drc`` added, ``signoff lock`` and ``signoff run signoff/curmulti.toml --only lock`` both fail (exit 1) with "fail pending: 1 pending rows are not on the locked list: curmulti:drc", and on the unmodified copy both pass (LOCK PASS, and lock 3 of 3 items).
+   * - 9
+     - The loop at N crosses over near 0.8 MHz, where the PMOS gate line of 65 units of 4/2 has its pole, and off units in triode lower that pole further at G = 8. The margin is about 50 degrees at G = 64 and 35 to 45 degrees at G = 8 and 125 C.
+     - minor
+     - The loop bench rebuilds the block from its extracted cells with a probe at N, and pm_g8 and pm_g64 hold at least 45 degrees at every corner.
+     - Partly covered
+     - tests/test_sizing_model.py computes the loop's phase margin at G = 8 and 64. Part 3, a transient that steps the code from 0 to 7 and back, and Part 4, the loop bench; not built yet.
+   * - 10
+     - At G = 8 Re(Y) is almost all gX, so a slip in its handling shows there first, yet Q was cross-checked at G = 64 only.
+     - minor
+     - xcheck_q_g8 to xcheck_q_g64 cover every octave code.
+     - Not built yet
+     - Part 3, the sine bench and a test of its post-processing in which Re(Y) has the wrong sign, which must fail; not built yet.
+   * - 11
+     - With 1 pF at X the mean ratio 16/8 is 1.941 with a 3 sigma of 0.027 for 4/2 units, which leaves 1.915 against the 1.9 of the 3-sigma row, and units of 2 um2 bring it to 1.886.
+     - minor
+     - Cp is budgeted at 0.6 pF and the unit gate area at 8 um2 or more.
+     - Partly covered
+     - tests/test_sizing_model.py judges the Cp estimate and the unit gate area, with every other budget, from the sizes file. Part 3, the mean and sigma of each ratio over 40 samples, and one ac run with 1 pF added at X that must shift ratio_16_8 by about -2.9%; not built yet.
+   * - 12
+     - If the pair's branch currents fed the mirror diodes at the unit current, 0.4 Vpp would drive them to cut-off (THD about -27 dB) with the resistor intact, and degeneration_short could catch nothing.
+     - minor
+     - The gm_cell's branch currents are set by its linearity and scaled down to the unit current by the mirror ratio, and the gm bench drives 0.2 Vpp.
+     - Partly covered
+     - tests/test_sizing_model.py judges the gm_cell's branch current times R, at least 0.1 V at every corner, from the sizes file. Part 3, gm_thd met by the gm bench, and Part 4, the fault degeneration_short; not built yet.
+   * - 13
+     - N moves only about 2.5 mV, so the bank sets the terminal's THD (near -55 dB) whether or not the pair is degenerated.
+     - minor
+     - degeneration_short is aimed at gm_thd, which drives the transconductor over its rated input.
+     - Not built yet
+     - Part 4, the fault degeneration_short and one recorded run of its patch against the thd rows, whose result goes in this row; not built yet.
+   * - 14
+     - LVS merges parallel devices and accepts 1% in W, and one finger of a merged group of 32 units is under 1%.
+     - minor
+     - mirror_finger_open cuts one finger's drain strap, so the finger stays a device on a net of its own.
+     - Not built yet
+     - Part 4, the fault mirror_finger_open; not built yet.
+   * - 15
+     - The phase slope of the impedance at X gives no value at G = 8, where the phase never crosses zero, and reads 0.43 where the damping is 0.35, so a ringing design passes. ngspice's pole-zero analysis is unreliable on a large extracted netlist, and a current step first shows only the bare C.
+     - major
+     - The xdrive bench writes the impedance at X from 10 kHz to 300 MHz, and a post script fits a rational function to it and prints the least damping ratio of its poles.
+     - Not built yet
+     - Part 3, tests of the fit on impedance tables of a behavioural model (0.35 at a 10 MHz second pole, 0.52 for the compensated G = 8 case, a right-half-plane case reading negative), and Part 4, one comparison with the loop bench; not built yet.
+   * - 16
+     - signoff renumbers extracted devices and flattens the bias cell, so neither a device current nor a series source inside it can be reached, and the start-up branch reaches no port.
+     - major
+     - The start-up branch has a supply pin of its own on the bias cell, joined to the rail at the top, and the reference is read through the bias cell's supply current. The fault startup_stuck_on ties the start-up gate on and must fail startup_release.
+     - Not built yet
+     - Part 4, the startup bench on the extracted bias cell and the faults startup_disabled and startup_stuck_on; not built yet.
+   * - 17
+     - The loop bench held the gm_cell, mirror_bank, bias and MIM, but no cell held the compensation branch at N. At G = 8 and 125 C that gives 40 degrees instead of 70, so a good design would fail pm_g8.
+     - major
+     - The cap_array cell holds the MIM array and the compensation branch (ports X, N and VSS), and the mirror_bank's N copy has a port of its own, so the probe sits at a cell boundary.
+     - Not built yet
+     - Part 4, the loop bench at tt_27 and tt_125, and one reading of the same poles from the ac sweep of the extracted top; not built yet.
+   * - 18
+     - The sine deck compared its transient with its own AC point, so a slip confined to the ac deck (a sweep read at 20 kHz, which gives q_g64 = 16 instead of 28) passed every row.
+     - major
+     - The ac and sine decks include one shared file that measures C_eq and Q at 10 kHz.
+     - Not built yet
+     - Part 4, a planted patch of that shared file that doubles Re(Y) and must fail the xcheck_q rows; not built yet.
+   * - 19
+     - A square-law pair at 0.2 V overdrive without degeneration gives about -42 dB at 0.1 V peak, which passes gm_thd.
+     - minor
+     - The pair runs near weak inversion, so without its resistor its linear range is far below 0.1 V. The same patch is planted again as degeneration_short_xdrive, aimed at xdrive_g64, though a well-damped design may leave it a listed miss (S3).
+     - Not built yet
+     - Part 4, the faults degeneration_short and degeneration_short_xdrive; not built yet.
+   * - 20
+     - A 1 sigma of 2.3 uA gives mean +-3 sigma of +-6.9 uA against the +-2 uA of ix_g64_3sigma. A bench that prints amperes reads +-6.9e-6, inside the row, because signoff does not check units.
+     - minor
+     - ix_g64_3sigma stays a stretch row and prints as unmet until the unit current or area brings it in. The comparison with the hand formula reads the current in uA.
+     - Partly covered
+     - tests/test_sizing_mismatch.py gives the sigma in uA. Part 3, the comparison of the 40-sample sigma with the formula, fed a bench output in amperes, which must fail; not built yet.
+   * - S1
+     - A start-up gate coupled to VDD through 1 pF fires on the 10 us and 1 ms ramps and passes both start-up rows and both start-up faults. On a 100 ms ramp its coupling current falls to 18 pA, which leakage absorbs when hot, and the reference can stay at zero current.
+     - major
+     - The startup bench also ramps VDD in 100 ms and dips it to 0.5 V with a slow recovery, and every waveform is held to startup and startup_release at every corner.
+     - Not built yet
+     - Part 3, the startup bench; not built yet. Its row in the pending list names the four supply waveforms.
+   * - S2
+     - Scaled by the mirror ratio, a degenerated pair gives 2*I_u/(I_b*R + 2*n*U_T) whatever its branch current, and at I_b*R = 0.07 V it fails gm_thd (-37.6 dB). So Gm at 1 uA units is about 9 uS, not 10 to 15 uS, and the typical Q at G = 64 with Cn = 5 pF falls to about 16.
+     - major
+     - The budget row for Rs states the bound (the architecture, section Budgets), and each input device of the gm_cell sits in a flipped voltage follower with R between the two, which removes the 2*n*U_T term. The sizing states the chosen Gm and the Q at the worst corner with its margin.
+     - Partly covered
+     - tests/test_sizing_model.py judges Re(Y), Q and the gm_cell's branch current times R from the sizes file. Part 3, the gm and ac benches at every corner; not built yet.
+   * - S3
+     - With Gm = 9 uS, Rn = 10 kOhm and Cn = 5 pF, the least damping at G = 64 is 0.62 with the gate-line pole at 1 to 2 MHz but 0.33 at 5 MHz, where the diodes put it, and 0.23 with the second pole at 20 MHz, failing xdrive_g64. Cn also cuts Q at G = 64 from 37 to 16.
+     - major
+     - A plain capacitor on each gate line sets its pole, and the sizing chooses Cn, Rn and that pole over a spread of Gm, of the poles and of the capacitance at X. The damping is never weakened to catch degeneration_short_xdrive, which may become a listed miss.
+     - Partly covered
+     - tests/test_sizing_model.py checks the damping over the spread of Gm, the gate-line pole, the copy path's second pole and the capacitance at X. Part 3, the xdrive bench, and Part 4, the loop bench at every corner; not built yet.
+   * - S4
+     - A capacitor with a series resistor on a gate line gives two poles whose product is the zero times the line's own pole. With the lines' poles at 3.9 and 5.4 MHz, a 1 MHz pole and a 3 MHz zero put the other pole at 11.7 and 16.2 MHz, and the least damping at G = 64 is 0.10 to 0.15, failing xdrive_g64.
+     - major
+     - The lead-lag is dropped, and each gate-line pole is set by a plain capacitor with the R-C branch at N (S3).
+     - Partly covered
+     - tests/test_sizing_model.py shows the lead-lag on a gate line failing. Part 3, the xdrive bench; not built yet.
+   * - S5
+     - Under the constant-gm reference I_b*R scales with absolute temperature, so 0.10 V at 27 C becomes 0.078 V at -40 C, and the NMOS 20/1 pair then gives -38.2 to -38.3 dB at all five -40 C corners, failing gm_thd.
+     - major
+     - I_b*R is sized to at least 0.10 V at -40 C (about 0.13 V at 27 C), and the lower Gm, about 8.2 uS at 1 uA units, is carried into the Q and damping budgets.
+     - Partly covered
+     - tests/test_sizing_model.py judges the product at every corner from the sizes file, and the sizing report gives it and the headroom table at the 15 corners and the crossings. Part 3, the gm bench at every corner; not built yet.
+   * - S6
+     - N has no DC path but the loop, and one mismatch sample of a transistor-level model settled with N at 0.4 mV, a negative C_eq at every code and 89 uA into X at G = 64, yet the run ended without an error. Every figure read at such a point is wrong, and the xdrive bench would read a damping of 1 and pass.
+     - major
+     - Every deck that reads the core (dc, ac, sine, xdrive, loop, model) prints abs(V(N) - VREF) for each code, and a reading is failed where that exceeds 0.2 V, a node lies more than 10 mV outside the rails or a guard line is missing. N and VREF carry text labels in the top layout, and the follower's current sources are PMOS devices.
+     - Not built yet
+     - Part 3, the guard's own tests (N 0.21 V above and below VREF, N at VSS, a node 11 mV past a rail, a missing guard line) and the guard lines of every core bench, and Part 4, the labels confirmed by the layout check; not built yet.
+   * - S7
+     - A follower's shunt device carries its branch current less the current through R, so the branch current times R must exceed the 0.1 V peak input. Under the constant-gm reference it falls to 0.093 V at -40 C at 5 uA a side and 24 kOhm, a shunt cuts off near each peak and gm_thd fails, which a gm bench on a fixed bias would hide.
+     - major
+     - The product is sized to at least 0.1 V at -40 C, which 24 kOhm at 5.8 uA a side meets (0.108 V) and 20 kOhm does not, and the gm bench takes the gm_cell's bias from the bias cell.
+     - Partly covered
+     - tests/test_sizing_model.py judges the product at every corner from the sizes file. Part 3, the gm bench at the -40 C corners; not built yet.
+   * - S8
+     - The transistor-level figures were first quoted with 0.2 pF at X and 0.1 pF at N. At the budgeted parasitics the configuration with 6 pF on the gate lines and Cn = 3 pF falls to a least damping of 0.33 at sf, 125 C and G = 64, failing xdrive_g64.
+     - major
+     - The architecture quotes only the configuration with 8 pF on the gate lines and Cn = 5 pF at the budgeted parasitics, and states the failure of the other (the architecture, section Principle).
+     - Partly covered
+     - tests/test_sizing_model.py checks the damping with the capacitance at X over its spread. Part 3, the xdrive bench on the schematic, and Part 4, on the extracted netlist; not built yet.
+   * - S9
+     - The generators took 100 um as the models' largest length and drew L = 50 um, which passes DRC and LVS, but the kit's models find no bin from L = 20.205 um up, so every bench of such a device fails. W = 0.42 um with L = 20 um loads but fails BSIM4's parameter check at the ss corners.
+     - major
+     - The generators' length limit is 20.2 um, the last bin that the models load, and the device table confirms that every chosen W and L simulates at the 15 corners and the crossings.
+     - Covered
+     - tests/test_sizes.py refuses a longer device, and tests/test_models.py loads nfet_01v8 and pfet_01v8 at 20.2 um and shows the next 5 nm step failing. tests/test_device_table.py shows the load check failing the 0.42/20 um device at the ss corners, and tests/test_sizing_model.py confirms that the committed load check passes every chosen size at every corner and crossing.
+   * - S10
+     - A start-up that keeps a trickle of eight 0.5/20 PMOS devices in series on its own pin gives, against a 7 to 11 uA reference, a release ratio of 1.08% at ff, -40 C and 1.06% at fs, -40 C, failing startup_release.
+     - major
+     - The trickle is sized at the -40 C corners with margin. Sixteen such devices give 0.33 to 0.53% and still start the reference on every supply waveform.
+     - Not built yet
+     - Part 3, startup_release of the startup bench at every corner; not built yet.

@@ -1,0 +1,1 @@
+"""Hand sizing of curmulti."""

@@ -22,6 +22,7 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | `make build` | Empties build/gds, build/netlist and build/regions, then writes CELL.gds and CELL.spice for every cell, and CELL.toml for every cell with a guard ring |
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
 | `make signoff` | Builds, then runs the sign-off |
+| `make sizing` | Characterises the kit's devices, sizes the core, writes the sizes file and doc/sizing.md, and load-checks every chosen size (about a minute on two cores) |
 
 You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
 
@@ -189,12 +190,32 @@ dummies = true                     # every row must end in a dummy at both ends
 
 The generators write these lists under build/regions. A mirror array or differential pair lists its rows with a spacing of 0.63 um and asks for dummies, and a ring cell lists its one device without them. `make check-layout` runs the check on every built cell that has a list, and fails a built cell that has no list but whose GDS holds a ring, either a tap polygon with a hole or tap on all four sides of its devices. `make test` runs it first.
 
+## Hand sizing
+
+The core's numbers are set by code in curmulti/sizing, before any schematic is drawn. `make sizing` runs three steps, and you commit what they write.
+
+| Step | Command | Writes |
+|---|---|---|
+| Device table | `python3 -m curmulti.sizing.characterise` | curmulti/sizing/device_table.csv and passive_table.csv: vgs, vth, vdsat, gm/Id, Early voltage and gate capacitance of nfet_01v8 and pfet_01v8 against current density, and the res_high_po and MIM values, at the 15 corners and five crossings, one ngspice deck per corner |
+| Sizing | `python3 -m curmulti.sizing --search` | curmulti/sizing/sizes.toml (every device's W, L, fingers and multiplier, and the predicted figures) and doc/sizing.md |
+| Load check | `python3 -m curmulti.sizing.characterise --check curmulti/sizing/sizes.toml` | curmulti/sizing/load_check.csv: every chosen MOS size loaded at every corner and crossing |
+
+Without `--search` the sizing rereads the choice from the sizes file and rewrites both outputs, which a test compares with the committed ones. The crossings are ss_m40_1v62, ff_125_1v62, sf_m40_1v62, ss_m40_rclow and ff_125_rchigh (curmulti/sizing/corners.py).
+
+| Module | Contents |
+|---|---|
+| derivation.py | Y(s) at X by nodal analysis in sympy, with G = K + 1, Rs = 1/Gm and Q to second order in w |
+| model.py | The same model in numbers: Y, C_eq and Q, the poles at X under current drive, and the loop gain and phase margin at N |
+| design.py | Topology and sizes, the bias and headroom at each corner, and the compensation search |
+| mismatch.py | Unit current sigma from the kit's matching constants, and the DC current into X |
+| budgets.py | The architecture's budgets, judged at their worst place |
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/ |
+| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
-| doc/ | Design review, CI times |
+| doc/ | Design review, sizing report, CI times |
 | tests/ | Tests, and cases/ with the scripts and decks that make their inputs |
 | build/ | Everything generated; never committed |
