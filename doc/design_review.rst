@@ -1,7 +1,7 @@
 Design review of curmulti
 =========================
 
-The plan of curmulti in the architecture was read in a design review before the hand sizing, and each of its findings has a row in the table below, findings 1 to 20 first and the later cases S1 to S10 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
+The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and each has a row in the table below, findings 1 to 20 first and the later cases S1 to S10 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
 
 The figures in the failing cases are the design review's. Findings 1 to 20 keep the severity that the design review gave them, and a later case is major where it would make a row of the specification fail and minor otherwise. A row is Covered when its covering test exists and runs in CI, Partly covered when some of it does and the rest comes in a later part, and Not built yet otherwise. The parts are those of the architecture, section Order of work:
 
@@ -44,8 +44,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - At sf, -40 C a start-up device that does not fire leaves the reference at zero current, and the operating point of the same netlist can settle there too, so a ratio against it reads 1.00 and passes. A start-up device that never turns off also reads 1.00.
      - major
      - The startup row holds the reference after power-up to 0.5 to 2 times the sizing's predicted typical value, startup_release holds the settled start-up current to 1% of the reference, and the fault startup_disabled ties the start-up gate off.
-     - Not built yet
-     - Part 3, the startup bench at every corner and at 1.62 V in the crossings, and Part 4, the fault startup_disabled; not built yet.
+     - Partly covered
+     - The sizes file gives the predicted reference current at every corner, and tests/test_sizing_bias.py holds the tt_27 value to 15% of an ngspice operating point of the bias devices. Part 3, the startup bench at every corner and at 1.62 V in the crossings, and Part 4, the fault startup_disabled; not built yet.
    * - 5
      - A sampled row that names no corner runs at the first typical corner of the list, which was tt at -40 C.
      - major
@@ -199,6 +199,6 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
    * - S10
      - A start-up that keeps a trickle of eight 0.5/20 PMOS devices in series on its own pin gives, against a 7 to 11 uA reference, a release ratio of 1.08% at ff, -40 C and 1.06% at fs, -40 C, failing startup_release.
      - major
-     - The trickle is sized at the -40 C corners with margin. Sixteen such devices give 0.33 to 0.53% and still start the reference on every supply waveform.
+     - The trickle is sized at the -40 C corners with margin. Sixteen such devices give 0.33 to 0.53% against the design review's reference. The sizing's reference is lower (about 4.2 uA at -40 C), so the sizes file doubles the stack to 32 devices, a hand scaling of the study that only the startup bench can confirm.
      - Not built yet
      - Part 3, startup_release of the startup bench at every corner; not built yet.

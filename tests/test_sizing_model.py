@@ -78,9 +78,9 @@ def test_gate_line_pole_is_lowest_at_g8(result):
 
 
 def test_quiescent_current_by_hand(result):
-    # 2 Iref + 6 Ib + 69 units at tt_27 (64 copies, VCP, VCN, three group VCN), Ib = Iref, unit = Ib / 5
+    # 2 Iref + 6 Ib + 72 units at tt_27 (64 copies, 4 into VCP, VCN, three group VCN), Ib = Iref, unit = Ib / 5
     typical = result["typical"]
-    hand = 8 * typical.reference_ua + 69 * typical.reference_ua / design.DIODE_UNITS
+    hand = 8 * typical.reference_ua + 72 * typical.reference_ua / design.DIODE_UNITS
     assert typical.iq_ua == pytest.approx(hand, rel=1e-9)
 
 
@@ -138,3 +138,45 @@ def test_point_near_triode_is_refused(result):
     with pytest.raises(ValueError, match="too near"):
         design.point(result["table"], "pfet_01v8", "tt_27", (4.0, 0.5), 80.0)
     design.point(result["table"], "pfet_01v8", "tt_27", (4.0, 0.5), 20.0)
+
+
+def test_area_estimate_against_a_drawn_array(tmp_path):
+    # The design's 65-unit 4/2 mirror array, drawn with its ring and dummies, against the estimate's share
+    import klayout.db as db
+    from curmulti.primitives import matrix, mirror_array
+    name = mirror_array.write("nfet_01v8", 4.0, 2.0, 1, matrix.DESIGN_PATTERN, outdir=str(tmp_path))
+    [path] = tmp_path.rglob(f"{name}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    drawn = layout.top_cell().dbbox().area()
+    units = len(matrix.DESIGN_PATTERN.replace("/", ""))
+    estimate = 2.0 * units * design.mos_footprint(4.0, 2.0)
+    print(f"{units} units: drawn {drawn:.0f} um2, estimate {estimate:.0f} um2")
+    assert 1.0 <= estimate / drawn <= 1.6
+
+
+def test_choice_file_missing_or_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        report.read_choice(str(tmp_path / "none.toml"))
+    with open(run.SIZES) as handle:
+        text = handle.read()
+    cases = {"no_table": text.replace("[choice]", "[chosen]"),
+             "extra_key": text.replace("[choice]\n", "[choice]\nspare_pf = 1.0\n"),
+             "missing_key": text.replace("\ncompensation_pf = ", "\nunused_pf = ")}
+    for name, broken in cases.items():
+        path = tmp_path / f"{name}.toml"
+        path.write_text(broken)
+        with pytest.raises(ValueError):
+            report.read_choice(str(path))
+    path = tmp_path / "garbled.toml"
+    path.write_text(text.replace("[choice]", "[choice"))
+    with pytest.raises(ValueError):
+        report.read_choice(str(path))
+
+
+def test_follower_cut_off_is_refused(result):
+    # One segment of R needs 19 uA through it at the 0.1 V peak, past the 5 uA branch
+    from dataclasses import replace
+    short = replace(result["choice"], degeneration_segments=1)
+    with pytest.raises(ValueError, match="cuts off"):
+        design.evaluate(result["table"], result["passives"], result["typical"].corner, short)

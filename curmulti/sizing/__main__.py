@@ -106,6 +106,8 @@ def sizes_text(choice, result):
         "unit_ua_tt_27": typical.unit_ua,
         "gm_us_tt_27": typical.gm_us,
         "vref_v_tt_27": typical.vref,
+        "vcp_v_tt_27": typical.vcp,
+        "vcn_v_tt_27": typical.vcn,
         "ceq_pf_tt_27": ceq,
         "q_g64": result["quality"],
         "gx_us_g64": result["judged"]["gx_us"],
@@ -117,7 +119,8 @@ def sizes_text(choice, result):
                               for code in design.OCTAVES},
         "unit_sigma_tt_27": {"nfet_01v8": sigma_n, "pfet_01v8": sigma_p},
         "reference_ua": {bias.corner.name: bias.reference_ua for bias in result["biases"]},
-        "bias_supply_ua": {bias.corner.name: 3 * bias.reference_ua + 2 * bias.unit_ua for bias in result["biases"]},
+        "bias_supply_ua": {bias.corner.name: 3 * bias.reference_ua + (design.VCP_UNITS + 1) * bias.unit_ua
+                           for bias in result["biases"]},
         "second_pole_mhz_tt_27": typical.second_pole_hz / 1e6,
     }
     lines.append("")

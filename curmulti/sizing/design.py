@@ -64,7 +64,8 @@ SOURCE_UNITS = 5                   # PMOS units per branch at the reference curr
 DEGENERATION_SEGMENTS = 5
 REFERENCE_SEGMENTS = 2
 VREF_SEGMENTS = 10
-CASCODE_BIAS_P = (1.0, 4.0)
+CASCODE_BIAS_P = (4.0, 4.0)
+VCP_UNITS = 4                      # sink units into the VCP diode
 CASCODE_BIAS_N = (0.5, 4.0)
 TRICKLE_DEVICES = 32
 
@@ -81,6 +82,7 @@ DRAIN_LENGTH_UM = 0.29
 PLATE_FF_UM2 = 0.04
 WIRING_X = 0.1e-12
 WIRING_N = 0.05e-12
+NODE_WIRING = 20e-15
 
 # res_high_po segments and the MIM unit
 RESISTOR_SEGMENT = (0.69, 10.0)    # W, L of one body, um
@@ -110,7 +112,7 @@ class Choice:
     compensation_pf: float
     line_p_pf: float
     line_n_pf: float
-    cascode_bias_p: tuple = (1.0, 4.0)   # W, L of the VCP diode (PMOS)
+    cascode_bias_p: tuple = (4.0, 4.0)   # W, L of the VCP diode (PMOS)
     cascode_bias_n: tuple = (1.0, 4.0)   # W, L of the VCN diode (NMOS)
 
 
@@ -223,6 +225,8 @@ def solve_vsb(function, start=0.2):
     value = start
     for _ in range(50):
         value = function(value)
+    if abs(function(value) - value) > 1e-6:
+        raise ValueError(f"cascode source voltage did not settle: {value:.4f} V")
     return value
 
 
@@ -247,7 +251,9 @@ def evaluate(table, passives, corner, choice):
     replica = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
     vref = replica.vgs + source
     shunt_high = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib + swing)
-    shunt_low = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, max(ib - swing, 0.011 * FOLLOWER_SHUNT[0]))
+    if ib <= swing:
+        raise ValueError(f"{name}: the follower's shunt cuts off, {ib:.3f} uA against {swing:.3f} uA through R")
+    shunt_low = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib - swing)
     follower = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
     half = GM_PEAK / 2
     margins["gm_shunt"] = (source - half) - shunt_high.vdsat
@@ -265,7 +271,7 @@ def evaluate(table, passives, corner, choice):
     margins["gm_current_source"] = (vdd - shunt_high.vgs) - current_source.vdsat
 
     # Cascode biases
-    vcp = vdd - point(table, "pfet_01v8", name, choice.cascode_bias_p, unit).vgs
+    vcp = vdd - point(table, "pfet_01v8", name, choice.cascode_bias_p, VCP_UNITS * unit).vgs
     vcn = point(table, "nfet_01v8", name, choice.cascode_bias_n, unit).vgs
     cascode_p = lambda vsb: vdd - vcp - point(table, "pfet_01v8", name, CASCODE, unit, vsb=vsb).vgs
     cascode_n = lambda vsb: vcn - point(table, "nfet_01v8", name, CASCODE, unit, vsb=vsb).vgs
@@ -307,9 +313,9 @@ def evaluate(table, passives, corner, choice):
             store[code] = total * 1e12
 
     # Copy path's second pole: the gm_cell PMOS mirror and the follower's shunt node
-    mirror_node = 2 * gate_capacitance(table, "pfet_01v8", name, GM_PMOS_MIRROR, ib) + 20e-15
+    mirror_node = 2 * gate_capacitance(table, "pfet_01v8", name, GM_PMOS_MIRROR, ib) + NODE_WIRING
     shunt_node = (gate_capacitance(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib)
-                  + gate_capacitance(table, "nfet_01v8", name, OUTPUT_MIRROR, ib) + 20e-15)
+                  + gate_capacitance(table, "nfet_01v8", name, OUTPUT_MIRROR, ib) + NODE_WIRING)
     shunt = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib)
     second = min(gm(gm_mirror, ib) / mirror_node, gm(shunt, ib) / shunt_node) / (2 * math.pi)
 
@@ -318,7 +324,7 @@ def evaluate(table, passives, corner, choice):
           + 2 * ib + 2 * ib + ib              # followers, output mirrors, PMOS copy
           + ib                                # VREF replica
           + (X_UNITS + 1) * unit              # X units and the N copy
-          + 2 * unit                          # cascode bias diodes
+          + (VCP_UNITS + 1) * unit            # cascode bias diodes
           + (len(GROUPS) - 1) * unit)         # group VCN diodes, all on
     return CornerPoint(
         corner=corner, reference_ua=reference, unit_ua=unit, segment_kohm=segment, gm_us=gm_us,
@@ -493,7 +499,7 @@ def device_list(choice, trickle_devices):
     add("bias", "MVR", "nfet_01v8", *FOLLOWER_INPUT, 1, "VREF replica of the follower input", fingers=2)
     add("bias", "RVR", "res_high_po", *RESISTOR_SEGMENT, 1, "VREF level below the replica", segments=choice.vref_segments)
     add("bias", "MCPB", "pfet_01v8", *choice.cascode_bias_p, 1, "VCP diode")
-    add("bias", "MCPS", "nfet_01v8", *MIRROR, 1, "VCP sink, one unit of the NMOS reference line")
+    add("bias", "MCPS", "nfet_01v8", *MIRROR, VCP_UNITS, "VCP sink, units of the NMOS reference line")
     add("bias", "MCNB", "nfet_01v8", *choice.cascode_bias_n, 1, "VCN diode")
     add("bias", "MCNS", "pfet_01v8", *MIRROR, 1, "VCN source, one unit of the PMOS reference line")
     add("bias", "MST", "nfet_01v8", 1.0, 1.0, 1, "start-up device, pulls the PMOS reference line down")

@@ -45,7 +45,9 @@ def text(choice, result):
         "You rebuild it, with the sizes file curmulti/sizing/sizes.toml, by `make sizing`. "
         "Every figure below is computed by that run from the small-signal model and the bias equations "
         "of curmulti/sizing, not simulated on a schematic. The parasitic capacitances at X and N are "
-        "taken at their budgets (0.6 pF and 0.5 pF) in the loop, damping and Q figures.")
+        "taken at their budgets (0.6 pF and 0.5 pF) in the loop, damping and Q figures. "
+        "tests/test_sizing_bias.py holds the reference current, VREF, VCP, VCN, the unit current and one unit's gX "
+        "at tt_27 against an ngspice operating point of the bias devices, the gate-line diodes and one unit.")
     out.append("")
 
     # Chosen values
