@@ -45,8 +45,8 @@ def test_common_lag_leaves_second_order_alone():
 
 
 def test_numeric_model_matches_the_derivation():
-    # Evaluate the sympy form with the same H and branch, at three frequencies
-    core = BEHAVIOURAL
+    # Evaluate the sympy form with the same H and branch, at three frequencies; unequal lines
+    core = BEHAVIOURAL.scaled(pole_p=0.8, pole_n=1.7)
     s = d.s
     line_p = 1 + s / (TWO_PI * core.pole_p)
     line_n = 1 + s / (TWO_PI * core.pole_n)
