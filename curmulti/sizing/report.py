@@ -63,10 +63,10 @@ def text(choice, result):
          f"{choice.degeneration_segments * typical.segment_kohm:.1f} kOhm at tt_27, "
          f"{choice.degeneration_segments * design.RESISTOR_SEGMENT[1] / design.RESISTOR_SEGMENT[0]:.0f} squares"),
         ("Gm, tt_27", f"{typical.gm_us:.2f} uS (Rs = {1e3 / typical.gm_us:.0f} kOhm)"),
-        ("Beta multiplier resistor", f"{choice.reference_segments} segments, {choice.reference_segments * typical.segment_kohm:.1f} kOhm"),
+        ("Beta multiplier resistor", f"{segments(choice.reference_segments)}, {choice.reference_segments * typical.segment_kohm:.1f} kOhm"),
         ("VREF, tt_27", f"{typical.vref:.3f} V"),
         ("VCP and VCN, tt_27", f"{typical.vcp:.3f} V and {typical.vcn:.3f} V"),
-        ("Compensation at N", f"{choice.compensation_pf} pF in series with {choice.compensation_segments} segments "
+        ("Compensation at N", f"{choice.compensation_pf} pF in series with {segments(choice.compensation_segments)} "
          f"({choice.compensation_segments * typical.segment_kohm:.1f} kOhm)"),
         ("Gate-line capacitors, PMOS and NMOS", f"{choice.line_p_pf} pF and {choice.line_n_pf} pF"),
         ("Gate-line poles at G = 64 and G = 8, tt_27",
@@ -174,6 +174,10 @@ def text(choice, result):
         "the loop at N is Gm H / (s (C + Cn) + Y_branch + gN) with X held.")
     out.append("")
     return "\n".join(out)
+
+
+def segments(count):
+    return f"{count} segment" + ("" if count == 1 else "s")
 
 
 def pole(bias, line, code):

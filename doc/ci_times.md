@@ -8,15 +8,15 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
-| Whole .ci/run | 46.8 |
-| signoff run, as printed by .ci/run | 12 |
-| drc, 40 cells | 8 |
-| lvs, 40 cells | 11 |
-| pex, 40 cells | 11 |
+| Whole .ci/run | 82.6 |
+| signoff run, as printed by .ci/run | 13 |
+| drc, 40 cells | 9 |
+| lvs, 40 cells | 12 |
+| pex, 40 cells | 12 |
 | lock, spec (no bench yet) | 0 |
-| pytest, 461 tests | 28.5 |
-| make check-layout, 16 cells, build included | 1.4 |
+| pytest, 544 tests | 63.5 |
+| make check-layout, 16 cells, build included | 2.4 |
 
-The tests' time is mostly two ngspice runs on the kit's models. In a `pytest --durations` run under taskset -c 0,1 on the same clone, the MIM and resistor comparison took 11.2 s and the length-limit test, four ngspice runs side by side, took 6.5 s. The shape-limit test took 1.6 s, because it fills a drawing to 200,000 shapes, and no other test took over 1.4 s.
+The tests' time is mostly ngspice runs on the kit's models. In a `pytest --durations` run under taskset -c 0,1 on the same clone (72.2 s in all), the MIM and resistor comparison took 13.0 s, the device table's load check of its failing sizes 10.7 s, the length-limit test 9.0 s, the bias point of the sizes file 5.6 s, the device table's freshness run 4.1 s and the compensation search 3.8 s. No other test took over 3.8 s.
 
-Run: commit 2b46062, 40 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring, 6 mirror array, 4 differential pair), on a clean clone beside the shared folder with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1. make check-layout and the durations run were timed apart on the same clone after that run.
+Run: commit a28970c, 40 matrix cells (14 MOS, 4 MIM, 6 resistor, 6 guard ring, 6 mirror array, 4 differential pair) and the hand sizing's tests, on a clean clone beside the shared folder with an empty HOME, on this project's 8-core CI machine under taskset -c 0,1. make check-layout and the durations run were timed apart on the same clone after that run. `make sizing` is not part of CI. It took 84 s on the working tree, unpinned.

@@ -17,7 +17,7 @@ This report is written by the sizing code from the device table of the kit's mod
 | Beta multiplier resistor | 2 segments, 10.5 kOhm |
 | VREF, tt_27 | 0.941 V |
 | VCP and VCN, tt_27 | 0.428 V and 0.804 V |
-| Compensation at N | 7.0 pF in series with 1 segments (5.2 kOhm) |
+| Compensation at N | 7.0 pF in series with 1 segment (5.2 kOhm) |
 | Gate-line capacitors, PMOS and NMOS | 4.0 pF and 7.0 pF |
 | Gate-line poles at G = 64 and G = 8, tt_27 | PMOS 1.55 and 1.43 MHz, NMOS 1.60 and 1.51 MHz |
 | Copy path's second pole, tt_27 | 123.1 MHz (the damping at G = 64 stays at 0.4 down to 12.5 MHz) |
