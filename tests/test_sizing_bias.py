@@ -1,13 +1,13 @@
 """Bias of the sizes file against ngspice."""
 
 import os
-import re
 import subprocess
 import tomllib
 
 import pytest
 
 from curmulti.sizing import __main__ as run
+from curmulti.sizing import characterise, corners
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "bias_point.spice")
 
@@ -42,7 +42,7 @@ def instances(name, row):
 def deck():
     with open(run.SIZES, "rb") as handle:
         sizes = tomllib.load(handle)
-    values = {"models": f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+    values = {"models": "\n".join(corners.model_lines(corners.spec()[0])),
               "branch": f"{sizes['predicted']['reference_ua_tt_27']:.6g}"}
     for group, names in GROUPS.items():
         values[group] = "\n".join(line for name in names for line in instances(name, sizes["device"][name]))
@@ -58,12 +58,7 @@ def simulate(tmp_path, text):
     result = subprocess.run(["ngspice", "-b", "bias_point.spice"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            figures[found.group(1).lower()] = float(found.group(2))
-    return figures
+    return characterise.figures(result.stdout)
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,7 @@ import os
 import pytest
 
 from curmulti.sizing import __main__ as run
-from curmulti.sizing import design, devices, model, report
+from curmulti.sizing import budgets, design, devices, model, report
 
 TWO_PI = 2 * math.pi
 
@@ -125,12 +125,13 @@ def test_every_chosen_size_loads_at_every_corner(result):
 
 
 def test_least_damping_in_both_orders(result):
+    # Two corners with unequal damping, the table and its worst pick in either order
     first, second = result["spec"][0], result["spec"][6]
-    forward = design.least_damping([first, second], spread=False)
-    backward = design.least_damping([second, first], spread=False)
-    assert forward == backward
-    assert forward[0] == min(design.least_damping([first], spread=False)[0],
-                             design.least_damping([second], spread=False)[0])
+    forward = design.damping_table([first, second])[0]
+    backward = design.damping_table([second, first])[0]
+    assert forward[first.corner.name] != forward[second.corner.name]
+    expected = min(forward.items(), key=lambda item: item[1])
+    assert budgets.worst(forward, "min") == budgets.worst(backward, "min") == expected
 
 
 def test_point_near_triode_is_refused(result):

@@ -51,7 +51,7 @@ def figures(table, passives, choice):
         "damping": {name: value for name, value in spread.items() if name in names},
         "phase_margin_deg": {f"{name}, G = {gain}": value for (name, gain), value in margins.items() if name in names},
         "iq_ua": {bias.corner.name: bias.iq_ua for bias in spec},
-        "follower_swing_v": {bias.corner.name: bias.follower_swing_v for bias in spec},
+        "follower_swing_v": {bias.corner.name: bias.ib_r_v for bias in spec},
         "headroom_v": headroom,
         "area_um2": {"estimate": area},
     }

@@ -53,7 +53,7 @@ def crossings():
     return [
         Corner("ss_m40_1v62", "ss", 1.62, -40.0),
         Corner("ff_125_1v62", "ff", 1.62, 125.0),
-        # Slow NMOS with fast PMOS in the cold leaves the least PMOS headroom
+        # sf in the cold has the largest PMOS vsg of the device table, so the least headroom
         Corner("sf_m40_1v62", "sf", 1.62, -40.0),
         Corner("ss_m40_rclow", "ss", 1.8, -40.0, res="low", cap="low"),
         Corner("ff_125_rchigh", "ff", 1.8, 125.0, res="high", cap="high"),

@@ -112,8 +112,8 @@ class Choice:
     compensation_pf: float
     line_p_pf: float
     line_n_pf: float
-    cascode_bias_p: tuple = (4.0, 4.0)   # W, L of the VCP diode (PMOS)
-    cascode_bias_n: tuple = (1.0, 4.0)   # W, L of the VCN diode (NMOS)
+    cascode_bias_p: tuple                # W, L of the VCP diode (PMOS)
+    cascode_bias_n: tuple                # W, L of the VCN diode (NMOS)
 
 
 @dataclass
@@ -125,7 +125,6 @@ class CornerPoint:
     segment_kohm: float
     gm_us: float
     ib_r_v: float
-    follower_swing_v: float
     vref: float
     vcp: float
     vcn: float
@@ -248,13 +247,12 @@ def evaluate(table, passives, corner, choice):
     # gm_cell at rest and at the input's peaks
     swing = GM_PEAK / r_deg * 1e6
     source = ib * 1e-6 * choice.vref_segments * segment * 1e3
-    replica = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
-    vref = replica.vgs + source
+    follower = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
+    vref = follower.vgs + source
     shunt_high = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib + swing)
     if ib <= swing:
         raise ValueError(f"{name}: the follower's shunt cuts off, {ib:.3f} uA against {swing:.3f} uA through R")
     shunt_low = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib - swing)
-    follower = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
     half = GM_PEAK / 2
     margins["gm_shunt"] = (source - half) - shunt_high.vdsat
     margins["gm_input"] = shunt_low.vgs - (source + half) - follower.vdsat
@@ -328,7 +326,7 @@ def evaluate(table, passives, corner, choice):
           + (len(GROUPS) - 1) * unit)         # group VCN diodes, all on
     return CornerPoint(
         corner=corner, reference_ua=reference, unit_ua=unit, segment_kohm=segment, gm_us=gm_us,
-        ib_r_v=ib_r, follower_swing_v=ib_r, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
+        ib_r_v=ib_r, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
         line_n_v=line_n, gx_unit_us=gx_unit * 1e6,
         gn_us=gx_unit * 1e6, gm_line_p_us=gm_line_p * 1e6, gm_line_n_us=gm_line_n * 1e6,
         line_p_pf=lines_p, line_n_pf=lines_n, second_pole_hz=second,
@@ -347,10 +345,16 @@ def recompensated(bias, old, new):
         line_n_pf={code: value + (new.line_n_pf - old.line_n_pf) * scale for code, value in bias.line_n_pf.items()})
 
 
+def line_pole(bias, line, code):
+    """Pole of the PMOS ("p") or NMOS ("n") gate line at a code, Hz."""
+    gm_us = bias.gm_line_p_us if line == "p" else bias.gm_line_n_us
+    capacitance_pf = (bias.line_p_pf if line == "p" else bias.line_n_pf)[code]
+    return gm_us * 1e-6 / (2 * math.pi * capacitance_pf * 1e-12)
+
+
 def core_at(bias, code, gm_factor=1.0, line_factor=1.0, second_factor=1.0, cp=PARASITIC_X):
     """Small-signal core at one code, from a corner's bias."""
-    pole_p = bias.gm_line_p_us * 1e-6 / (2 * math.pi * bias.line_p_pf[code] * 1e-12)
-    pole_n = bias.gm_line_n_us * 1e-6 / (2 * math.pi * bias.line_n_pf[code] * 1e-12)
+    pole_p, pole_n = line_pole(bias, "p", code), line_pole(bias, "n", code)
     return model.Core(
         gm=bias.gm_us * 1e-6 * gm_factor, k=k_of(code), c=bias.c_main_pf * 1e-12, cn=PARASITIC_N,
         cc=bias.compensation_pf * 1e-12, rn=bias.compensation_kohm * 1e3, cp=cp,
@@ -370,18 +374,6 @@ def spread_cases(bias, codes=CODES):
                 for second in seconds:
                     for cp in SPREAD_X:
                         yield code, core_at(bias, code, gm_factor, line_factor, second, cp)
-
-
-def least_damping(biases, spread=True):
-    """Least damping at X over corners, codes and the spread, with where it falls."""
-    least, place = math.inf, None
-    for bias in biases:
-        cases = spread_cases(bias) if spread else ((code, core_at(bias, code)) for code in CODES)
-        for code, core in cases:
-            value = model.least_damping(core)[0]
-            if value < least:
-                least, place = value, f"{bias.corner.name}, G = {gain_of(code)}"
-    return least, place
 
 
 def damping_table(biases):

@@ -70,8 +70,8 @@ def text(choice, result):
          f"({choice.compensation_segments * typical.segment_kohm:.1f} kOhm)"),
         ("Gate-line capacitors, PMOS and NMOS", f"{choice.line_p_pf} pF and {choice.line_n_pf} pF"),
         ("Gate-line poles at G = 64 and G = 8, tt_27",
-         f"PMOS {pole(typical, 'p', 7):.2f} and {pole(typical, 'p', 0):.2f} MHz, "
-         f"NMOS {pole(typical, 'n', 7):.2f} and {pole(typical, 'n', 0):.2f} MHz"),
+         f"PMOS {pole_mhz(typical, 'p', 7):.2f} and {pole_mhz(typical, 'p', 0):.2f} MHz, "
+         f"NMOS {pole_mhz(typical, 'n', 7):.2f} and {pole_mhz(typical, 'n', 0):.2f} MHz"),
         ("Copy path's second pole, tt_27", f"{typical.second_pole_hz / 1e6:.1f} MHz "
          f"(the damping at G = 64 stays at 0.4 down to {result['second_pole'] / 1e6:.1f} MHz)"),
         ("Area estimate, MIM over the devices and beside them",
@@ -180,7 +180,5 @@ def segments(count):
     return f"{count} segment" + ("" if count == 1 else "s")
 
 
-def pole(bias, line, code):
-    gm = bias.gm_line_p_us if line == "p" else bias.gm_line_n_us
-    capacitance = (bias.line_p_pf if line == "p" else bias.line_n_pf)[code]
-    return gm / (2 * 3.141592653589793 * capacitance)
+def pole_mhz(bias, line, code):
+    return design.line_pole(bias, line, code) / 1e6

@@ -1,6 +1,5 @@
 * Bias point of the sizes file, a second simulation of the sizing's bias
 {models}
-.temp 27
 
 VDD vdd 0 1.8
 
