@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/curmulti.toml
 
-.PHONY: all build check-layout signoff sizing test clean
+.PHONY: all build check-layout margins signoff sizing test clean
 
 all: signoff
 
@@ -12,6 +12,9 @@ build:
 
 check-layout: build
 	$(PYTHON) -m curmulti.checks.built_cells build
+
+margins: build
+	$(PYTHON) -m curmulti.checks.margins build
 
 sizing:
 	$(PYTHON) -m curmulti.sizing.characterise

@@ -4,10 +4,11 @@ import os
 import shutil
 import sys
 
+from curmulti.blocks import netlist
 from curmulti.primitives import matrix
 
 # Folders that the generators write, emptied first so that no stale file outlives its generator
-OUTPUTS = ("gds", "netlist", "regions")
+OUTPUTS = ("gds", "netlist", "regions", "bench")
 
 
 def build(outdir):
@@ -23,7 +24,7 @@ def main(argv):
     outdir = argv[1] if len(argv) > 1 else "build"
     for name in build(outdir):
         print(f"wrote {outdir}/gds/{name}.gds and {outdir}/netlist/{name}.spice")
-    return 0
+    return netlist.main([argv[0], outdir])
 
 
 if __name__ == "__main__":

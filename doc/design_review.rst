@@ -39,7 +39,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The dc bench and the Monte Carlo print the current into X, the stretch row ix_g64_3sigma holds it within 2 uA, and the datasheet states its bound and that X needs a DC path. The integrator's loss is that path.
      - Partly covered
-     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. Part 3, the 40-sample sigma of the dc bench against that formula, and Part 6, the integrator's output DC level under mismatch; not built yet.
+     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. The dc bench prints ix_g8_ua to ix_g64_ua at every corner and runs the 40 samples of ix_g64_3sigma at tt_27, and doc/core_figures.md sets their sigma at G = 64 (2.36 uA) beside the formula's 2.43 uA. Part 6, the integrator's output DC level under mismatch; not built yet.
    * - 4
      - At sf, -40 C a start-up device that does not fire leaves the reference at zero current, and the operating point of the same netlist can settle there too, so a ratio against it reads 1.00 and passes. A start-up device that never turns off also reads 1.00.
      - major
@@ -87,7 +87,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - Cp is budgeted at 0.6 pF and the unit gate area at 8 um2 or more.
      - Partly covered
-     - tests/test_sizing_model.py judges the Cp estimate and the unit gate area, with every other budget, from the sizes file. Part 3, the mean and sigma of each ratio over 40 samples, and one ac run with 1 pF added at X that must shift ratio_16_8 by about -2.9%; not built yet.
+     - tests/test_sizing_model.py judges the Cp estimate and the unit gate area, with every other budget, from the sizes file. The ac bench runs the 40 samples of each ratio at tt_27 for the rows ratio_*_mc and ratio_*_3sigma, and prints the fitted Cp at every corner. tests/test_core_benches.py runs the ac bench at tt_27 with 1 pF added at X and holds the shift of ratio_16_8 to -2.9% within 0.3% (it read -2.87%). The same rows on the extracted netlist come in Part 4; not built yet.
    * - 12
      - If the pair's branch currents fed the mirror diodes at the unit current, 0.4 Vpp would drive them to cut-off (THD about -27 dB) with the resistor intact, and degeneration_short could catch nothing.
      - minor
@@ -128,8 +128,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The sine deck compared its transient with its own AC point, so a slip confined to the ac deck (a sweep read at 20 kHz, which gives q_g64 = 16 instead of 28) passed every row.
      - major
      - The ac and sine decks include one shared file that measures C_eq and Q at 10 kHz.
-     - Not built yet
-     - Part 4, a planted patch of that shared file that doubles Re(Y) and must fail the xcheck_q rows; not built yet.
+     - Partly covered
+     - The ac bench reads C_eq and Q through curmulti/measure/admittance.py, which tests/test_measure.py holds to 128 pF in series with 10 kOhm within 1% and refuses with the current's sense reversed. The sine bench, which must use the same file, and the planted patch of that file that doubles Re(Y) and must fail the xcheck_q rows; not built yet.
    * - 19
      - A square-law pair at 0.2 V overdrive without degeneration gives about -42 dB at 0.1 V peak, which passes gm_thd.
      - minor
@@ -141,7 +141,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - ix_g64_3sigma stays a stretch row and prints as unmet until the unit current or area brings it in. The comparison with the hand formula reads the current in uA.
      - Partly covered
-     - tests/test_sizing_mismatch.py gives the sigma in uA. Part 3, the comparison of the 40-sample sigma with the formula, fed a bench output in amperes, which must fail; not built yet.
+     - tests/test_sizing_mismatch.py gives the sigma in uA. curmulti/measure/predictions.py compares the 40-sample sigma of the dc bench with the formula and refuses a sigma over a factor of 2 away, and tests/test_measure.py feeds it the figure in amperes, which fails. The comparison on the simulated samples runs only when doc/core_figures.md is rewritten, not in CI.
    * - S1
      - A start-up gate coupled to VDD through 1 pF fires on the 10 us and 1 ms ramps and passes both start-up rows and both start-up faults. On a 100 ms ramp its coupling current falls to 18 pA, which leakage absorbs when hot, and the reference can stay at zero current.
      - major
@@ -153,7 +153,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The budget row for Rs states the bound (the architecture, section Budgets), and each input device of the gm_cell sits in a flipped voltage follower with R between the two, which removes the 2*n*U_T term. The sizing states the chosen Gm and the Q at the worst corner with its margin.
      - Partly covered
-     - tests/test_sizing_model.py judges Re(Y), Q and the gm_cell's branch current times R from the sizes file. Part 3, the gm and ac benches at every corner; not built yet.
+     - tests/test_sizing_model.py judges Re(Y), Q and the gm_cell's branch current times R from the sizes file. The ac bench judges q_g64 on the schematic at every corner (least 14.9 at ff_m40, doc/core_figures.md). Part 3, the gm bench; not built yet.
    * - S3
      - With Gm = 9 uS, Rn = 10 kOhm and Cn = 5 pF, the least damping at G = 64 is 0.62 with the gate-line pole at 1 to 2 MHz but 0.33 at 5 MHz, where the diodes put it, and 0.23 with the second pole at 20 MHz, failing xdrive_g64. Cn also cuts Q at G = 64 from 37 to 16.
      - major
@@ -176,8 +176,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - N has no DC path but the loop, and one mismatch sample of a transistor-level model settled with N at 0.4 mV, a negative C_eq at every code and 89 uA into X at G = 64, yet the run ended without an error. Every figure read at such a point is wrong, and the xdrive bench would read a damping of 1 and pass.
      - major
      - Every deck that reads the core (dc, ac, sine, xdrive, loop, model) prints abs(V(N) - VREF) for each code, and a reading is failed where that exceeds 0.2 V, a node lies more than 10 mV outside the rails or a guard line is missing. N and VREF carry text labels in the top layout, and the follower's current sources are PMOS devices.
-     - Not built yet
-     - Part 3, the guard's own tests (N 0.21 V above and below VREF, N at VSS, a node 11 mV past a rail, a missing guard line) and the guard lines of every core bench, and Part 4, the labels confirmed by the layout check; not built yet.
+     - Partly covered
+     - xschem/tb/guard.spice runs after every operating point of the dc and ac benches, and their post scripts print a figure of a code only when its guard passes. tests/test_measure.py holds the guard to its cases: N 0.21 V above and below VREF and N at VSS fail, N 0.19 V either side reads, a node 11 mV past either rail fails, and a missing or disagreeing guard line fails. The sine, xdrive, loop and model benches must include it too, and Part 4 confirms the labels in the layout; not built yet.
    * - S7
      - A follower's shunt device carries its branch current less the current through R, so the branch current times R must exceed the 0.1 V peak input. Under the constant-gm reference it falls to 0.093 V at -40 C at 5 uA a side and 24 kOhm, a shunt cuts off near each peak and gm_thd fails, which a gm bench on a fixed bias would hide.
      - major

@@ -122,6 +122,7 @@ def sizes_text(choice, result):
         "bias_supply_ua": {bias.corner.name: 3 * bias.reference_ua + (design.VCP_UNITS + 1) * bias.unit_ua
                            for bias in result["biases"]},
         "second_pole_mhz_tt_27": typical.second_pole_hz / 1e6,
+        "cp_pf_estimate": result["judged"]["cp_pf"]["estimate"],
     }
     lines.append("")
     lines.append("[predicted]")

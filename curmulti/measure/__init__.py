@@ -1,0 +1,1 @@
+"""Bench post scripts of curmulti."""

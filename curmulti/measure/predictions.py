@@ -1,0 +1,168 @@
+"""Sizing predictions against the schematic."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+from curmulti.measure.readings import MeasureError, number
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CONFIG = "signoff/curmulti.toml"
+SIZES = os.path.join(ROOT, "curmulti", "sizing", "sizes.toml")
+OUTPUT = os.path.join(ROOT, "doc", "core_figures.md")
+VALUES = os.path.join(ROOT, "build", "signoff", "curmulti", "spec", "values.csv")
+ROWS = ("iq_g64", "ratio_16_8", "ratio_32_16", "ratio_64_32", "ceq_g64", "q_g64", "flatness")
+CORNER = "tt_27"
+SAMPLES = 40
+COMMAND = "python3 -m curmulti.measure.predictions"
+
+# Widest ratio of the simulated spread of ix to the formula's that the table accepts
+SIGMA_RATIO = 2.0
+
+
+def simulate(bench, samples):
+    """Run one bench at the typical corner on the schematic; return its run folder."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--schematic", "--samples", str(samples)]
+    print("predictions: " + " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    if result.returncode != 0:
+        raise MeasureError(f"{' '.join(command)} failed\n{result.stdout}{result.stderr}")
+    return os.path.join(ROOT, "build", "signoff", f"curmulti.sim.{bench}", "spec")
+
+
+def post_figures(folder, bench):
+    """The figures that a bench's post printed at the typical corner."""
+    path = os.path.join(folder, bench, CORNER, "post.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                found[match.group(1)] = number(match.group(2), f"{path} {match.group(1)}")
+    return found
+
+
+def spread(folder, row):
+    """Mean and sigma of a 3-sigma row from the values that signoff left."""
+    path = os.path.join(folder, "values.csv")
+    with open(path) as handle:
+        values = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == row]
+    if len(values) != 2:
+        raise MeasureError(f"{path}: {len(values)} values of {row}, not a mean-3sigma pair")
+    low, high = sorted(values)
+    return (low + high) / 2, (high - low) / 6
+
+
+def check_sigma(predicted, simulated):
+    """Refuse a spread of ix that is not within a factor of two of the formula, such as one in A."""
+    if not predicted > 0 or not simulated > 0:
+        raise MeasureError(f"sigma of ix: {simulated:.4g} uA simulated, {predicted:.4g} uA predicted")
+    if not 1 / SIGMA_RATIO <= simulated / predicted <= SIGMA_RATIO:
+        raise MeasureError(f"sigma of ix is {simulated:.4g} uA against {predicted:.4g} uA from the formula, "
+                           f"over a factor of {SIGMA_RATIO:g} apart (a unit slip?)")
+    return simulated
+
+
+def row_spans(path, names=ROWS):
+    """Least and greatest schematic value of each row over the corners of a whole run, with where."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing; run signoff run {CONFIG} first")
+    spans = {}
+    with open(path) as handle:
+        for line in csv.DictReader(handle):
+            if line["row"] not in names or line["netlist"] != "schematic":
+                continue
+            value = (number(line["value"], f"{path} {line['row']}"), line["where"])
+            low, high = spans.get(line["row"], (value, value))
+            spans[line["row"]] = (min(low, value), max(high, value))
+    missing = [name for name in names if name not in spans]
+    if missing:
+        raise MeasureError(f"{path}: no schematic values of {', '.join(missing)}")
+    return spans
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    return result.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def rows(predicted, dc, ac, ix_mean, ix_sigma):
+    """Table rows: figure, unit, prediction, schematic."""
+    table = [("Iq, G = 64", "uA", predicted["iq_ua_g64"][CORNER], dc["iq_g64_ua"])]
+    for gain in (8, 16, 24, 32, 40, 48, 56, 64):
+        table.append((f"C_eq, G = {gain}", "pF", predicted["ceq_pf_tt_27"][f"g{gain}"], ac[f"ceq_g{gain}_pf"]))
+    table.append(("Q, G = 64", "", predicted["q_g64"][CORNER], ac["q_g64"]))
+    for gain in (8, 16, 32):
+        table.append((f"ix, G = {gain}, nominal", "uA", None, dc[f"ix_g{gain}_ua"]))
+    table.append(("ix, G = 64, nominal", "uA", None, dc["ix_g64_ua"]))
+    table.append((f"ix, G = 64, mean of {SAMPLES} samples", "uA", None, ix_mean))
+    table.append((f"ix, G = 64, sigma of {SAMPLES} samples", "uA", predicted["dc_sigma_ua_tt_27"]["g64"], ix_sigma))
+    table.append(("Cp, intercept of C_eq against G", "pF", predicted["cp_pf_estimate"], ac["cp_fit_pf"]))
+    return table
+
+
+def text(table, spans, made_at):
+    lines = [
+        "# Core figures against the sizing",
+        "",
+        "This table is generated; do not edit it. It sets the sizing's predictions from the sizes file "
+        f"beside the schematic's figures at {CORNER}, as the dc and ac benches print them. It was made at "
+        f"commit {made_at} by `{COMMAND}`, which runs `signoff sim` on both benches at {CORNER} on the "
+        f"schematic, and the dc bench again over {SAMPLES} mismatch samples for the spread of ix.",
+        "",
+        "The prediction of Cp holds the layout's wiring budget, which the schematic does not have, and the "
+        "sizing predicts no systematic ix, only its spread from mismatch.",
+        "",
+        "| Figure | Unit | Sizing | Schematic | Difference |",
+        "|---|---|---|---|---|",
+    ]
+    for name, unit, predicted, simulated in table:
+        if predicted is None:
+            lines.append(f"| {name} | {unit} | none | {simulated:.4g} | |")
+        else:
+            change = (simulated / predicted - 1) * 100
+            lines.append(f"| {name} | {unit} | {predicted:.4g} | {simulated:.4g} | {change:+.1f}% |")
+    lines += [
+        "",
+        "The rows of the specification that the two benches judge spread over the 15 corners as below, "
+        f"from the last whole `signoff run {CONFIG}` before the table was made (its spec/values.csv).",
+        "",
+        "| Row | Least | Where | Greatest | Where |",
+        "|---|---|---|---|---|",
+    ]
+    for name, ((low, low_at), (high, high_at)) in spans.items():
+        lines.append(f"| {name} | {low:.4g} | {low_at} | {high:.4g} | {high_at} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    output = argv[1] if len(argv) > 1 else OUTPUT
+    with open(SIZES, "rb") as handle:
+        predicted = tomllib.load(handle)["predicted"]
+    made_at = commit()
+    spans = row_spans(VALUES)
+
+    # Simulate the nominal point, then the mismatch samples
+    dc = post_figures(simulate("dc", 0), "dc")
+    ac = post_figures(simulate("ac", 0), "ac")
+    ix_mean, ix_sigma = spread(simulate("dc", SAMPLES), "ix_g64_3sigma")
+    check_sigma(predicted["dc_sigma_ua_tt_27"]["g64"], ix_sigma)
+
+    with open(output, "w") as handle:
+        handle.write(text(rows(predicted, dc, ac, ix_mean, ix_sigma), spans, made_at))
+    print(f"predictions: wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasureError, KeyError) as error:
+        print(f"predictions: {error}")
+        sys.exit(1)

@@ -2,7 +2,7 @@
 
 curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
-At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. The blocks, schematics and benches follow, and signoff/pending lists every part that is not built or not met yet.
+At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, and the dc and ac benches judge the core on the schematic at all 15 corners. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
 
 ## Ports
 
@@ -19,14 +19,15 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 |---|---|
 | `make` | Builds every GDS and netlist, then runs `signoff run signoff/curmulti.toml` |
 | `make test` | Runs `make check-layout`, then the tests (pytest) |
-| `make build` | Empties build/gds, build/netlist and build/regions, then writes CELL.gds and CELL.spice for every cell, and CELL.toml for every cell with a guard ring |
+| `make build` | Empties build/gds, build/netlist, build/regions and build/bench, then writes CELL.gds and CELL.spice for every cell, CELL.toml for every cell with a guard ring, a netlist of every block schematic and a deck of every bench |
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
+| `make margins` | Builds, then checks the saturation margin of every signal-path device at the 15 corners |
 | `make signoff` | Builds, then runs the sign-off |
 | `make sizing` | Characterises the kit's devices, sizes the core, writes the sizes file and doc/sizing.md, and load-checks every chosen size (about a minute on two cores) |
 
-You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
+You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, xschem, ngspice, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
 
-CI runs `.ci/run`, which installs the package, runs `make test` and `make signoff`, prints signoff/pending and fails when the sign-off fails.
+CI runs `.ci/run`, which installs the package, runs `make test`, `make margins` and `make signoff`, prints signoff/pending and fails when the sign-off or the margin check fails.
 
 ## Primitives
 
@@ -210,12 +211,59 @@ Without `--search` the sizing rereads the choice from the sizes file and rewrite
 | mismatch.py | Unit current sigma from the kit's matching constants, and the DC current into X |
 | budgets.py | The architecture's budgets, judged at their worst place |
 
+## Blocks
+
+Each block is one xschem schematic in xschem/, drawn from the kit's device symbols with the sizes of curmulti/sizing/sizes.toml. xschem/xschemrc sources the kit's xschemrc under $PDK_ROOT and adds xschem/ to the library path, so you can open a block with `xschem --rcfile xschem/xschemrc xschem/gm_cell.sch`. `make build` netlists every block into build/netlist/CELL.spice with xschem in batch mode, in a home folder of its own.
+
+| Block | Ports | Contents |
+|---|---|---|
+| cap_array | X, N, VSS | The 2 pF MIM capacitor between X and N, and the compensation branch at N (res_high_po in series with a MIM capacitor to VSS) |
+| gm_cell | VDD, VSS, VREF, N, PG, PL, NL | The flipped-voltage-follower pair with the degeneration resistor between its sources, N on side A and VREF on side B, and the outputs to the PMOS (PL) and NMOS (NL) gate lines |
+| mirror_bank | VDD, VSS, PL, NL, PG, VCP, VCN, B0, B1, B2, X, NCOPY | The gate-line diodes and their capacitors, the N copy on NCOPY, the 7 + 8 + 16 + 32 cascoded X-side units, and the cascode-gate switches with their code inverters |
+| bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS |
+| curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
+
+The mirror bank is regular, so a script types it out from the sizes file, and you never edit its schematic. Each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests.
+
+```
+python3 -m curmulti.blocks.mirror_bank        # writes xschem/mirror_bank.sch
+```
+
+The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, and check that the committed mirror bank equals a fresh one.
+
+## Benches
+
+The benches are xschem schematics in xschem/tb, netlisted into build/bench, and `signoff run` runs each at every corner with the kit's models. Each deck steps the codes itself, and after every operating point it includes xschem/tb/guard.spice. The guard writes the point's node voltages and prints |V(N) - VREF|, and the bench's post script in curmulti/measure prints a figure of that code only when N is within 0.2 V of VREF and no node lies more than 10 mV outside the rails. Otherwise the figure is printed as failed with the reason, which signoff counts as not measured. N has no DC path but the loop, so an operating point can settle with N at a rail, and the guard keeps such a point from being read.
+
+| Bench | Codes | Figures |
+|---|---|---|
+| dc | 0, 1, 3, 7, X held at vdd/2 | iq_g64_ua (supply current at G = 64), ix_g8_ua to ix_g64_ua (current into X, positive into the pin) |
+| ac | 0 to 7, X held at vdd/2, 1 kHz to 100 kHz at 20 points a decade | ceq_gN_pf and q_gN at 10 kHz for G = 8 to 64, ratio_16_8, ratio_32_16, ratio_64_32, flat_dev_pct, c_fit_pf and cp_fit_pf (slope and intercept of C_eq against G) |
+
+C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run at tt_27, and names the run.
+
+```
+signoff sim signoff/curmulti.toml ac --corner tt_27 --schematic --samples 0
+python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, about a minute
+```
+
+The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/faults/msb_half_width.py) halves W of the 32 units of group D in the mirror bank schematic. signoff plants it in a copy of the project, and ratio_64_32 on the schematic must fail.
+
+## Saturation margins
+
+`make margins` runs one operating point per corner at the four octave codes on build/netlist/curmulti.spice, with X at vdd/2, and reads vds and vdsat of every signal-path device from ngspice: every MOSFET of the gm_cell, and the units, cascodes, gate-line diodes and N copy of the mirror bank. Units of a group that is off at the code are left out. It prints the least |vds| - |vdsat| of each corner with its device and code, writes build/margins/summary.txt, and fails when a margin is under 50 mV (the architecture, section Headroom) or when a corner can't be judged.
+
+```
+python3 -m curmulti.checks.margins build --corner ss_m40
+```
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/ |
+| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/, blocks/ (netlisting and the mirror bank script), measure/ (bench post scripts) |
+| xschem/ | Block schematics and symbols, xschemrc, and the benches in tb/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
-| doc/ | Design review, sizing report, CI times |
-| tests/ | Tests, and cases/ with the scripts and decks that make their inputs |
+| doc/ | Design review, sizing report, core figures against the sizing, CI times |
+| tests/ | Tests, cases/ with the scripts and decks that make their inputs, and faults/ with the planted faults |
 | build/ | Everything generated; never committed |
