@@ -27,7 +27,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - blocker
      - The budget is set in 2-core wall time, at most 45 minutes for the sign-off and 10 for the rest of the CI script. Each bench is one ngspice run per corner with the codes stepped inside the deck, and the sizing characterises the devices in one deck per corner.
      - Partly covered
-     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, cover Part 1 and are measured again in each part. The benches, the 40 mismatch samples and the planted faults, which take most of the time, come in Parts 3 and 4, and the table is a recorded run, not a CI check.
+     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, are measured again in each part. At commit f1c4a97 (the schematics, the dc and ac benches at 15 corners with their 40 mismatch samples, and one planted fault) the whole script took 6.6 minutes and the sign-off 4.3. The xdrive, loop, sine and model benches and the layout faults come later, and the table is a recorded run, not a CI check.
    * - 2
      - Above about 1 MHz the bank looks from X like an inductance, which rings with the capacitance at X near 12 MHz with a damping of 0.08 (tt, 27 C, G = 64), and a second pole in the copy path makes it oscillate. Every bench held X with a voltage source, so none could see it.
      - major
