@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,19 +13,15 @@ from curmulti import tech
 from curmulti.measure.guard import Guard
 from curmulti.measure.readings import GAINS, OCTAVE_GAINS, MeasureError, number, read_text
 from curmulti.sizing import corners
-from curmulti.sizing.characterise import ERROR
+from curmulti.sizing import characterise
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 GUARD = os.path.join(ROOT, "xschem", "tb", "guard.spice")
 BENCH = "margins"
 TOP = "curmulti"
-DECK = "margins.spice"
 
 # Least |vds| - |vdsat| of a signal-path device, V
 LIMIT_V = 0.050
-
-# A run past this is a failure, not a skip
-TIMEOUT = 600
 
 # Bench nets of the top's ports
 BENCH_NETS = {"x": "x", "b0": "b0", "b1": "b1", "b2": "b2", "vdd": "vdd", "vss": "0"}
@@ -267,25 +262,15 @@ def deck(corner, text, devices):
 
 
 def simulate(folder, text):
-    """Run a deck in its folder, ngspice's output to run.log; fail on any error line."""
-    with open(os.path.join(folder, DECK), "w") as handle:
-        handle.write(text)
-    log, err = os.path.join(folder, "run.log"), os.path.join(folder, "run.err")
+    """Run a deck in its folder and keep ngspice's output in run.log; fail on any error line."""
     try:
-        with open(log, "w") as out, open(err, "w") as errors:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=out,
-                                    stderr=errors, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise MarginError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise MarginError(f"ngspice ran past {TIMEOUT} s") from None
-    lines = (read_text(log) + read_text(err)).splitlines()
-    found = [line.strip() for line in lines if ERROR.search(line)]
-    if result.returncode:
-        detail = f": {found[0]}" if found else ""
-        raise MarginError(f"ngspice exited with status {result.returncode}{detail}")
-    if found:
-        raise MarginError(f"ngspice: {found[0]}")
+        stdout, errors, output = characterise.run_ngspice(BENCH, text, folder)
+    except characterise.CharacterisationError as error:
+        raise MarginError(str(error)) from None
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(output)
+    if errors:
+        raise MarginError(f"ngspice: {errors[0]}")
 
 
 # Reading and judging

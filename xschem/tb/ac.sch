@@ -40,14 +40,7 @@ set vdd_v = $&vdd_level
 
 * Step all eight codes
 foreach code 0 1 2 3 4 5 6 7
-  let gain = 8 * ($code + 1)
-  set gain_v = $&gain
-  let level0 = $vdd_v * ($code - 2 * floor($code / 2))
-  let level1 = $vdd_v * (floor($code / 2) - 2 * floor($code / 4))
-  let level2 = $vdd_v * floor($code / 4)
-  alter vb0 dc = $&level0
-  alter vb1 dc = $&level1
-  alter vb2 dc = $&level2
+  .include $ROOT/xschem/tb/code.spice
   op
   .include $ROOT/xschem/tb/guard.spice
 

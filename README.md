@@ -233,7 +233,7 @@ The tests compare every netlisted device with the sizes file (kind, W, L, nf and
 
 ## Benches
 
-The benches are xschem schematics in xschem/tb, netlisted into build/bench, and `signoff run` runs each at every corner with the kit's models. Each deck steps the codes itself, and after every operating point it includes xschem/tb/guard.spice. The guard writes the point's node voltages and prints |V(N) - VREF|, and the bench's post script in curmulti/measure prints a figure of that code only when N is within 0.2 V of VREF and no node lies more than 10 mV outside the rails. Otherwise the figure is printed as failed with the reason, which signoff counts as not measured. N has no DC path but the loop, so an operating point can settle with N at a rail, and the guard keeps such a point from being read.
+The benches are xschem schematics in xschem/tb, netlisted into build/bench, and `signoff run` runs each at every corner with the kit's models. Each deck steps the codes itself through xschem/tb/code.spice, which sets B0 to B2 for a code, and after every operating point it includes xschem/tb/guard.spice. The guard writes the point's node voltages and prints |V(N) - VREF|, and the bench's post script in curmulti/measure prints a figure of that code only when N is within 0.2 V of VREF and no node lies more than 10 mV outside the rails. Otherwise the figure is printed as failed with the reason, which signoff counts as not measured. N has no DC path but the loop, so an operating point can settle with N at a rail, and the guard keeps such a point from being read.
 
 | Bench | Codes | Figures |
 |---|---|---|
