@@ -8,6 +8,7 @@ import sys
 
 import pytest
 
+from curmulti import spice
 from curmulti.sizing import characterise, corners, devices
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -32,7 +33,7 @@ def passives():
 def run_module(*arguments):
     """Run the characterisation command and echo its progress."""
     result = subprocess.run([sys.executable, "-m", "curmulti.sizing.characterise", *arguments],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+                            cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     return result
 
@@ -270,7 +271,7 @@ def test_second_methods(tmp_path, table):
         deck = handle.read()
     for key, value in values.items():
         deck = deck.replace("{" + key + "}", value)
-    output, errors, _ = characterise.run_ngspice("device_check", deck, str(tmp_path))
+    output, errors, _ = spice.run("device_check", deck, str(tmp_path))
     assert not errors, errors
     found = characterise.figures(output)
     print(f"ngspice: {found}")

@@ -1,11 +1,13 @@
 """Saturation-margin check."""
 
+import os
 import re
 
 import pytest
 
 from curmulti.blocks import netlist
 from curmulti.checks import margins
+from curmulti.measure.guard import Guard
 from curmulti.measure.readings import OCTAVE_GAINS, MeasureError
 from curmulti.sizing import corners, devices as table
 
@@ -107,6 +109,8 @@ CASES = {
     "node missing": ("op_points.txt", drop("xdut.xbank.upa"), "no node xdut.xbank.upa"),
     "stale vds": ("op_points.txt", put("xdut.xbank.una", "0.25"), "nodes are 0.2500 V apart"),
     "supply": ("op_points.txt", put("vdd", "1.62"), "V\\(vdd\\) = 1.6200"),
+    "x high": ("op_points.txt", put("x", "0.9011"), "V\\(x\\) = 0.9011 V at G = 8, expected 0.9 V"),
+    "x low": ("op_points.txt", put("x", "0.8989"), "V\\(x\\) = 0.8989 V at G = 8, expected 0.9 V"),
     "no current": ("run.log", put("id_64_0", "1e-9"), "carries 1e-09 A at G = 64, no signal"),
 }
 
@@ -119,6 +123,16 @@ def test_refuses(tmp_path, case):
     path.write_text(edit(path.read_text()))
     with pytest.raises(MeasureError, match=message):
         margins.corner_readings(str(tmp_path), [NFET, PFET], 1.8)
+
+
+@pytest.mark.parametrize("level", ["0.8991", "0.9009"])
+def test_x_within_tolerance_read(tmp_path, level):
+    write_run(tmp_path)
+    path = tmp_path / "op_points.txt"
+    path.write_text(put("x", level)(path.read_text()))
+    readings = margins.corner_readings(str(tmp_path), [NFET, PFET], 1.8)
+    print(f"V(x) = {level} V: {len(readings)} readings")
+    assert len(readings) == 2 * len(OCTAVE_GAINS)
 
 
 def test_guard_failure_refuses(tmp_path):
@@ -206,3 +220,89 @@ def test_vdsat_against_device_table(typical, path):
     print(f"{path}: vdsat {found.vdsat:.4f} V at {density:.3f} uA, table {point.vdsat:.4f} V")
     assert abs(found.vdsat) == pytest.approx(point.vdsat, rel=0.2)
     assert found.margin == pytest.approx(abs(found.vds) - point.vdsat, abs=0.2 * point.vdsat)
+
+
+def test_typical_holds_x_at_half_supply(built, typical):
+    # X is held at vdd/2, which is 0.9 V on the 1.8 V supply of tt_27
+    outdir, _, _ = built
+    points = Guard(str(outdir / "margins" / "tt_27"), "margins").points
+    assert sorted(points) == [8, 16, 32, 64]
+    for gain, nodes in sorted(points.items()):
+        print(f"G = {gain}: V(vdd) = {nodes['vdd']:.4f} V, V(x) = {nodes['x']:.4f} V")
+        assert nodes["vdd"] == pytest.approx(1.8, abs=1e-3)
+        assert nodes["x"] == pytest.approx(0.9, abs=1e-3)
+
+
+# The verdict over corners
+
+@pytest.fixture
+def staged(built, tmp_path, monkeypatch):
+    """A build folder of the real netlist whose runs read the margins that the test sets."""
+    _, text, _ = built
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "curmulti.spice").write_text(text)
+    levels, results = {}, {}
+
+    # Stand in for ngspice, with each corner's NFET margin from levels and its PFET at 0.2 V
+    def readings(folder, devices, vdd):
+        margin = levels[os.path.basename(folder)]
+        return [reading(PFET, 0.3, 0.1), reading(NFET, 0.2, 0.2 - margin, gain=64)]
+    monkeypatch.setattr(margins, "simulate", lambda folder, deck: None)
+    monkeypatch.setattr(margins, "corner_readings", readings)
+
+    # Keep each corner's result as main gets it
+    run_corner = margins.run_corner
+
+    def kept(corner, *args):
+        results[corner.name] = run_corner(corner, *args)
+        return results[corner.name]
+    monkeypatch.setattr(margins, "run_corner", kept)
+    return tmp_path, levels, results
+
+
+def run_main(outdir, names, capsys):
+    status = margins.main([str(outdir)] + [word for name in names for word in ("--corner", name)])
+    output = capsys.readouterr().out
+    print(output)
+    return status, output
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_reading_under_fails_the_run(staged, capsys, order):
+    outdir, levels, results = staged
+    names = ["tt_27", "ss_m40", "ff_125"][::order]
+    levels.update({"tt_27": 0.0499, "ss_m40": 0.0501, "ff_125": 0.12})
+    status, output = run_main(outdir, names, capsys)
+    assert status == 1
+    assert "margins: FAIL, 1 of 3 corners: tt_27" in output
+    assert "margins tt_27: FAIL, least 0.0499 V at xbank.xmnx_a_0, G = 64, under 0.050 V" in output
+    assert not results["tt_27"].passed
+    assert [reading.margin for reading in results["tt_27"].under] == [pytest.approx(0.0499)]
+    assert results["ss_m40"].passed and results["ff_125"].passed
+
+    # Check the summary marks that corner alone
+    summary = (outdir / "margins" / "summary.txt").read_text().splitlines()[1:]
+    assert [line.split()[-1] for line in summary] == \
+        ["FAIL" if name == "tt_27" else "pass" for name in names]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("least, others", [(0.0501, 0.0501), (0.0501, 0.08)])
+def test_all_over_passes(staged, capsys, order, least, others):
+    outdir, levels, results = staged
+    levels.update({"tt_27": others, "ss_m40": others, "ff_125": least})
+    status, output = run_main(outdir, ["tt_27", "ss_m40", "ff_125"][::order], capsys)
+    assert status == 0
+    assert all(result.passed and not result.under for result in results.values())
+    assert sorted(results) == ["ff_125", "ss_m40", "tt_27"]
+    assert "margins: pass, least 0.0501 V" in output
+    if others != least:
+        assert "least 0.0501 V at ff_125, xbank.xmnx_a_0, G = 64" in output
+
+
+def test_default_corners_take_in_the_crossings():
+    names = [corner.name for corner in margins.select(None)]
+    print(f"default corners: {', '.join(names)}")
+    assert names[:15] == [corner.name for corner in corners.spec()]
+    assert names[15:] == ["ss_m40_1v62", "ff_125_1v62", "sf_m40_1v62", "ss_m40_rclow",
+                          "ff_125_rchigh"]

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from curmulti import tech
+from curmulti import spice, tech
 from curmulti.primitives import mim_cap, res_high_po
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -31,11 +30,9 @@ def read_figures(output):
 def run_deck(tmp_path):
     with open(CASE) as handle:
         deck = handle.read().replace("{pdk_root}", os.environ["PDK_ROOT"])
-    (tmp_path / "passives_tt.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "passives_tt.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return read_figures(result.stdout)
+    stdout, errors, output = spice.run("passives_tt", deck, str(tmp_path))
+    assert not errors, output
+    return read_figures(stdout)
 
 
 def run_length(tmp_path, device, length_nm):
@@ -47,9 +44,7 @@ def run_length(tmp_path, device, length_nm):
         deck = handle.read()
     for key, value in values.items():
         deck = deck.replace("{" + key + "}", value)
-    (folder / "length_limit.spice").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "length_limit.spice"], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
+    return spice.run("length_limit", deck, str(folder))
 
 
 def test_hand_figures_match_ngspice(tmp_path):
@@ -77,15 +72,14 @@ def test_length_limit_is_the_last_model_bin(tmp_path):
     with ThreadPoolExecutor(len(cases)) as pool:
         results = list(pool.map(lambda case: run_length(tmp_path, *case), cases))
 
-    for (device, length_nm), result in zip(cases, results):
-        output = result.stdout + result.stderr
-        figures = read_figures(result.stdout)
+    for (device, length_nm), (stdout, errors, output) in zip(cases, results):
+        figures = read_figures(stdout)
         length = length_nm / 1000
 
         # Check the device at the limit loads and conducts
         if length_nm == limit_nm:
             print(f"{device} at {length:.3f} um: {figures}")
-            assert result.returncode == 0, output
+            assert not errors, output
             assert MODEL_ERROR not in output, output
             assert list(figures) == ["current"], output
             assert figures["current"] > 0, output
@@ -93,7 +87,7 @@ def test_length_limit_is_the_last_model_bin(tmp_path):
 
         # Check the next step fails on the model bin of this very device and length
         found = re.search(r"^\s*m\.x1\.m(\S+)\s.*?\sl=\s*(\S+).*\n" + MODEL_ERROR,
-                          result.stderr, re.MULTILINE)
+                          output, re.MULTILINE)
         print(f"{device} at {length:.3f} um: {'no model' if found else 'unexpected output'}")
         assert found, output
         assert found.group(1) == tech.DEVICES[device], output

@@ -1,12 +1,12 @@
 """Bias of the sizes file against ngspice."""
 
 import os
-import subprocess
 import tomllib
 
 import pytest
 
 from curmulti.sizing import __main__ as run
+from curmulti import spice
 from curmulti.sizing import characterise, corners
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "bias_point.spice")
@@ -54,11 +54,9 @@ def deck():
 
 
 def simulate(tmp_path, text):
-    (tmp_path / "bias_point.spice").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "bias_point.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return characterise.figures(result.stdout)
+    stdout, errors, output = spice.run("bias_point", text, str(tmp_path))
+    assert not errors, output
+    return characterise.figures(stdout)
 
 
 @pytest.fixture(scope="module")

@@ -9,11 +9,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from curmulti import tech
+from curmulti import spice, tech
 from curmulti.measure.guard import Guard
 from curmulti.measure.readings import GAINS, OCTAVE_GAINS, MeasureError, number, read_text
 from curmulti.sizing import corners
-from curmulti.sizing import characterise
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 GUARD = os.path.join(ROOT, "xschem", "tb", "guard.spice")
@@ -104,7 +103,7 @@ class Result:
     def line(self):
         if self.failure:
             return f"margins {self.corner}: FAIL, {self.failure}"
-        where = (f"least {self.least.margin:.3f} V at {self.least.device.path}, "
+        where = (f"least {self.least.margin:.4f} V at {self.least.device.path}, "
                  f"G = {self.least.gain}")
         if self.under:
             return (f"margins {self.corner}: FAIL, {where}, under {LIMIT_V:.3f} V "
@@ -264,8 +263,8 @@ def deck(corner, text, devices):
 def simulate(folder, text):
     """Run a deck in its folder and keep ngspice's output in run.log; fail on any error line."""
     try:
-        stdout, errors, output = characterise.run_ngspice(BENCH, text, folder)
-    except characterise.CharacterisationError as error:
+        stdout, errors, output = spice.run(BENCH, text, folder)
+    except spice.SpiceError as error:
         raise MarginError(str(error)) from None
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(output)
@@ -393,9 +392,9 @@ def write_summary(path, results):
 
 
 def select(names):
-    """The specification's corners, or the named ones of every corner the sizing knows."""
+    """Every corner the sizing knows, or the named ones of them."""
     if not names:
-        return corners.spec()
+        return corners.everything()
     known = {corner.name: corner for corner in corners.everything()}
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -407,7 +406,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m curmulti.checks.margins")
     parser.add_argument("outdir", nargs="?", default="build")
     parser.add_argument("--corner", action="append", help="corner to run, repeatable; "
-                        "the specification's 15 by default")
+                        "the specification's 15 and the sizing's crossings by default")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     options = parser.parse_args(argv)
     if options.jobs < 1:
@@ -454,7 +453,7 @@ def main(argv=None):
         return 1
     least = min((result.least for result in ordered), key=lambda reading: reading.margin)
     corner = next(result.corner for result in ordered if result.least is least)
-    print(f"margins: pass, least {least.margin:.3f} V at {corner}, {least.device.path}, "
+    print(f"margins: pass, least {least.margin:.4f} V at {corner}, {least.device.path}, "
           f"G = {least.gain}, limit {LIMIT_V:.3f} V ({seconds:.1f} s)", flush=True)
     return 0
 

@@ -14,7 +14,7 @@ SWEEP_HZ = (1e3, 100e3)
 
 
 def sweep(lines, gain):
-    """One code's (Hz, complex Y) rows, checked to span the sweep."""
+    """One code's (Hz, complex Y) rows, checked to rise through the sweep once."""
     rows = []
     for line in lines:
         fields = line.split()
@@ -24,6 +24,16 @@ def sweep(lines, gain):
         rows.append((hz, complex(real, imag)))
     if not rows:
         raise MeasureError(f"G = {gain}: no rows")
+
+    # Refuse a repeated or falling frequency. Rows closer than the grid tolerance count as one,
+    # since at_frequency could take either.
+    for (previous, _), (hz, _) in zip(rows, rows[1:]):
+        if abs(hz - previous) <= admittance.GRID_TOLERANCE * abs(previous):
+            raise MeasureError(f"G = {gain}: {hz:g} Hz appears twice")
+        if hz < previous:
+            raise MeasureError(f"G = {gain}: the sweep falls from {previous:g} Hz to {hz:g} Hz")
+
+    # Check the ends
     for end, hz in zip(SWEEP_HZ, (rows[0][0], rows[-1][0])):
         if abs(hz / end - 1) > admittance.GRID_TOLERANCE:
             raise MeasureError(f"G = {gain}: sweep ends at {hz:g} Hz, not {end:g} Hz")

@@ -20,6 +20,8 @@ def points(path):
         if not match:
             raise MeasureError(f"{path}: unparsed line '{line.strip()}'")
         gain = int(match.group(1))
+        if gain in found:
+            raise MeasureError(f"{path}: point g{gain} appears twice")
         found[gain] = (number(match.group(2), f"G = {gain} supply"),
                        number(match.group(3), f"G = {gain} current into X"))
     return found

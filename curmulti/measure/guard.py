@@ -22,7 +22,10 @@ def guard_lines(log_text):
     for line in log_text.splitlines():
         match = GUARD_LINE.match(line.strip())
         if match:
-            found[int(match.group(1))] = number(match.group(2), f"guard line g{match.group(1)}")
+            gain = int(match.group(1))
+            if gain in found:
+                raise MeasureError(f"guard line g{gain} appears twice")
+            found[gain] = number(match.group(2), f"guard line g{gain}")
     return found
 
 
@@ -36,6 +39,8 @@ def node_voltages(lines, gain):
         name, value = match.groups()
         if name.endswith("#branch"):
             continue
+        if name in nodes:
+            raise MeasureError(f"point g{gain}: node {name} appears twice")
         nodes[name] = number(value, f"point g{gain} node {name}")
     return nodes
 

@@ -18,6 +18,7 @@ ROWS = ("iq_g64", "ratio_16_8", "ratio_32_16", "ratio_64_32", "ceq_g64", "q_g64"
 CORNER = "tt_27"
 SAMPLES = 40
 COMMAND = "python3 -m curmulti.measure.predictions"
+PREDICTED = "sizes.toml [predicted]"
 
 # Widest ratio of the simulated spread of ix to the formula's that the table accepts
 SIGMA_RATIO = 2.0
@@ -27,7 +28,7 @@ def simulate(bench, samples):
     """Run one bench at the typical corner on the schematic; return its run folder."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--schematic", "--samples", str(samples)]
     print("predictions: " + " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"{' '.join(command)} failed\n{result.stdout}{result.stderr}")
     return os.path.join(ROOT, "build", "signoff", f"curmulti.sim.{bench}", "spec")
@@ -41,17 +42,26 @@ def post_figures(folder, bench):
     found = {}
     with open(path) as handle:
         for line in handle:
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                found[match.group(1)] = number(match.group(2), f"{path} {match.group(1)}")
+            match = re.fullmatch(r"(\w+) = (.+)", line.strip())
+            if not match:
+                continue
+            name, value = match.groups()
+            if name in found:
+                raise MeasureError(f"{path}: {name} printed twice")
+            if value.startswith("failed"):
+                raise MeasureError(f"{path}: {name} {value}")
+            found[name] = number(value, f"{path} {name}")
     return found
 
 
 def spread(folder, row):
     """Mean and sigma of a 3-sigma row from the values that signoff left."""
     path = os.path.join(folder, "values.csv")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
     with open(path) as handle:
-        values = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == row]
+        values = [number(line["value"], f"{path} {row}") for line in csv.DictReader(handle)
+                  if line["row"] == row]
     if len(values) != 2:
         raise MeasureError(f"{path}: {len(values)} values of {row}, not a mean-3sigma pair")
     low, high = sorted(values)
@@ -92,18 +102,35 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
 
 
+def entry(table, what, *keys):
+    """One value of a nested table, or fail naming the key that it lacks."""
+    value = table
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise MeasureError(f"{what} has no {'.'.join(keys[:depth + 1])}")
+        value = value[key]
+    return value
+
+
 def rows(predicted, dc, ac, ix_mean, ix_sigma):
     """Table rows: figure, unit, prediction, schematic."""
-    table = [("Iq, G = 64", "uA", predicted["iq_ua_g64"][CORNER], dc["iq_g64_ua"])]
+    def sizing(*keys):
+        return entry(predicted, PREDICTED, *keys)
+
+    def figure(bench, figures, name):
+        return entry(figures, f"the {bench} post", name)
+
+    table = [("Iq, G = 64", "uA", sizing("iq_ua_g64", CORNER), figure("dc", dc, "iq_g64_ua"))]
     for gain in (8, 16, 24, 32, 40, 48, 56, 64):
-        table.append((f"C_eq, G = {gain}", "pF", predicted["ceq_pf_tt_27"][f"g{gain}"], ac[f"ceq_g{gain}_pf"]))
-    table.append(("Q, G = 64", "", predicted["q_g64"][CORNER], ac["q_g64"]))
+        table.append((f"C_eq, G = {gain}", "pF", sizing("ceq_pf_tt_27", f"g{gain}"),
+                      figure("ac", ac, f"ceq_g{gain}_pf")))
+    table.append(("Q, G = 64", "", sizing("q_g64", CORNER), figure("ac", ac, "q_g64")))
     for gain in (8, 16, 32):
-        table.append((f"ix, G = {gain}, nominal", "uA", None, dc[f"ix_g{gain}_ua"]))
-    table.append(("ix, G = 64, nominal", "uA", None, dc["ix_g64_ua"]))
+        table.append((f"ix, G = {gain}, nominal", "uA", None, figure("dc", dc, f"ix_g{gain}_ua")))
+    table.append(("ix, G = 64, nominal", "uA", None, figure("dc", dc, "ix_g64_ua")))
     table.append((f"ix, G = 64, mean of {SAMPLES} samples", "uA", None, ix_mean))
-    table.append((f"ix, G = 64, sigma of {SAMPLES} samples", "uA", predicted["dc_sigma_ua_tt_27"]["g64"], ix_sigma))
-    table.append(("Cp, intercept of C_eq against G", "pF", predicted["cp_pf_estimate"], ac["cp_fit_pf"]))
+    table.append((f"ix, G = 64, sigma of {SAMPLES} samples", "uA", sizing("dc_sigma_ua_tt_27", "g64"), ix_sigma))
+    table.append(("Cp, intercept of C_eq against G", "pF", sizing("cp_pf_estimate"), figure("ac", ac, "cp_fit_pf")))
     return table
 
 
@@ -125,6 +152,8 @@ def text(table, spans, made_at):
     for name, unit, predicted, simulated in table:
         if predicted is None:
             lines.append(f"| {name} | {unit} | none | {simulated:.4g} | |")
+        elif predicted == 0:
+            raise MeasureError(f"{name}: the sizing predicts zero, so no difference can be given")
         else:
             change = (simulated / predicted - 1) * 100
             lines.append(f"| {name} | {unit} | {predicted:.4g} | {simulated:.4g} | {change:+.1f}% |")
@@ -152,7 +181,7 @@ def main(argv):
     dc = post_figures(simulate("dc", 0), "dc")
     ac = post_figures(simulate("ac", 0), "ac")
     ix_mean, ix_sigma = spread(simulate("dc", SAMPLES), "ix_g64_3sigma")
-    check_sigma(predicted["dc_sigma_ua_tt_27"]["g64"], ix_sigma)
+    check_sigma(entry(predicted, PREDICTED, "dc_sigma_ua_tt_27", "g64"), ix_sigma)
 
     with open(output, "w") as handle:
         handle.write(text(rows(predicted, dc, ac, ix_mean, ix_sigma), spans, made_at))

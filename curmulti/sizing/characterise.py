@@ -5,14 +5,13 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from curmulti import tech
+from curmulti import spice, tech
 from curmulti.sizing import corners, devices
 
 # MOS grid
@@ -36,13 +35,9 @@ RESISTOR_VOLTAGE = 0.1
 MIM_SIDE = 10.0
 FREQUENCY = 1e6
 
-TIMEOUT = 900
 LOAD_CHECK = os.path.join(devices.FOLDER, "load_check.csv")
 KINDS = ("nfet_01v8", "pfet_01v8")
 
-# Lines that stop a run; ngspice prints its parameter-check and model errors in these words
-ERROR = re.compile(r"error|fatal|could not find|aborted|failed|not available|no such|"
-                   r"cannot|can't|unknown|singular|too small|not converge", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 INSTANCE = re.compile(r"\bm\.x(\d+)\.m", re.IGNORECASE)
 
@@ -162,25 +157,6 @@ def deck(corner):
     return "\n".join(lines + ["", *control]) + "\n"
 
 
-def run_ngspice(name, text, folder):
-    """Run one deck in folder and return its printed output, its error lines and all it wrote."""
-    path = os.path.join(folder, f"{name}.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise CharacterisationError(f"{name}: ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{name}: ngspice ran past {TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
-    if result.returncode and not errors:
-        errors = [f"ngspice exited with status {result.returncode}"]
-    return result.stdout, errors, output
-
-
 def figures(output):
     found = {}
     for line in output.splitlines():
@@ -198,7 +174,7 @@ def corner_fields(corner):
 def characterise(corner):
     """Run one corner and return its device rows and passive rows."""
     with tempfile.TemporaryDirectory(prefix=f"characterise_{corner.name}_") as folder:
-        output, errors, _ = run_ngspice(corner.name, deck(corner), folder)
+        output, errors, _ = spice.run(corner.name, deck(corner), folder)
     if errors:
         # Name the curve and density of a failed measurement
         for line in errors:
@@ -308,7 +284,7 @@ def run_corners(work, chosen, jobs):
         try:
             results[corner.name] = work(corner)
             summary = describe(results[corner.name])
-        except (CharacterisationError, corners.CornerError) as error:
+        except (CharacterisationError, spice.SpiceError, corners.CornerError) as error:
             failures.append(str(error))
             summary = f"FAILED, {error}"
         print(f"{corner.name}: {summary} ({time.monotonic() - start:.1f} s)", flush=True)
@@ -391,7 +367,7 @@ def load_check(corner, sizes):
     remaining = list(enumerate(sizes, 1))
     with tempfile.TemporaryDirectory(prefix=f"load_check_{corner.name}_") as folder:
         for attempt in range(len(sizes)):
-            output, errors, text = run_ngspice(f"{corner.name}_{attempt}",
+            output, errors, text = spice.run(f"{corner.name}_{attempt}",
                                                load_deck(corner, remaining), folder)
             if not errors:
                 found = figures(output)

@@ -21,7 +21,7 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | `make test` | Runs `make check-layout`, then the tests (pytest) |
 | `make build` | Empties build/gds, build/netlist, build/regions and build/bench, then writes CELL.gds and CELL.spice for every cell, CELL.toml for every cell with a guard ring, a netlist of every block schematic and a deck of every bench |
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
-| `make margins` | Builds, then checks the saturation margin of every signal-path device at the 15 corners |
+| `make margins` | Builds, then checks the saturation margin of every signal-path device at the 15 corners and the five crossings |
 | `make signoff` | Builds, then runs the sign-off |
 | `make sizing` | Characterises the kit's devices, sizes the core, writes the sizes file and doc/sizing.md, and load-checks every chosen size (about a minute on two cores) |
 
@@ -251,17 +251,23 @@ The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/fa
 
 ## Saturation margins
 
-`make margins` runs one operating point per corner at the four octave codes on build/netlist/curmulti.spice, with X at vdd/2, and reads vds and vdsat of every signal-path device from ngspice: every MOSFET of the gm_cell, and the units, cascodes, gate-line diodes and N copy of the mirror bank. Units of a group that is off at the code are left out. It prints the least |vds| - |vdsat| of each corner with its device and code, writes build/margins/summary.txt, and fails when a margin is under 50 mV (the architecture, section Headroom) or when a corner can't be judged.
+`make margins` runs one operating point per corner, at the 15 corners and the five crossings, at the four octave codes on build/netlist/curmulti.spice, with X at vdd/2, and reads vds and vdsat of every signal-path device from ngspice: every MOSFET of the gm_cell, and the units, cascodes, gate-line diodes and N copy of the mirror bank. Units of a group that is off at the code are left out. It prints the least |vds| - |vdsat| of each corner with its device and code, writes build/margins/summary.txt, and fails when a margin is under 50 mV (the architecture, section Headroom) or when a corner can't be judged.
 
 ```
 python3 -m curmulti.checks.margins build --corner ss_m40
 ```
 
+## Running ngspice
+
+Every ngspice run of the project outside the sign-off goes through `curmulti.spice.run(name, text, folder)`: the sizing's characterisation and load check, the margin check and the tests. It writes the deck and a .spiceinit that sets one thread into the run folder, runs ngspice in batch mode, and returns the printed output with every line that reports an error. The callers fail on any such line.
+
+A run is bounded by the analysis points that its deck asks for, at most 100,000, and never by seconds, so a slow host judges a deck as a fast one does. The runner counts op, dc, ac, noise and tran lines, multiplies them by the foreach and repeat loops around them, and follows includes inside the project. It refuses a deck that it cannot count, such as one with a parameter in a sweep or a while loop, and one over the limit, before ngspice starts. ngspice's own iteration limits bound the work at each point.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/, blocks/ (netlisting and the mirror bank script), measure/ (bench post scripts) |
+| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/, blocks/ (netlisting and the mirror bank script), spice.py (the one ngspice runner), measure/ (bench post scripts) |
 | xschem/ | Block schematics and symbols, xschemrc, and the benches in tb/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
 | doc/ | Design review, sizing report, core figures against the sizing, CI times |
