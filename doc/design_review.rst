@@ -1,7 +1,7 @@
 Design review of curmulti
 =========================
 
-The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and each has a row in the table below, findings 1 to 20 first and the later cases S1 to S10 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
+The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and the later case S11 after the schematics. Each has a row in the table below, findings 1 to 20 first and the later cases S1 to S11 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
 
 The figures in the failing cases are the design review's. Findings 1 to 20 keep the severity that the design review gave them, and a later case is major where it would make a row of the specification fail and minor otherwise. A row is Covered when its covering test exists and runs in CI, Partly covered when some of it does and the rest comes in a later part, and Not built yet otherwise. The parts are those of the architecture, section Order of work:
 
@@ -202,3 +202,9 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The trickle is sized at the -40 C corners with margin. Sixteen such devices give 0.33 to 0.53% against the design review's reference. The sizing's reference is lower (about 4.2 uA at -40 C), so the sizes file doubles the stack to 32 devices, a hand scaling of the study that only the startup bench can confirm.
      - Not built yet
      - Part 3, startup_release of the startup bench at every corner; not built yet.
+   * - S11
+     - The netlist that the sign-off read for each cell was xschem's LVS form, which leaves out ad, as, pd and ps of every MOS device, so every row judged on the schematic ran without junction capacitance. At tt, 27 C the full bench netlist gave ratio_16_8 = 1.9785 and the sign-off 1.9873, and the fitted Cp fell from 0.35 to 0.21 pF.
+     - major
+     - The netlister writes xschem's normal form, which keeps the diffusion areas. Netgen's setup for the kit deletes ad, as, pd and ps (with mult, nf, nrd, nrs, sa, sb and sd) before it compares MOS devices, so LVS still compares only W and L. The block layouts are not drawn yet, so no block LVS has run on this form.
+     - Covered
+     - tests/test_schematics.py checks that every MOS line of every block netlist and of build/netlist/curmulti.spice has ad, as, pd and ps, and tests/test_core_benches.py compares ratio_16_8 at tt, 27 C from ``signoff sim`` on the schematic with the full bench netlist, within 0.1%.

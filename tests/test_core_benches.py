@@ -1,13 +1,12 @@
 """Core benches outside sign-off."""
 
 import os
-import shutil
-import subprocess
 
 import pytest
 
+from curmulti import spice
 from curmulti.blocks import netlist
-from curmulti.measure import ac, dc
+from curmulti.measure import ac, dc, predictions
 from curmulti.sizing import corners
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
@@ -30,13 +29,11 @@ def decks(tmp_path_factory):
 
 def run(decks, bench, folder, extra=()):
     """Run a bench with extra lines at X in its own folder; return the post's figures."""
-    assert shutil.which("ngspice"), "ngspice not found"
     folder.mkdir()
     deck = decks[bench]
-    (folder / "bench.spice").write_text("\n".join(deck[:1] + list(extra) + deck[1:]) + "\n")
-    with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                       check=True, timeout=600)
+    _, errors, output = spice.run("bench", "\n".join(deck[:1] + list(extra) + deck[1:]) + "\n", str(folder))
+    (folder / "run.log").write_text(output)
+    assert not errors, errors
     figures = {"ac": ac, "dc": dc}[bench].figures(str(folder))
     assert all(isinstance(value, float) for value in figures.values()), figures
     return figures
@@ -54,9 +51,15 @@ def test_one_megohm_at_x_adds_its_current_into_x(decks, tmp_path):
     assert 50 < bare["iq_g64_ua"] < 200
 
 
-def test_one_picofarad_at_x_shifts_ratio_16_8(decks, tmp_path):
+@pytest.fixture(scope="module")
+def bare_ac(decks, tmp_path_factory):
+    print("ac bench at tt_27 on the full bench netlist")
+    return run(decks, "ac", tmp_path_factory.mktemp("ac") / "bare")
+
+
+def test_one_picofarad_at_x_shifts_ratio_16_8(decks, bare_ac, tmp_path):
     print("ac bench at tt_27, bare and with 1 pF added at X")
-    bare = run(decks, "ac", tmp_path / "bare")
+    bare = bare_ac
     loaded = run(decks, "ac", tmp_path / "loaded", ["cadded x 0 1p"])
 
     # The added capacitance sits beside G*C, so it adds to every C_eq and to the fitted Cp
@@ -68,3 +71,19 @@ def test_one_picofarad_at_x_shifts_ratio_16_8(decks, tmp_path):
     shift = loaded["ratio_16_8"] / bare["ratio_16_8"] - 1
     print(f"ratio_16_8 {bare['ratio_16_8']:.4f} -> {loaded['ratio_16_8']:.4f}, {shift * 100:+.2f}%")
     assert shift == pytest.approx(-0.029, abs=0.003)
+
+
+def test_signoff_schematic_matches_the_bench_netlist(bare_ac, tmp_path):
+    # Check that the built netlist is the one that xschem writes now, since signoff reads it
+    netlist.blocks(str(tmp_path))
+    built = os.path.join(ROOT, "build", "netlist", "curmulti.spice")
+    assert os.path.isfile(built), f"{built} missing; run make build first"
+    with open(built) as handle:
+        assert handle.read() == (tmp_path / "netlist" / "curmulti.spice").read_text(), \
+            f"{built} is stale; run make build"
+
+    # Compare the sign-off's schematic run with the full bench netlist, which has the diffusion areas
+    signed = predictions.post_figures(predictions.simulate("ac", 0), "ac")
+    print(f"ratio_16_8: signoff sim {signed['ratio_16_8']:.5f}, bench netlist {bare_ac['ratio_16_8']:.5f}; "
+          f"Cp {signed['cp_fit_pf']:.3f} and {bare_ac['cp_fit_pf']:.3f} pF")
+    assert signed["ratio_16_8"] == pytest.approx(bare_ac["ratio_16_8"], rel=1e-3)

@@ -1,6 +1,8 @@
 """Schematics against the sizes file."""
 
 import math
+import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -9,7 +11,7 @@ from collections import defaultdict
 
 import pytest
 
-from curmulti.blocks import mirror_bank, netlist
+from curmulti.blocks import mirror_bank, netlist, top
 
 CELLS = ("cap_array", "gm_cell", "mirror_bank", "bias")
 GROUPS = (("A", None, 7), ("B", "B0", 8), ("C", "B1", 16), ("D", "B2", 32))
@@ -25,8 +27,13 @@ def instances(text):
     for line in text.replace("\n+", " ").splitlines():
         if not line.startswith(("X", "x")):
             continue
-        words = [word for word in line.split() if "=" not in word]
-        values = dict(word.split("=", 1) for word in line.split() if "=" in word)
+
+        # Keep a quoted expression, such as ad='int((nf+1)/2) * W/nf * 0.29', in one word
+        if line.count("'") % 2:
+            raise ValueError(f"unbalanced quote: {line}")
+        tokens = re.findall(r"[^\s=']+='[^']*'|\S+", line)
+        words = [word for word in tokens if "=" not in word]
+        values = dict(word.split("=", 1) for word in tokens if "=" in word)
         base = re.sub(r"(_[A-Z])?_\d+$", "", re.sub(r"\[\d+\]$", "", words[0][1:]))
         found.append(dict(name=words[0], base=base, model=words[-1], nets=words[1:-1], values=values))
     return found
@@ -164,3 +171,156 @@ def test_top_own_cells_without_m(built):
     rows = [row for row in instances(built["curmulti"]) if row["model"] in CELLS]
     assert sorted(row["model"] for row in rows) == sorted(CELLS)
     assert [row["name"] for row in rows if "m" in row["values"]] == []
+
+
+# Diffusion areas on every MOS line
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+DIFFUSION = ("ad", "as", "pd", "ps")
+
+
+def without_diffusion(text):
+    """Names of the MOS lines that lack ad, as, pd or ps, and the count of MOS lines."""
+    rows = [row for row in instances(text) if MOS.fullmatch(row["model"])]
+    return [row["name"] for row in rows if any(not row["values"].get(key) for key in DIFFUSION)], len(rows)
+
+
+@pytest.mark.parametrize("cell", netlist.BLOCKS)
+def test_mos_lines_carry_diffusion(built, cell):
+    missing, count = without_diffusion(built[cell])
+    print(f"{cell}: {count} MOS lines, {len(missing)} without ad, as, pd and ps")
+    assert missing == []
+    assert count > 0 or cell == "cap_array"
+
+
+def test_signed_off_top_carries_diffusion():
+    # Read the file that the sign-off simulates; make build writes it
+    path = os.path.join(netlist.ROOT, "build", "netlist", "curmulti.spice")
+    assert os.path.isfile(path), f"{path} is missing; run make build"
+    with open(path) as handle:
+        missing, count = without_diffusion(handle.read())
+    print(f"build/netlist/curmulti.spice: {count} MOS lines, {len(missing)} without ad, as, pd and ps")
+    assert missing == [] and count > 0
+
+
+@pytest.mark.parametrize("key", DIFFUSION)
+def test_diffusion_check_sees_a_dropped_area(built, key):
+    text, changes = re.subn(rf" {key}='[^']*'", "", built["gm_cell"], count=1)
+    assert changes == 1
+    assert without_diffusion(text)[0] == ["XMCA"]
+
+
+# Netlister refusals
+
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+def test_netlister_refuses_a_missing_symbol(tmp_path):
+    schematic = tmp_path / "lost.sch"
+    schematic.write_text(HEADER + "C {nosuch.sym} 0 0 0 0 {name=x1}\n")
+    with pytest.raises(netlist.NetlistError, match="IS MISSING"):
+        netlist.xschem(str(schematic), str(tmp_path / "out"), True)
+    assert not (tmp_path / "out" / "lost.spice").exists()
+
+
+def test_netlister_refuses_an_empty_subcircuit(tmp_path):
+    # Give a copy of a block symbol no schematic, as a symbol that xschem finds but cannot expand
+    symbol = tmp_path / "lib" / "lonely.sym"
+    symbol.parent.mkdir()
+    symbol.write_text((pathlib.Path(netlist.XSCHEM) / "bias.sym").read_text())
+    schematic = tmp_path / "empty.sch"
+    schematic.write_text(HEADER + f"C {{{symbol}}} 0 0 0 0 {{name=x1}}\n")
+    with pytest.raises(netlist.NetlistError, match="subcircuit lonely is empty"):
+        netlist.xschem(str(schematic), str(tmp_path / "out"), True)
+    assert not (tmp_path / "out" / "empty.spice").exists()
+
+
+def test_netlister_clears_a_stale_netlist(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "none.spice").write_text(".subckt none A\nR1 A 0 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="wrote no netlist"):
+        netlist.xschem(str(tmp_path / "none.sch"), str(out), True)
+    assert not (out / "none.spice").exists()
+
+
+def test_netlister_passes_a_clean_copy(tmp_path):
+    schematic = tmp_path / "cap_array.sch"
+    schematic.write_text((pathlib.Path(netlist.XSCHEM) / "cap_array.sch").read_text())
+    path = netlist.xschem(str(schematic), str(tmp_path / "out"), True)
+    assert netlist.problems(pathlib.Path(path).read_text()) == []
+
+
+@pytest.mark.parametrize("text, expected", [
+    (".subckt a X\nR1 X 0 1k\n.ends\n", []),
+    (".subckt a X\n.ends\n", ["subcircuit a is empty, as xschem writes a symbol without a schematic"]),
+    (".subckt a X\nR1 X 0 1k\n", ["subcircuit a is not closed"]),
+    (".subckt a X\nR1 X 0 1k\n.subckt b Y\nR2 Y 0 1k\n.ends\n", ["subcircuit a is not closed"]),
+    ("R1 X 0 1k\n.ends\n", [".ends without a subcircuit"]),
+    (".subckt a X\n*  x1 -  nosuch  IS MISSING !!!!\n.ends\n",
+     ["x1 - nosuch IS MISSING !!!!", "subcircuit a is empty, as xschem writes a symbol without a schematic"]),
+], ids=["clean", "empty", "unclosed", "nested", "stray ends", "missing symbol"])
+def test_netlist_problems(text, expected):
+    assert netlist.problems(text) == expected
+
+
+# Generated schematics
+
+@pytest.mark.parametrize("module, path", [(mirror_bank, mirror_bank.OUTPUT), (top, top.OUTPUT)],
+                         ids=["mirror_bank", "curmulti"])
+def test_generated_schematic_names_its_generator(module, path):
+    with open(path) as handle:
+        first = handle.readline()
+    assert first.startswith(f"# Generated by python3 -m {module.__name__} ")
+
+
+def test_top_schematic_current(tmp_path):
+    fresh = tmp_path / "curmulti.sch"
+    subprocess.run([sys.executable, "-m", "curmulti.blocks.top", "--output", str(fresh)],
+                   cwd=netlist.ROOT, check=True)
+    with open(top.OUTPUT) as handle:
+        assert handle.read() == fresh.read_text(), "xschem/curmulti.sch is stale; rerun the script"
+
+
+PIN = "B 5 -2.5 -22.5 2.5 -17.5 {name=X dir=inout}"
+
+
+@pytest.mark.parametrize("records, message", [
+    ([PIN, "B 5 -2.5 -2.5 2.5 2.5 {name=X dir=in}"], "pin X twice"),
+    ([PIN.replace(" dir=inout", "")], "a pin needs a name and a direction"),
+    ([PIN.replace("dir=inout", "dir=sideways")], "a pin needs a name and a direction"),
+    ([PIN.replace("-22.5", "-22")], "off the grid"),
+    (["B 5 -2.5 -22.5 2.5 {name=X dir=inout}"], "unread pin record"),
+    (["T {no pins} 0 0 0 0 0.2 0.2 {}"], "no pins"),
+], ids=["repeated", "no direction", "bad direction", "off grid", "garbled", "none"])
+def test_top_refuses_a_bad_symbol(tmp_path, records, message):
+    path = tmp_path / "cell.sym"
+    path.write_text(HEADER + "\n".join(records) + "\n")
+    with pytest.raises(ValueError, match=message):
+        top.pins(str(path))
+
+
+def test_top_reads_pins_in_file_order(tmp_path):
+    path = tmp_path / "cell.sym"
+    path.write_text(HEADER + "B 5 7.5 -2.5 12.5 2.5 {name=B dir=out}\n" + PIN + "\n")
+    assert top.pins(str(path)) == {"B": ("out", (10, 0)), "X": ("inout", (0, -20))}
+
+
+def test_top_refuses_a_join_to_a_missing_pin(tmp_path):
+    # Copy the symbols, then drop the bias block's start-up supply pin
+    for symbol in pathlib.Path(netlist.XSCHEM).glob("*.sym"):
+        (tmp_path / symbol.name).write_text(symbol.read_text())
+    bias = tmp_path / "bias.sym"
+    bias.write_text("\n".join(line for line in bias.read_text().splitlines() if "name=VDDS" not in line) + "\n")
+    with pytest.raises(ValueError, match="bias.sym has no pin VDDS"):
+        top.sheet(str(tmp_path))
+
+
+def test_fault_patch_current(tmp_path):
+    # Rebuild the msb_half_width patch from the committed mirror bank, so that it still applies
+    committed = pathlib.Path(netlist.ROOT) / "tests" / "faults" / "msb_half_width.patch"
+    fresh = tmp_path / "msb_half_width.patch"
+    subprocess.run([sys.executable, "tests/faults/msb_half_width.py", "--output", str(fresh)],
+                   cwd=netlist.ROOT, check=True)
+    assert committed.read_text() == fresh.read_text(), "the fault patch is stale; rerun its script"
+    assert committed.read_text().startswith("Deliberate test bug:")

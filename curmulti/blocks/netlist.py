@@ -24,19 +24,60 @@ def xschem(schematic, outdir, subcircuit):
     if shutil.which("xschem") is None:
         raise NetlistError("xschem not found")
     name = os.path.splitext(os.path.basename(schematic))[0]
-    settings = "set lvs_netlist 1; set top_is_subckt 1" if subcircuit else ""
+
+    # Keep xschem's normal form, because its LVS form drops ad, as, pd and ps from every MOS line
+    settings = "set top_is_subckt 1" if subcircuit else ""
     os.makedirs(outdir, exist_ok=True)
+
+    # Remove the last netlist, so that a run that writes none cannot pass on it
+    path = os.path.join(outdir, f"{name}.spice")
+    if os.path.exists(path):
+        os.remove(path)
 
     # Give xschem a home of its own, because it writes its settings there
     with tempfile.TemporaryDirectory() as home:
         result = subprocess.run(
             ["xschem", "-n", "-s", "-q", "-x", "--rcfile", RCFILE, "--tcl", settings,
              "-o", os.path.abspath(outdir), os.path.abspath(schematic)],
-            capture_output=True, text=True, env={**os.environ, "HOME": home}, timeout=300)
-    path = os.path.join(outdir, f"{name}.spice")
-    if result.returncode != 0 or not os.path.isfile(path):
-        raise NetlistError(f"{schematic}: xschem failed\n{result.stdout}{result.stderr}")
+            capture_output=True, text=True, env={**os.environ, "HOME": home})
+    if not os.path.isfile(path):
+        raise NetlistError(f"{schematic}: xschem wrote no netlist\n{result.stdout}{result.stderr}")
+
+    # Remove a broken netlist, so that no later step simulates it
+    with open(path) as handle:
+        found = problems(handle.read())
+    if result.returncode != 0:
+        found.insert(0, f"xschem exit code {result.returncode}")
+    if found:
+        os.remove(path)
+        raise NetlistError(f"{schematic}: " + ", ".join(found) + f"\n{result.stdout}{result.stderr}")
     return path
+
+
+def problems(text):
+    """What xschem wrote in place of a missing symbol or schematic, and any unclosed subcircuit."""
+    found = [" ".join(line.strip("* ").split()) for line in text.splitlines() if "IS MISSING" in line]
+    current, elements = None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                found.append(f"subcircuit {current} is not closed")
+            current, elements = words[1] if len(words) > 1 else "without a name", 0
+        elif keyword == ".ends":
+            if current is None:
+                found.append(".ends without a subcircuit")
+            elif elements == 0:
+                found.append(f"subcircuit {current} is empty, as xschem writes a symbol without a schematic")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            elements += 1
+    if current is not None:
+        found.append(f"subcircuit {current} is not closed")
+    return found
 
 
 def blocks(outdir):

@@ -1,5 +1,6 @@
 """Write the msb_half_width fault patch."""
 
+import argparse
 import difflib
 import os
 import re
@@ -22,7 +23,10 @@ def halve(line):
     return line.replace(f"W={match.group(1)} ", f"W={float(match.group(1)) / 2} ", 1)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the msb_half_width fault patch from the committed schematic.")
+    parser.add_argument("--output", default=PATCH)
+    args = parser.parse_args(argv)
     with open(os.path.join(ROOT, SCHEMATIC)) as handle:
         lines = handle.readlines()
     changed = [halve(line) for line in lines]
@@ -31,9 +35,9 @@ def main():
         print(f"msb_half_width: {count} units changed, not 64")
         return 1
     diff = difflib.unified_diff(lines, changed, f"a/{SCHEMATIC}", f"b/{SCHEMATIC}")
-    with open(PATCH, "w") as handle:
+    with open(args.output, "w") as handle:
         handle.write(HEADER + "".join(diff))
-    print(f"wrote {PATCH}: {count} units at half W")
+    print(f"wrote {args.output}: {count} units at half W")
     return 0
 
 

@@ -213,7 +213,7 @@ Without `--search` the sizing rereads the choice from the sizes file and rewrite
 
 ## Blocks
 
-Each block is one xschem schematic in xschem/, drawn from the kit's device symbols with the sizes of curmulti/sizing/sizes.toml. xschem/xschemrc sources the kit's xschemrc under $PDK_ROOT and adds xschem/ to the library path, so you can open a block with `xschem --rcfile xschem/xschemrc xschem/gm_cell.sch`. `make build` netlists every block into build/netlist/CELL.spice with xschem in batch mode, in a home folder of its own.
+Each block is one xschem schematic in xschem/, drawn from the kit's device symbols with the sizes of curmulti/sizing/sizes.toml. xschem/xschemrc sources the kit's xschemrc under $PDK_ROOT and adds xschem/ to the library path, so you can open a block with `xschem --rcfile xschem/xschemrc xschem/gm_cell.sch`. `make build` netlists every block into build/netlist/CELL.spice with xschem in batch mode, in a home folder of its own. The netlist is xschem's normal form, not its LVS form, so every MOS line keeps ad, as, pd and ps and the benches on the schematic see the junction capacitance (the design review, case S11). Netgen's setup for the kit deletes these properties, with mult, nf, nrd, nrs, sa, sb and sd, before it compares MOS devices, so LVS compares W and L only. The netlister fails, and leaves no netlist, when xschem exits with an error, writes no netlist, writes IS MISSING for a symbol it can't find, or writes an empty subcircuit for a symbol without a schematic.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -223,13 +223,14 @@ Each block is one xschem schematic in xschem/, drawn from the kit's device symbo
 | bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS |
 | curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
 
-The mirror bank is regular, so a script types it out from the sizes file, and you never edit its schematic. Each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests.
+The mirror bank and the top are regular, so scripts type them out, and you never edit either schematic. The first line of each names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the block symbols: it places the four blocks and labels each pin with its net, and it refuses a symbol whose pin records it can't read.
 
 ```
 python3 -m curmulti.blocks.mirror_bank        # writes xschem/mirror_bank.sch
+python3 -m curmulti.blocks.top                # writes xschem/curmulti.sch
 ```
 
-The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, and check that the committed mirror bank equals a fresh one.
+The other schematics, the symbols and the benches have no script in the project, and you edit them in xschem. The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that the committed mirror bank and top equal fresh ones.
 
 ## Benches
 
@@ -267,7 +268,7 @@ A run is bounded by the analysis points that its deck asks for, at most 100,000,
 
 | Path | Contents |
 |---|---|
-| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/, blocks/ (netlisting and the mirror bank script), spice.py (the one ngspice runner), measure/ (bench post scripts) |
+| curmulti/ | Python package: tech.py (layers and rule values), primitives/, checks/, sizing/, blocks/ (netlisting, and the mirror bank and top scripts), spice.py (the one ngspice runner), measure/ (bench post scripts) |
 | xschem/ | Block schematics and symbols, xschemrc, and the benches in tb/ |
 | signoff/ | curmulti.toml, the locked curmulti.limits.toml, pending |
 | doc/ | Design review, sizing report, core figures against the sizing, CI times |
