@@ -1,37 +1,37 @@
 # Core figures against the sizing
 
-This table is generated; do not edit it. It sets the sizing's predictions from the sizes file beside the schematic's figures at tt_27, as the dc and ac benches print them. It was made at commit f1c4a97 by `python3 -m curmulti.measure.predictions`, which runs `signoff sim` on both benches at tt_27 on the schematic, and the dc bench again over 40 mismatch samples for the spread of ix.
+This table is generated; do not edit it. It sets the sizing's predictions from the sizes file beside the schematic's figures at tt_27, as the dc and ac benches print them. It was made at commit 78c5c59 by `python3 -m curmulti.measure.predictions`, which runs `signoff sim` on both benches at tt_27 on the schematic, and the dc bench again over 40 mismatch samples for the spread of ix.
 
 The prediction of Cp holds the layout's wiring budget, which the schematic does not have, and the sizing predicts no systematic ix, only its spread from mismatch.
 
 | Figure | Unit | Sizing | Schematic | Difference |
 |---|---|---|---|---|
 | Iq, G = 64 | uA | 112.5 | 115.4 | +2.5% |
-| C_eq, G = 8 | pF | 16.58 | 16.11 | -2.9% |
-| C_eq, G = 16 | pF | 32.56 | 32.01 | -1.7% |
-| C_eq, G = 24 | pF | 48.53 | 47.91 | -1.3% |
-| C_eq, G = 32 | pF | 64.51 | 63.81 | -1.1% |
-| C_eq, G = 40 | pF | 80.49 | 79.74 | -0.9% |
-| C_eq, G = 48 | pF | 96.46 | 95.64 | -0.9% |
-| C_eq, G = 56 | pF | 112.4 | 111.5 | -0.8% |
-| C_eq, G = 64 | pF | 128.4 | 127.4 | -0.8% |
-| Q, G = 64 |  | 19.87 | 16.47 | -17.1% |
-| ix, G = 8, nominal | uA | none | -0.0004886 | |
-| ix, G = 16, nominal | uA | none | -0.03684 | |
-| ix, G = 32, nominal | uA | none | -0.1095 | |
-| ix, G = 64, nominal | uA | none | -0.2549 | |
-| ix, G = 64, mean of 40 samples | uA | none | -0.6828 | |
-| ix, G = 64, sigma of 40 samples | uA | 2.429 | 2.357 | -2.9% |
-| Cp, intercept of C_eq against G | pF | 0.5948 | 0.194 | -67.4% |
+| C_eq, G = 8 | pF | 16.58 | 16.25 | -2.0% |
+| C_eq, G = 16 | pF | 32.56 | 32.15 | -1.3% |
+| C_eq, G = 24 | pF | 48.53 | 48.05 | -1.0% |
+| C_eq, G = 32 | pF | 64.51 | 63.95 | -0.9% |
+| C_eq, G = 40 | pF | 80.49 | 79.87 | -0.8% |
+| C_eq, G = 48 | pF | 96.46 | 95.77 | -0.7% |
+| C_eq, G = 56 | pF | 112.4 | 111.7 | -0.7% |
+| C_eq, G = 64 | pF | 128.4 | 127.6 | -0.7% |
+| Q, G = 64 |  | 19.87 | 16.46 | -17.2% |
+| ix, G = 8, nominal | uA | none | -0.0004898 | |
+| ix, G = 16, nominal | uA | none | -0.03872 | |
+| ix, G = 32, nominal | uA | none | -0.1152 | |
+| ix, G = 64, nominal | uA | none | -0.2681 | |
+| ix, G = 64, mean of 40 samples | uA | none | -0.7028 | |
+| ix, G = 64, sigma of 40 samples | uA | 2.429 | 2.372 | -2.3% |
+| Cp, intercept of C_eq against G | pF | 0.5948 | 0.3389 | -43.0% |
 
 The rows of the specification that the two benches judge spread over the 15 corners as below, from the last whole `signoff run signoff/curmulti.toml` before the table was made (its spec/values.csv).
 
 | Row | Least | Where | Greatest | Where |
 |---|---|---|---|---|
-| iq_g64 | 94.01 | ff_m40 | 145.2 | ss_125 |
-| ratio_16_8 | 1.986 | sf_m40 | 1.988 | ff_125 |
-| ratio_32_16 | 1.993 | sf_m40 | 1.994 | ff_125 |
-| ratio_64_32 | 1.997 | sf_m40 | 1.997 | ff_125 |
-| ceq_g64 | 127.4 | tt_27 | 127.4 | tt_27 |
-| q_g64 | 14.88 | ff_m40 | 17.2 | ss_27 |
-| flatness | 12.99 | ss_m40 | 16.14 | ff_125 |
+| iq_g64 | 94.01 | ff_m40 | 145.3 | ss_125 |
+| ratio_16_8 | 1.977 | ss_125 | 1.98 | ff_125 |
+| ratio_32_16 | 1.989 | ss_125 | 1.99 | ff_125 |
+| ratio_64_32 | 1.995 | ss_125 | 1.995 | ff_27 |
+| ceq_g64 | 127.6 | tt_27 | 127.6 | tt_27 |
+| q_g64 | 14.86 | ff_m40 | 17.2 | ss_27 |
+| flatness | 12.98 | ss_m40 | 16.13 | ff_125 |
