@@ -207,4 +207,4 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The netlister writes xschem's normal form, which keeps the diffusion areas. Netgen's setup for the kit deletes ad, as, pd and ps (with mult, nf, nrd, nrs, sa, sb and sd) before it compares MOS devices, so LVS still compares only W and L. The block layouts are not drawn yet, so no block LVS has run on this form.
      - Covered
-     - tests/test_schematics.py checks that every MOS line of every block netlist and of build/netlist/curmulti.spice has ad, as, pd and ps, and tests/test_core_benches.py compares ratio_16_8 at tt, 27 C from ``signoff sim`` on the schematic with the full bench netlist, within 0.1%.
+     - tests/test_schematics.py checks that every MOS line of every block netlist and of build/netlist/curmulti.spice has ad, as, pd and ps, and tests/test_core_benches.py compares ratio_16_8 at tt, 27 C from ``signoff sim`` on the schematic with the full bench netlist, within 0.1%. At commit 78c5c59 both read 1.97852, and the core figures give Cp = 0.339 pF.

@@ -120,24 +120,10 @@ def groups_on(gain):
 
 # Netlist
 
-def logical_lines(text):
-    """The netlist's lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def subcircuits(text):
     """The netlist's subcircuits, as name to (ports, instances); all names lower case."""
     found, current = {}, None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
             current = words[1]
