@@ -1,0 +1,303 @@
+"""Block symbols, block schematics and benches, typed out."""
+
+import argparse
+import os
+import sys
+import tomllib
+
+from curmulti.blocks.mirror_bank import PINS, SIZES, Sheet
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
+XSCHEM = os.path.join(ROOT, "xschem")
+COMMAND = "python3 -m curmulti.blocks.sheets"
+BLOCK_VERSION = "3.4.7"
+BENCH_VERSION = "3.4.5"
+
+# Pin offsets of the kit's resistor and of xschem's voltage source, beside the bank's
+OFFSETS = {**PINS, "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+           "vsource": {"p": (0, -30), "m": (0, 30)}}
+KINDS = {"in": "ipin", "inout": "iopin", "out": "opin"}
+
+# Symbol pins in port order; in on the left, out and inout on the right
+SYMBOLS = {
+    "cap_array": (("X", "inout"), ("N", "inout"), ("VSS", "inout")),
+    "gm_cell": (("VDD", "inout"), ("VSS", "inout"), ("VREF", "in"), ("N", "in"), ("PG", "in"),
+                ("PL", "out"), ("NL", "out")),
+    "bias": (("VDD", "inout"), ("VSS", "inout"), ("VDDS", "inout"), ("VREF", "out"), ("PG", "out"),
+             ("VCP", "out"), ("VCN", "out")),
+    "mirror_bank": (("VDD", "inout"), ("VSS", "inout"), ("PL", "inout"), ("NL", "inout"), ("PG", "in"),
+                    ("VCP", "in"), ("VCN", "in"), ("B0", "in"), ("B1", "in"), ("B2", "in"), ("X", "inout"),
+                    ("NCOPY", "inout")),
+    "curmulti": (("X", "inout"), ("B0", "in"), ("B1", "in"), ("B2", "in"), ("VDD", "inout"), ("VSS", "inout")),
+}
+
+# Block devices: name, origin, then the nets (MOS: drain, gate, source, body; resistor: ends and body;
+# capacitor: top and bottom plates). A resistor of several segments, or a MOS given an inner net, is a chain
+# of devices in series through that net.
+CELLS = {
+    "cap_array": dict(
+        corner=(-200, -300), ports=(-200, -200),
+        titles=(("Capacitor array with the compensation branch at N", 0.4),),
+        devices=(
+            ("CMAIN", (0, -100), ("N", "X")),
+            ("RCOMP", (200, -100), ("N", "NC", "VSS"), "RC"),
+            ("CCOMP", (200, 20), ("NC", "VSS")),
+        )),
+    "gm_cell": dict(
+        corner=(-400, -560), ports=(-400, -460),
+        titles=(("Follower pair transconductor, N on side A and VREF on side B", 0.4),
+                ("Side A output feeds the PMOS gate line, side B feeds the NMOS gate line through MQD and MQC", 0.3)),
+        devices=(
+            ("MCA", (0, -300), ("DA", "PG", "VDD", "VDD")),
+            ("MIA", (0, -150), ("DA", "N", "SA", "VSS")),
+            ("MSA", (0, 0), ("SA", "DA", "VSS", "VSS")),
+            ("MOA", (0, 150), ("PL", "DA", "VSS", "VSS")),
+            ("RDEG", (250, -150), ("SA", "SB", "VSS"), "RD"),
+            ("MCB", (500, -300), ("DB", "PG", "VDD", "VDD")),
+            ("MIB", (500, -150), ("DB", "VREF", "SB", "VSS")),
+            ("MSB", (500, 0), ("SB", "DB", "VSS", "VSS")),
+            ("MOB", (500, 150), ("QD", "DB", "VSS", "VSS")),
+            ("MQD", (750, -300), ("QD", "QD", "VDD", "VDD")),
+            ("MQC", (950, -300), ("NL", "QD", "VDD", "VDD")),
+        )),
+    "bias": dict(
+        corner=(-400, -560), ports=(-400, -460),
+        titles=(("Constant-gm reference with start-up, VREF and the cascode biases", 0.4),
+                ("The start-up branch draws only from VDDS, so its settled current is read at that pin", 0.3)),
+        sections=(((0, -420), "Beta multiplier"),
+                  ((450, -420), "VREF, a replica of the follower input over its source level"),
+                  ((800, -420), "Cascode biases"),
+                  ((0, 150), "Start-up: MST pulls PG down until MSS senses the running reference")),
+        devices=(
+            ("MB3", (0, -300), ("PG", "PG", "VDD", "VDD")),
+            ("MB4", (200, -300), ("N1", "PG", "VDD", "VDD")),
+            ("MB2", (0, -150), ("PG", "N1", "NR", "VSS")),
+            ("MB1", (200, -150), ("N1", "N1", "VSS", "VSS")),
+            ("RB", (20, 0), ("NR", "VSS", "VSS"), "RBM"),
+            ("MVS", (450, -300), ("VREF", "PG", "VDD", "VDD")),
+            ("MVR", (450, -150), ("VREF", "VREF", "VS", "VSS")),
+            ("RVR", (470, 0), ("VS", "VSS", "VSS"), "RV"),
+            ("MCPB", (800, -300), ("VCP", "VCP", "VDD", "VDD")),
+            ("MCPS", (800, -150), ("VCP", "N1", "VSS", "VSS")),
+            ("MCNS", (1000, -300), ("VCN", "PG", "VDD", "VDD")),
+            ("MCNB", (1000, -150), ("VCN", "VCN", "VSS", "VSS")),
+            ("MTR", (0, 300), ("SU", "VSS", "VDDS", "VDDS"), "TR"),
+            ("MSS", (250, 300), ("SU", "N1", "VSS", "VSS")),
+            ("MST", (450, 300), ("PG", "SU", "VSS", "VSS")),
+        )),
+}
+
+# Benches: title, the X source's value, and the control script
+BENCH_TITLES = {
+    "dc": "dc bench: quiescent current and the current into X at each octave code, X held at vdd/2",
+    "ac": "ac bench: admittance at X from 1 kHz to 100 kHz at all eight codes, X held at vdd/2 through its source",
+}
+BENCH_X = {"dc": "dc \\{vdd/2\\}", "ac": "dc \\{vdd/2\\} ac 1"}
+BENCH_CONTROL = {
+    "dc": """.control
+set num_threads=1
+echo bench dc > op_points.txt
+echo bench dc > dc_points.txt
+op
+let vdd_level = v(vdd)
+set vdd_v = $&vdd_level
+
+* Step the octave codes
+foreach code 0 1 3 7
+  .include $ROOT/xschem/tb/code.spice
+  op
+  .include $ROOT/xschem/tb/guard.spice
+
+  * Record the supply current and the current into X, in uA
+  let supply_ua = -i(vdd) * 1e6
+  let x_ua = -i(vx) * 1e6
+  echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt
+end
+.endc""",
+    "ac": """.control
+set num_threads=1
+set appendwrite
+set wr_singlescale
+echo bench ac > op_points.txt
+echo bench ac > ac_points.txt
+op
+let vdd_level = v(vdd)
+set vdd_v = $&vdd_level
+
+* Step all eight codes
+foreach code 0 1 2 3 4 5 6 7
+  .include $ROOT/xschem/tb/code.spice
+  op
+  .include $ROOT/xschem/tb/guard.spice
+
+  * Sweep the admittance into X, 20 points a decade so that 10 kHz is on the grid
+  ac dec 20 1k 100k
+  let y = -i(vx) / v(x)
+  echo point g$gain_v >> ac_points.txt
+  wrdata ac_points.txt y
+end
+.endc""",
+}
+
+
+def number(value):
+    """A size as xschem's attribute shows it: 4.0 as 4, 0.69 as 0.69."""
+    return f"{value:g}"
+
+
+def comment(source):
+    return f"# Generated by {COMMAND} from {source}. Do not edit."
+
+
+def sides(cell):
+    """Each pin's side, end and row: in on the left, out and inout on the right, 20 apart from the top."""
+    pins = SYMBOLS[cell]
+    rows = max(sum(direction == "in" for _, direction in pins), sum(direction != "in" for _, direction in pins))
+    used, found = {-1: 0, 1: 0}, {}
+    for name, direction in pins:
+        sign = -1 if direction == "in" else 1
+        found[name] = (sign, 150 * sign, 10 - 10 * rows + 20 * used[sign])
+        used[sign] += 1
+    return found, 10 * rows
+
+
+def symbol(cell):
+    """A block symbol: a box with its pins stacked on both sides in port order."""
+    found, half = sides(cell)
+    lines = [comment("its pin table"), f"v {{xschem version={BLOCK_VERSION} file_version=1.2}}",
+             "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+             f"T {{@symname}} {number(-4.5 * (len(cell) + 4))} -6 0 0 0.3 0.3 {{}}",
+             f"T {{@name}} 135 {-half - 12} 0 0 0.2 0.2 {{}}",
+             f"P 4 5 130 {-half} -130 {-half} -130 {half} 130 {half} 130 {-half} {{}}"]
+    for name, direction in SYMBOLS[cell]:
+        sign, x, y = found[name]
+        layer = 7 if direction == "inout" else 4
+        lines += [f"B 5 {number(x - 2.5)} {number(y - 2.5)} {number(x + 2.5)} {number(y + 2.5)} "
+                  f"{{name={name} dir={direction}}}",
+                  f"L {layer} {min(x, 130 * sign)} {y} {max(x, 130 * sign)} {y} {{}}",
+                  f"T {{{name}}} {125 * sign} {y - 4} 0 {1 if sign > 0 else 0} 0.2 0.2 {{}}"]
+    return "\n".join(lines) + "\n"
+
+
+def entry(sizes, cell, name):
+    """One device's sizes entry, refused if it is missing or belongs to another cell."""
+    row = sizes["device"].get(name)
+    if row is None:
+        raise ValueError(f"{name}: no sizes entry")
+    if row.get("cell") != cell:
+        raise ValueError(f"{name}: the sizes file puts it in {row.get('cell')}, the schematic in {cell}")
+    return row
+
+
+def chain(count, first, last, inner):
+    """The bus labels at the two ends of a chain of count devices from first to last."""
+    if count == 1:
+        return first, last
+    between = inner if count == 2 else f"{inner}[1:{count - 1}]"
+    return f"{first},{between}", f"{between},{last}"
+
+
+def place(page, sizes, cell, name, origin, nets, inner=None):
+    """One sized device with a label on each pin; a chain is one bus instance."""
+    row = entry(sizes, cell, name)
+    kind, (x, y) = row["kind"], origin
+    size = f"W={number(row['w'])} L={number(row['l'])}"
+    if kind == "cap_mim_m3_1":
+        if len(nets) != 2 or inner:
+            raise ValueError(f"{name}: a capacitor takes two nets")
+        attributes = f"name={name} model={kind} {size} MF={row['multiplier']} spiceprefix=X"
+        page.instance(x, y, f"sky130_fd_pr/{kind}.sym", attributes, OFFSETS[kind], dict(zip(("c0", "c1"), nets)))
+        return
+    if kind == "res_high_po":
+        if len(nets) != 3 or row["multiplier"] != 1:
+            raise ValueError(f"{name}: a resistor takes two ends and a body, multiplier 1")
+        count = row["segments"]
+        if count > 1 and not inner:
+            raise ValueError(f"{name}: {count} segments need an inner net")
+        top, bottom = chain(count, nets[0], nets[1], inner)
+        label = name if count == 1 else f"{name}[{count - 1}:0]"
+        attributes = f"name={label} {size} model={kind} spiceprefix=X mult=1"
+        page.instance(x, y, f"sky130_fd_pr/{kind}.sym", attributes, OFFSETS[kind],
+                      {"P": top, "M": bottom, "B": nets[2]})
+        return
+    if kind not in ("nfet_01v8", "pfet_01v8") or len(nets) != 4:
+        raise ValueError(f"{name}: a {kind} is not drawn here")
+
+    # Draw a series MOS chain as one bus from the source end to the drain end
+    drain, gate, source, body = nets
+    multiplier, label = row["multiplier"], name
+    if inner:
+        source, drain = chain(multiplier, source, drain, inner)
+        multiplier, label = 1, f"{name}[{multiplier - 1}:0]"
+    attributes = f"name={label} {size} nf={row['fingers']} mult={multiplier} model={kind} spiceprefix=X"
+    page.instance(x, y, f"sky130_fd_pr/{kind}.sym", attributes, OFFSETS[kind],
+                  {"D": drain, "G": gate, "S": source, "B": body})
+
+
+def block(cell, sizes):
+    """A block schematic: its titles, its ports from the symbol table, then its devices."""
+    spec = CELLS[cell]
+    page = Sheet()
+    (x, y), (px, py) = spec["corner"], spec["ports"]
+    for index, (words, size) in enumerate(spec["titles"]):
+        page.text(x, y + 40 * index, words, size)
+    for (sx, sy), words in spec.get("sections", ()):
+        page.text(sx, sy, words)
+    for index, (name, direction) in enumerate(SYMBOLS[cell]):
+        page.pin(px, py + 30 * index, name, KINDS[direction])
+    for name, origin, nets, *inner in spec["devices"]:
+        place(page, sizes, cell, name, origin, nets, *inner)
+
+    # Refuse a sizes entry of this cell that the sheet does not draw
+    drawn = {device[0] for device in spec["devices"]}
+    extra = sorted(name for name, row in sizes["device"].items() if row.get("cell") == cell and name not in drawn)
+    if extra:
+        raise ValueError(f"{cell}: sizes entries not drawn: {', '.join(extra)}")
+    return page.file(BLOCK_VERSION, comment("the sizes file"))
+
+
+def bench(name):
+    """A bench: the top cell, its supply, X and code sources, and the control script."""
+    page = Sheet()
+    page.text(-300, -300, BENCH_TITLES[name], 0.4)
+    nets = {"X": "x", "VDD": "vdd", "VSS": "0", "B0": "b0", "B1": "b1", "B2": "b2"}
+    offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
+    page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, nets)
+
+    # Supply, X and code sources in a row
+    sources = (("VDD", '"\\{vdd\\}"', "vdd"), ("VX", f'"{BENCH_X[name]}"', "x"),
+               ("VB0", "0", "b0"), ("VB1", "0", "b1"), ("VB2", "0", "b2"))
+    for index, (source, value, net) in enumerate(sources):
+        page.instance(300 + 120 * index, 150, "devices/vsource.sym", f"name={source} value={value}",
+                      OFFSETS["vsource"], {"p": net, "m": "0"})
+    page.lines.append(f'C {{devices/code_shown.sym}} -300 250 0 0 {{name=control only_toplevel=false value="\n'
+                      f'{BENCH_CONTROL[name]}\n"}}')
+    return page.file(BENCH_VERSION, comment("its bench table"))
+
+
+def files(sizes):
+    """Every file typed here, by its path under xschem/."""
+    found = {f"{cell}.sym": symbol(cell) for cell in SYMBOLS}
+    found.update({f"{cell}.sch": block(cell, sizes) for cell in CELLS})
+    found.update({f"tb/{name}.sch": bench(name) for name in BENCH_CONTROL})
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Type out the block symbols, three block schematics and the benches.")
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--folder", default=XSCHEM)
+    args = parser.parse_args(argv)
+    with open(args.sizes, "rb") as handle:
+        sizes = tomllib.load(handle)
+    for path, text in files(sizes).items():
+        target = os.path.join(args.folder, path)
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        with open(target, "w") as handle:
+            handle.write(text)
+        print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
