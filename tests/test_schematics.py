@@ -289,11 +289,6 @@ def test_every_schematic_and_symbol_names_its_script():
     assert unnamed == [] and len(paths) == 12
 
 
-def test_bank_ports_follow_its_symbol():
-    assert [(name, sheets.KINDS[direction]) for name, direction in sheets.SYMBOLS["mirror_bank"]] == \
-        list(mirror_bank.PORTS)
-
-
 @pytest.mark.parametrize("change, message", [
     (lambda sizes: sizes["device"].pop("MQC"), "MQC: no sizes entry"),
     (lambda sizes: sizes["device"]["MQC"].update(cell="bias"), "MQC: the sizes file puts it in bias"),

@@ -5,8 +5,8 @@ import tomllib
 
 import pytest
 
-from curmulti.sizing import __main__ as run
 from curmulti import spice
+from curmulti.sizing import __main__ as run
 from curmulti.sizing import characterise, corners
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "bias_point.spice")

@@ -5,7 +5,8 @@ import os
 import sys
 import tomllib
 
-from curmulti.blocks.mirror_bank import PINS, SIZES, Sheet
+from curmulti.blocks.mirror_bank import PINS, PORTS, SIZES, Sheet
+from curmulti.blocks.top import KINDS
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 XSCHEM = os.path.join(ROOT, "xschem")
@@ -16,18 +17,15 @@ BENCH_VERSION = "3.4.5"
 # Pin offsets of the kit's resistor and of xschem's voltage source, beside the bank's
 OFFSETS = {**PINS, "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
            "vsource": {"p": (0, -30), "m": (0, 30)}}
-KINDS = {"in": "ipin", "inout": "iopin", "out": "opin"}
-
-# Symbol pins in port order; in on the left, out and inout on the right
+# Symbol pins in port order; in on the left, out and inout on the right. The bank's come from its generator.
+DIRECTIONS = {kind: direction for direction, kind in KINDS.items()}
 SYMBOLS = {
     "cap_array": (("X", "inout"), ("N", "inout"), ("VSS", "inout")),
     "gm_cell": (("VDD", "inout"), ("VSS", "inout"), ("VREF", "in"), ("N", "in"), ("PG", "in"),
                 ("PL", "out"), ("NL", "out")),
     "bias": (("VDD", "inout"), ("VSS", "inout"), ("VDDS", "inout"), ("VREF", "out"), ("PG", "out"),
              ("VCP", "out"), ("VCN", "out")),
-    "mirror_bank": (("VDD", "inout"), ("VSS", "inout"), ("PL", "inout"), ("NL", "inout"), ("PG", "in"),
-                    ("VCP", "in"), ("VCN", "in"), ("B0", "in"), ("B1", "in"), ("B2", "in"), ("X", "inout"),
-                    ("NCOPY", "inout")),
+    "mirror_bank": tuple((name, DIRECTIONS[kind]) for name, kind in PORTS),
     "curmulti": (("X", "inout"), ("B0", "in"), ("B1", "in"), ("B2", "in"), ("VDD", "inout"), ("VSS", "inout")),
 }
 
@@ -88,13 +86,9 @@ CELLS = {
 }
 
 # Benches: title, the X source's value, and the control script
-BENCH_TITLES = {
-    "dc": "dc bench: quiescent current and the current into X at each octave code, X held at vdd/2",
-    "ac": "ac bench: admittance at X from 1 kHz to 100 kHz at all eight codes, X held at vdd/2 through its source",
-}
-BENCH_X = {"dc": "dc \\{vdd/2\\}", "ac": "dc \\{vdd/2\\} ac 1"}
-BENCH_CONTROL = {
-    "dc": """.control
+BENCHES = {
+    "dc": ("dc bench: quiescent current and the current into X at each octave code, X held at vdd/2",
+           "dc \\{vdd/2\\}", """.control
 set num_threads=1
 echo bench dc > op_points.txt
 echo bench dc > dc_points.txt
@@ -113,8 +107,9 @@ foreach code 0 1 3 7
   let x_ua = -i(vx) * 1e6
   echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt
 end
-.endc""",
-    "ac": """.control
+.endc"""),
+    "ac": ("ac bench: admittance at X from 1 kHz to 100 kHz at all eight codes, X held at vdd/2 through its source",
+           "dc \\{vdd/2\\} ac 1", """.control
 set num_threads=1
 set appendwrite
 set wr_singlescale
@@ -136,7 +131,7 @@ foreach code 0 1 2 3 4 5 6 7
   echo point g$gain_v >> ac_points.txt
   wrdata ac_points.txt y
 end
-.endc""",
+.endc"""),
 }
 
 
@@ -258,20 +253,21 @@ def block(cell, sizes):
 
 def bench(name):
     """A bench: the top cell, its supply, X and code sources, and the control script."""
+    title, x_source, control = BENCHES[name]
     page = Sheet()
-    page.text(-300, -300, BENCH_TITLES[name], 0.4)
+    page.text(-300, -300, title, 0.4)
     nets = {"X": "x", "VDD": "vdd", "VSS": "0", "B0": "b0", "B1": "b1", "B2": "b2"}
     offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
     page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, nets)
 
     # Supply, X and code sources in a row
-    sources = (("VDD", '"\\{vdd\\}"', "vdd"), ("VX", f'"{BENCH_X[name]}"', "x"),
+    sources = (("VDD", '"\\{vdd\\}"', "vdd"), ("VX", f'"{x_source}"', "x"),
                ("VB0", "0", "b0"), ("VB1", "0", "b1"), ("VB2", "0", "b2"))
     for index, (source, value, net) in enumerate(sources):
         page.instance(300 + 120 * index, 150, "devices/vsource.sym", f"name={source} value={value}",
                       OFFSETS["vsource"], {"p": net, "m": "0"})
     page.lines.append(f'C {{devices/code_shown.sym}} -300 250 0 0 {{name=control only_toplevel=false value="\n'
-                      f'{BENCH_CONTROL[name]}\n"}}')
+                      f'{control}\n"}}')
     return page.file(BENCH_VERSION, comment("its bench table"))
 
 
@@ -279,7 +275,7 @@ def files(sizes):
     """Every file typed here, by its path under xschem/."""
     found = {f"{cell}.sym": symbol(cell) for cell in SYMBOLS}
     found.update({f"{cell}.sch": block(cell, sizes) for cell in CELLS})
-    found.update({f"tb/{name}.sch": bench(name) for name in BENCH_CONTROL})
+    found.update({f"tb/{name}.sch": bench(name) for name in BENCHES})
     return found
 
 
