@@ -331,38 +331,24 @@ def test_typed_chains_netlist_in_series(built):
         assert net == end
 
 
-PIN = "B 5 -2.5 -22.5 2.5 -17.5 {name=X dir=inout}"
+def test_top_refuses_a_join_to_a_missing_pin(monkeypatch):
+    # Drop the bias block's start-up supply pin from the pin table
+    table = dict(sheets.SYMBOLS, bias=tuple(pin for pin in sheets.SYMBOLS["bias"] if pin[0] != "VDDS"))
+    monkeypatch.setattr(sheets, "SYMBOLS", table)
+    with pytest.raises(ValueError, match="bias has no pin VDDS"):
+        top.sheet()
 
 
-@pytest.mark.parametrize("records, message", [
-    ([PIN, "B 5 -2.5 -2.5 2.5 2.5 {name=X dir=in}"], "pin X twice"),
-    ([PIN.replace(" dir=inout", "")], "a pin needs a name and a direction"),
-    ([PIN.replace("dir=inout", "dir=sideways")], "a pin needs a name and a direction"),
-    ([PIN.replace("-22.5", "-22")], "off the grid"),
-    (["B 5 -2.5 -22.5 2.5 {name=X dir=inout}"], "unread pin record"),
-    (["T {no pins} 0 0 0 0 0.2 0.2 {}"], "no pins"),
-], ids=["repeated", "no direction", "bad direction", "off grid", "garbled", "none"])
-def test_top_refuses_a_bad_symbol(tmp_path, records, message):
-    path = tmp_path / "cell.sym"
-    path.write_text(HEADER + "\n".join(records) + "\n")
-    with pytest.raises(ValueError, match=message):
-        top.pins(str(path))
-
-
-def test_top_reads_pins_in_file_order(tmp_path):
-    path = tmp_path / "cell.sym"
-    path.write_text(HEADER + "B 5 7.5 -2.5 12.5 2.5 {name=B dir=out}\n" + PIN + "\n")
-    assert top.pins(str(path)) == {"B": ("out", (10, 0)), "X": ("inout", (0, -20))}
-
-
-def test_top_refuses_a_join_to_a_missing_pin(tmp_path):
-    # Copy the symbols, then drop the bias block's start-up supply pin
-    for symbol in pathlib.Path(netlist.XSCHEM).glob("*.sym"):
-        (tmp_path / symbol.name).write_text(symbol.read_text())
-    bias = tmp_path / "bias.sym"
-    bias.write_text("\n".join(line for line in bias.read_text().splitlines() if "name=VDDS" not in line) + "\n")
-    with pytest.raises(ValueError, match="bias.sym has no pin VDDS"):
-        top.sheet(str(tmp_path))
+def test_top_labels_sit_on_the_symbol_pins():
+    # Read each pin record of the committed symbols and find a label of the top at its place
+    labels = set(re.findall(r"^C \{devices/lab_pin.sym\} (-?\d+) (-?\d+) ", pathlib.Path(top.OUTPUT).read_text(), re.M))
+    for _, cell, (x, y), _ in top.BLOCKS:
+        records = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)",
+                             (pathlib.Path(netlist.XSCHEM) / f"{cell}.sym").read_text(), re.M)
+        assert len(records) == len(sheets.SYMBOLS[cell])
+        for left, top_edge, right, bottom, name in records:
+            centre = (x + (float(left) + float(right)) / 2, y + (float(top_edge) + float(bottom)) / 2)
+            assert (str(int(centre[0])), str(int(centre[1]))) in labels, f"{cell} pin {name}"
 
 
 def test_fault_patch_current(tmp_path):

@@ -6,7 +6,6 @@ import sys
 import tomllib
 
 from curmulti.blocks.mirror_bank import PINS, PORTS, SIZES, Sheet
-from curmulti.blocks.top import KINDS
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 XSCHEM = os.path.join(ROOT, "xschem")
@@ -17,6 +16,8 @@ BENCH_VERSION = "3.4.5"
 # Pin offsets of the kit's resistor and of xschem's voltage source, beside the bank's
 OFFSETS = {**PINS, "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
            "vsource": {"p": (0, -30), "m": (0, 30)}}
+KINDS = {"in": "ipin", "inout": "iopin", "out": "opin"}
+
 # Symbol pins in port order; in on the left, out and inout on the right. The bank's come from its generator.
 DIRECTIONS = {kind: direction for direction, kind in KINDS.items()}
 SYMBOLS = {

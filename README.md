@@ -223,12 +223,12 @@ Each block is one xschem schematic in xschem/, drawn from the kit's device symbo
 | bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS |
 | curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
 
-Scripts type out every schematic and symbol in xschem/, and you never edit one: change its script or the sizes file and run the script again. The first line of each file names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the block symbols: it places the four blocks and labels each pin with its net, and it refuses a symbol whose pin records it can't read. curmulti.blocks.sheets holds the pin table of every symbol, taking the mirror bank's from that block's script, the placement of the cap_array, gm_cell and bias devices with their nets, and the dc and ac benches with their control scripts. It takes W, L, fingers, multiplier and segment count from the sizes file, draws a resistor of several segments, and the start-up trickle MTR, as a chain of devices in series, and refuses a device with no sizes entry, an entry of another cell, or an entry of the cell that it does not draw.
+Scripts type out every schematic and symbol in xschem/, and you never edit one: change its script or the sizes file and run the script again. The first line of each file names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the symbols' pin table in curmulti.blocks.sheets: it places the four blocks, labels each pin with its net where the symbol draws the pin, and refuses a join to a pin that a symbol lacks. curmulti.blocks.sheets holds the pin table of every symbol, taking the mirror bank's from that block's script, the placement of the cap_array, gm_cell and bias devices with their nets, and the dc and ac benches with their control scripts. It takes W, L, fingers, multiplier and segment count from the sizes file, draws a resistor of several segments, and the start-up trickle MTR, as a chain of devices in series, and refuses a device with no sizes entry, an entry of another cell, or an entry of the cell that it does not draw.
 
 ```
 python3 -m curmulti.blocks.sheets             # writes the symbols, cap_array, gm_cell, bias and xschem/tb/*.sch
 python3 -m curmulti.blocks.mirror_bank        # writes xschem/mirror_bank.sch
-python3 -m curmulti.blocks.top                # writes xschem/curmulti.sch from the symbols
+python3 -m curmulti.blocks.top                # writes xschem/curmulti.sch from the pin table
 ```
 
 The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that every committed schematic and symbol equals a fresh one from its script. xschem/tb/code.spice and xschem/tb/guard.spice, the includes of the benches, have no script in the project, and you edit them as text.
