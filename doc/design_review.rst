@@ -33,7 +33,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The xdrive bench drives X with a current, its DC level set through 1 MOhm, and xdrive_g8 to xdrive_g64 hold the least damping ratio at X to 0.4 at every octave code and corner. The compensation is the R-C branch at N with a plain capacitor on each gate line (the architecture, section Principle).
      - Partly covered
-     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. Part 3, the xdrive bench on the schematic, and Part 4, the xdrive rows on the extracted netlist; not built yet.
+     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. The xdrive bench judges xdrive_g8 to xdrive_g64 on the schematic at the 15 corners in every sign-off. Part 4, the xdrive rows on the extracted netlist; not built yet.
    * - 3
      - The loop zeroes the net current of the N copy only, so every X copy passes its NMOS-to-PMOS mismatch on to X, about 2.3 uA (1 sigma) at G = 64 for 1 uA units of 4/2. Every bench absorbed it in its source.
      - major
@@ -75,7 +75,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - The loop bench rebuilds the block from its extracted cells with a probe at N, and pm_g8 and pm_g64 hold at least 45 degrees at every corner.
      - Partly covered
-     - tests/test_sizing_model.py computes the loop's phase margin at G = 8 and 64. Part 3, a transient that steps the code from 0 to 7 and back, and Part 4, the loop bench; not built yet.
+     - tests/test_sizing_model.py computes the loop's phase margin at G = 8 and 64, and the loop bench judges pm_g8 and pm_g64 on the schematic cells at the 15 corners in every sign-off, through a Tian probe that tests/test_loop.py holds to two hand-calculated loops of ideal elements within 2 degrees. Part 3, a transient that steps the code from 0 to 7 and back, and Part 4, the loop bench on the extracted cells; not built yet.
    * - 10
      - At G = 8 Re(Y) is almost all gX, so a slip in its handling shows there first, yet Q was cross-checked at G = 64 only.
      - minor
@@ -110,8 +110,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The phase slope of the impedance at X gives no value at G = 8, where the phase never crosses zero, and reads 0.43 where the damping is 0.35, so a ringing design passes. ngspice's pole-zero analysis is unreliable on a large extracted netlist, and a current step first shows only the bare C.
      - major
      - The xdrive bench writes the impedance at X from 10 kHz to 300 MHz, and a post script fits a rational function to it and prints the least damping ratio of its poles.
-     - Not built yet
-     - Part 3, tests of the fit on impedance tables of a behavioural model (0.35 at a 10 MHz second pole, 0.52 for the compensated G = 8 case, a right-half-plane case reading negative), and Part 4, one comparison with the loop bench; not built yet.
+     - Partly covered
+     - tests/test_xdrive.py holds the fit to impedance tables of the behavioural model in tests/cases, written by tests/cases/xdrive_tables.py: a 10 MHz second pole whose least damping is 0.35 (at G = 32, since G = 64 gives 0.15 there), the compensated G = 8 case at 0.53, and a right-half-plane case, each read within 0.03 of its exact value, and a pair of resonances read in both orders. tests/test_stability.py compares the xdrive and loop benches at tt_27 and G = 64 on the schematic, and doc/stability.md records it. Part 4, the xdrive rows on the extracted netlist; not built yet.
    * - 16
      - signoff renumbers extracted devices and flattens the bias cell, so neither a device current nor a series source inside it can be reached, and the start-up branch reaches no port.
      - major
@@ -122,8 +122,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The loop bench held the gm_cell, mirror_bank, bias and MIM, but no cell held the compensation branch at N. At G = 8 and 125 C that gives 40 degrees instead of 70, so a good design would fail pm_g8.
      - major
      - The cap_array cell holds the MIM array and the compensation branch (ports X, N and VSS), and the mirror_bank's N copy has a port of its own, so the probe sits at a cell boundary.
-     - Not built yet
-     - Part 4, the loop bench at tt_27 and tt_125, and one reading of the same poles from the ac sweep of the extracted top; not built yet.
+     - Partly covered
+     - The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, with the probe between the N copy's port and N, and judges pm_g8 and pm_g64 on the schematic cells at the 15 corners. tests/test_stability.py matches its closed-loop poles with the poles of the xdrive bench's admittance at tt_27. Part 4, the loop bench on the extracted cells, and one reading of the same poles from the ac sweep of the extracted top; not built yet.
    * - 18
      - The sine deck compared its transient with its own AC point, so a slip confined to the ac deck (a sweep read at 20 kHz, which gives q_g64 = 16 instead of 28) passed every row.
      - major
@@ -134,8 +134,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - A square-law pair at 0.2 V overdrive without degeneration gives about -42 dB at 0.1 V peak, which passes gm_thd.
      - minor
      - The pair runs near weak inversion, so without its resistor its linear range is far below 0.1 V. The same patch is planted again as degeneration_short_xdrive, aimed at xdrive_g64, though a well-damped design may leave it a listed miss (S3).
-     - Not built yet
-     - Part 4, the faults degeneration_short and degeneration_short_xdrive; not built yet.
+     - Partly covered
+     - The fault degeneration_short_xdrive (tests/faults/degeneration_short_xdrive.patch, joining the follower sources in the gm_cell schematic) is planted in every sign-off and must fail xdrive_g64 on the schematic. Part 3, the fault degeneration_short against the gm bench, and Part 4, both faults in the layout; not built yet.
    * - 20
      - A 1 sigma of 2.3 uA gives mean +-3 sigma of +-6.9 uA against the +-2 uA of ix_g64_3sigma. A bench that prints amperes reads +-6.9e-6, inside the row, because signoff does not check units.
      - minor
@@ -159,13 +159,13 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - A plain capacitor on each gate line sets its pole, and the sizing chooses Cn, Rn and that pole over a spread of Gm, of the poles and of the capacitance at X. The damping is never weakened to catch degeneration_short_xdrive, which may become a listed miss.
      - Partly covered
-     - tests/test_sizing_model.py checks the damping over the spread of Gm, the gate-line pole, the copy path's second pole and the capacitance at X. Part 3, the xdrive bench, and Part 4, the loop bench at every corner; not built yet.
+     - tests/test_sizing_model.py checks the damping over the spread of Gm, the gate-line pole, the copy path's second pole and the capacitance at X. The xdrive and loop benches judge the damping and the phase margin on the schematic at every corner, and degeneration_short_xdrive is planted in every sign-off. Part 4, both benches on the extracted cells; not built yet.
    * - S4
      - A capacitor with a series resistor on a gate line gives two poles whose product is the zero times the line's own pole. With the lines' poles at 3.9 and 5.4 MHz, a 1 MHz pole and a 3 MHz zero put the other pole at 11.7 and 16.2 MHz, and the least damping at G = 64 is 0.10 to 0.15, failing xdrive_g64.
      - major
      - The lead-lag is dropped, and each gate-line pole is set by a plain capacitor with the R-C branch at N (S3).
      - Partly covered
-     - tests/test_sizing_model.py shows the lead-lag on a gate line failing. Part 3, the xdrive bench; not built yet.
+     - tests/test_sizing_model.py shows the lead-lag on a gate line failing, and the xdrive bench judges the chosen compensation, which has no lead-lag, on the schematic at every corner. Part 4, the xdrive bench on the extracted netlist; not built yet.
    * - S5
      - Under the constant-gm reference I_b*R scales with absolute temperature, so 0.10 V at 27 C becomes 0.078 V at -40 C, and the NMOS 20/1 pair then gives -38.2 to -38.3 dB at all five -40 C corners, failing gm_thd.
      - major
@@ -177,7 +177,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - Every deck that reads the core (dc, ac, sine, xdrive, loop, model) prints abs(V(N) - VREF) for each code, and a reading is failed where that exceeds 0.2 V, a node lies more than 10 mV outside the rails or a guard line is missing. N and VREF carry text labels in the top layout, and the follower's current sources are PMOS devices.
      - Partly covered
-     - xschem/tb/guard.spice runs after every operating point of the dc and ac benches, and their post scripts print a figure of a code only when its guard passes. tests/test_measure.py holds the guard to its cases: N 0.21 V above and below VREF and N at VSS fail, N 0.19 V either side reads, a node 11 mV past either rail fails, and a missing or disagreeing guard line fails. The sine, xdrive, loop and model benches must include it too, and Part 4 confirms the labels in the layout; not built yet.
+     - xschem/tb/guard.spice runs after every operating point of the dc, ac, xdrive and loop benches, and their post scripts print a figure of a code only when its guard passes. tests/test_measure.py holds the guard to its cases: N 0.21 V above and below VREF and N at VSS fail, N 0.19 V either side reads, a node 11 mV past either rail fails, and a missing or disagreeing guard line fails. The sine and model benches must include it too, and Part 4 confirms the labels in the layout; not built yet.
    * - S7
      - A follower's shunt device carries its branch current less the current through R, so the branch current times R must exceed the 0.1 V peak input. Under the constant-gm reference it falls to 0.093 V at -40 C at 5 uA a side and 24 kOhm, a shunt cuts off near each peak and gm_thd fails, which a gm bench on a fixed bias would hide.
      - major
@@ -189,7 +189,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The architecture quotes only the configuration with 8 pF on the gate lines and Cn = 5 pF at the budgeted parasitics, and states the failure of the other (the architecture, section Principle).
      - Partly covered
-     - tests/test_sizing_model.py checks the damping with the capacitance at X over its spread. Part 3, the xdrive bench on the schematic, and Part 4, on the extracted netlist; not built yet.
+     - tests/test_sizing_model.py checks the damping with the capacitance at X over its spread, and the xdrive bench judges it on the schematic at every corner. Part 4, the xdrive bench on the extracted netlist; not built yet.
    * - S9
      - The generators took 100 um as the models' largest length and drew L = 50 um, which passes DRC and LVS, but the kit's models find no bin from L = 20.205 um up, so every bench of such a device fails. W = 0.42 um with L = 20 um loads but fails BSIM4's parameter check at the ss corners.
      - major

@@ -15,7 +15,8 @@ BENCH_VERSION = "3.4.5"
 
 # Pin offsets of the kit's resistor and of xschem's voltage source, beside the bank's
 OFFSETS = {**PINS, "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
-           "vsource": {"p": (0, -30), "m": (0, 30)}}
+           "vsource": {"p": (0, -30), "m": (0, 30)}, "isource": {"p": (0, -30), "m": (0, 30)},
+           "res": {"P": (0, -30), "M": (0, 30)}}
 KINDS = {"in": "ipin", "inout": "iopin", "out": "opin"}
 
 # Symbol pins in port order; in on the left, out and inout on the right. The bank's come from its generator.
@@ -86,53 +87,68 @@ CELLS = {
         )),
 }
 
-# Benches: title, the X source's value, and the control script
+# Blocks of the top in netlist order: instance, cell, origin, and the nets that differ from the pin names
+TOP_BLOCKS = (
+    ("xcap", "cap_array", (0, -400), {}),
+    ("xgm", "gm_cell", (0, -150), {}),
+    ("xbias", "bias", (0, 150), {"VDDS": "VDD"}),
+    ("xbank", "mirror_bank", (600, -150), {"NCOPY": "N"}),
+)
+
+# Bench nets of the top's ports and of the nets that a bench reads
+BENCH_NETS = {"X": "x", "VDD": "vdd", "VSS": "0", "B0": "b0", "B1": "b1", "B2": "b2", "N": "n", "VREF": "vref",
+              "NCOPY": "ncopy"}
+
+# Bench sources: name, symbol, value, and the nets of its plus and minus pins
+SUPPLY = ("VDD", "vsource", '"\\{vdd\\}"', "vdd", "0")
+CODE_SOURCES = tuple((f"VB{bit}", "vsource", "0", f"b{bit}", "0") for bit in range(3))
+
+
+def held(x_value):
+    """The supply, an X source of the given value and the code sources."""
+    return (SUPPLY, ("VX", "vsource", f'"{x_value}"', "x", "0"), *CODE_SOURCES)
+
+
+def control(bench, step, codes, steps, appended=True, nodes=("xdut.n", "xdut.vref")):
+    """A bench's control script: the shared start, then each code's operating point, guard and steps."""
+    lines = [".control", "set num_threads=1"]
+    if appended:
+        lines += ["set appendwrite", "set wr_singlescale"]
+    lines += [f"set node_n = {nodes[0]}", f"set node_vref = {nodes[1]}", f"echo bench {bench} > op_points.txt",
+              f"echo bench {bench} > {bench}_points.txt", "op", "let vdd_level = v(vdd)", "set vdd_v = $&vdd_level",
+              "", f"* {step}", f"foreach code {' '.join(str(code) for code in codes)}",
+              "  .include $ROOT/xschem/tb/code.spice", "  op", "  .include $ROOT/xschem/tb/guard.spice"]
+    return "\n".join(lines + [f"  {line}" if line else "" for line in steps.splitlines()] + ["end", ".endc"])
+
+
+# Benches: title, sources and the control script
 BENCHES = {
     "dc": ("dc bench: quiescent current and the current into X at each octave code, X held at vdd/2",
-           "dc \\{vdd/2\\}", """.control
-set num_threads=1
-echo bench dc > op_points.txt
-echo bench dc > dc_points.txt
-op
-let vdd_level = v(vdd)
-set vdd_v = $&vdd_level
-
-* Step the octave codes
-foreach code 0 1 3 7
-  .include $ROOT/xschem/tb/code.spice
-  op
-  .include $ROOT/xschem/tb/guard.spice
-
-  * Record the supply current and the current into X, in uA
-  let supply_ua = -i(vdd) * 1e6
-  let x_ua = -i(vx) * 1e6
-  echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt
-end
-.endc"""),
+           held("dc \\{vdd/2\\}"), control("dc", "Step the octave codes", (0, 1, 3, 7), """
+* Record the supply current and the current into X, in uA
+let supply_ua = -i(vdd) * 1e6
+let x_ua = -i(vx) * 1e6
+echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt""", appended=False)),
     "ac": ("ac bench: admittance at X from 1 kHz to 100 kHz at all eight codes, X held at vdd/2 through its source",
-           "dc \\{vdd/2\\} ac 1", """.control
-set num_threads=1
-set appendwrite
-set wr_singlescale
-echo bench ac > op_points.txt
-echo bench ac > ac_points.txt
-op
-let vdd_level = v(vdd)
-set vdd_v = $&vdd_level
-
-* Step all eight codes
-foreach code 0 1 2 3 4 5 6 7
-  .include $ROOT/xschem/tb/code.spice
-  op
-  .include $ROOT/xschem/tb/guard.spice
-
-  * Sweep the admittance into X, 20 points a decade so that 10 kHz is on the grid
-  ac dec 20 1k 100k
-  let y = -i(vx) / v(x)
-  echo point g$gain_v >> ac_points.txt
-  wrdata ac_points.txt y
-end
-.endc"""),
+           held("dc \\{vdd/2\\} ac 1"), control("ac", "Step all eight codes", range(8), """
+* Sweep the admittance into X, 20 points a decade so that 10 kHz is on the grid
+ac dec 20 1k 100k
+let y = -i(vx) / v(x)
+echo point g$gain_v >> ac_points.txt
+wrdata ac_points.txt y""")),
+    "xdrive": ("xdrive bench: impedance at X driven by a current at each octave code, X held at vdd/2 through 1 MOhm",
+               (SUPPLY, ("IX", "isource", '"dc 0 ac 1"', "0", "x"),
+                ("RDC", "res", "1meg", "x", "xdc"), ("VDC", "vsource", '"dc \\{vdd/2\\}"', "xdc", "0"),
+                *CODE_SOURCES), control("xdrive", "Step the octave codes", (0, 1, 3, 7), """
+* Sweep the impedance at X, 1 A into X, 40 points a decade
+ac dec 40 10k 300meg
+echo point g$gain_v >> xdrive_points.txt
+wrdata xdrive_points.txt v(x)""")),
+    "loop": ("loop bench: the blocks joined as in the top, with a Tian probe from the N copy's port to N, X held at vdd/2",
+             (*held("dc \\{vdd/2\\}"), ("VPROBE", "vsource", '"dc 0 ac 0"', "ncopy", "n"),
+              ("IPROBE", "isource", '"dc 0 ac 0"', "0", "ncopy")),
+             control("loop", "Step the codes at both ends of the range", (0, 7),
+                     ".include $ROOT/xschem/tb/probe.spice", nodes=("n", "vref"))),
 }
 
 
@@ -252,21 +268,43 @@ def block(cell, sizes):
     return page.file(BLOCK_VERSION, comment("the sizes file"))
 
 
-def bench(name):
-    """A bench: the top cell, its supply, X and code sources, and the control script."""
-    title, x_source, control = BENCHES[name]
-    page = Sheet()
-    page.text(-300, -300, title, 0.4)
-    nets = {"X": "x", "VDD": "vdd", "VSS": "0", "B0": "b0", "B1": "b1", "B2": "b2"}
-    offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
-    page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, nets)
+def blocks(page, names=None, apart=()):
+    """The top's blocks, each with a label on each pin where its symbol draws it.
 
-    # Supply, X and code sources in a row
-    sources = (("VDD", '"\\{vdd\\}"', "vdd"), ("VX", f'"{x_source}"', "x"),
-               ("VB0", "0", "b0"), ("VB1", "0", "b1"), ("VB2", "0", "b2"))
-    for index, (source, value, net) in enumerate(sources):
-        page.instance(300 + 120 * index, 150, "devices/vsource.sym", f"name={source} value={value}",
-                      OFFSETS["vsource"], {"p": net, "m": "0"})
+    names maps a top net to the net drawn, and a pin in apart keeps a net of its own instead of
+    the top's join.
+    """
+    names = names or {}
+    for instance, cell, (x, y), joined in TOP_BLOCKS:
+        found = {pin: (px, py) for pin, (_, px, py) in sides(cell)[0].items()}
+        unknown = [pin for pin in joined if pin not in found]
+        if unknown:
+            raise ValueError(f"{cell} has no pin {', '.join(unknown)}")
+        nets = {pin: pin if pin in apart else joined.get(pin, pin) for pin in found}
+        page.instance(x, y, f"{cell}.sym", f"name={instance}", found,
+                      {pin: names.get(net, net) for pin, net in nets.items()})
+
+
+def bench(name):
+    """A bench: its device under test, its sources and the control script.
+
+    The loop bench holds the top's blocks with the N copy's port on a net of its own, and every
+    other bench holds the top cell.
+    """
+    title, sources, control = BENCHES[name]
+    page = Sheet()
+    page.text(-300, -700 if name == "loop" else -300, title, 0.4)
+    if name == "loop":
+        blocks(page, BENCH_NETS, apart=("NCOPY",))
+    else:
+        offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
+        page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, {pin: BENCH_NETS[pin] for pin in offsets})
+
+    # Sources in a row
+    for index, (source, kind, value, plus, minus) in enumerate(sources):
+        pins = tuple(OFFSETS[kind])
+        page.instance(300 + 120 * index, 150, f"devices/{kind}.sym", f"name={source} value={value}",
+                      OFFSETS[kind], {pins[0]: plus, pins[1]: minus})
     page.lines.append(f'C {{devices/code_shown.sym}} -300 250 0 0 {{name=control only_toplevel=false value="\n'
                       f'{control}\n"}}')
     return page.file(BENCH_VERSION, comment("its bench table"))

@@ -5,20 +5,12 @@ import os
 import sys
 
 from curmulti.blocks.mirror_bank import Sheet
-from curmulti.blocks.sheets import KINDS, SYMBOLS, sides
+from curmulti.blocks.sheets import KINDS, SYMBOLS, blocks
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 OUTPUT = os.path.join(ROOT, "xschem", "curmulti.sch")
 COMMAND = "python3 -m curmulti.blocks.top"
 VERSION = "3.4.7"
-
-# Blocks in netlist order: instance, cell, origin, and the nets that differ from the pin names
-BLOCKS = (
-    ("xcap", "cap_array", (0, -400), {}),
-    ("xgm", "gm_cell", (0, -150), {}),
-    ("xbias", "bias", (0, 150), {"VDDS": "VDD"}),
-    ("xbank", "mirror_bank", (600, -150), {"NCOPY": "N"}),
-)
 
 
 def sheet():
@@ -30,13 +22,7 @@ def sheet():
         page.pin(-400, -480 + 30 * index, name, KINDS[direction])
 
     # Wire each block by labels on its pins
-    for instance, cell, (x, y), joined in BLOCKS:
-        found = {pin: (px, py) for pin, (_, px, py) in sides(cell)[0].items()}
-        unknown = [pin for pin in joined if pin not in found]
-        if unknown:
-            raise ValueError(f"{cell} has no pin {', '.join(unknown)}")
-        nets = {pin: joined.get(pin, pin) for pin in found}
-        page.instance(x, y, f"{cell}.sym", f"name={instance}", found, nets)
+    blocks(page)
     return page
 
 

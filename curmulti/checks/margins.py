@@ -225,7 +225,8 @@ def deck(corner, text, devices):
               "* Bench", f"xdut {pins} {TOP}", "VDD vdd 0 {vdd}", "VX x 0 {vdd/2}",
               "VB0 b0 0 0", "VB1 b1 0 0", "VB2 b2 0 0", ""]
 
-    control = [".control", "set num_threads=1", f"echo bench {BENCH} > op_points.txt"]
+    control = [".control", "set num_threads=1", "set node_n = xdut.n", "set node_vref = xdut.vref",
+               f"echo bench {BENCH} > op_points.txt"]
     for gain in OCTAVE_GAINS:
         code = gain // 8 - 1
         control.append(f"* G = {gain}")

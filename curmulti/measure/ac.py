@@ -13,8 +13,8 @@ from curmulti.measure.readings import (GAINS, MeasureError, number, post, read_t
 SWEEP_HZ = (1e3, 100e3)
 
 
-def sweep(lines, gain):
-    """One code's (Hz, complex Y) rows, checked to rise through the sweep once."""
+def sweep(lines, gain, ends=SWEEP_HZ):
+    """One code's (Hz, complex value) rows, checked to rise through the sweep once from end to end."""
     rows = []
     for line in lines:
         fields = line.split()
@@ -34,7 +34,7 @@ def sweep(lines, gain):
             raise MeasureError(f"G = {gain}: the sweep falls from {previous:g} Hz to {hz:g} Hz")
 
     # Check the ends
-    for end, hz in zip(SWEEP_HZ, (rows[0][0], rows[-1][0])):
+    for end, hz in zip(ends, (rows[0][0], rows[-1][0])):
         if abs(hz / end - 1) > admittance.GRID_TOLERANCE:
             raise MeasureError(f"G = {gain}: sweep ends at {hz:g} Hz, not {end:g} Hz")
     return rows

@@ -45,10 +45,15 @@ def node_voltages(lines, gain):
     return nodes
 
 
+# Nets N and VREF as a bench of the top cell names them
+TOP_NODES = ("xdut.n", "xdut.vref")
+
+
 class Guard:
     """The guard's verdict at each code of one run."""
 
-    def __init__(self, run_folder, bench):
+    def __init__(self, run_folder, bench, nodes=TOP_NODES):
+        self.n, self.vref = nodes
         self.lines = guard_lines(read_text(f"{run_folder}/run.log"))
         path = f"{run_folder}/op_points.txt"
         self.points = {gain: node_voltages(lines, gain)
@@ -61,11 +66,11 @@ class Guard:
         if gain not in self.points:
             return f"no operating point for G = {gain}"
         nodes = self.points[gain]
-        for name in ("vdd", "xdut.n", "xdut.vref"):
+        for name in ("vdd", self.n, self.vref):
             if name not in nodes:
                 return f"no node {name} at G = {gain}"
         offset = self.lines[gain]
-        if abs(offset - abs(nodes["xdut.n"] - nodes["xdut.vref"])) > AGREEMENT_V:
+        if abs(offset - abs(nodes[self.n] - nodes[self.vref])) > AGREEMENT_V:
             return f"guard line for G = {gain} disagrees with its nodes"
         if offset > GUARD_LIMIT_V:
             return f"|V(N) - VREF| = {offset:.3f} V at G = {gain}, over {GUARD_LIMIT_V} V"

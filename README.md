@@ -2,7 +2,7 @@
 
 curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
-At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, and the dc and ac benches judge the core on the schematic at all 15 corners. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
+At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, and the dc, ac, xdrive and loop benches judge the core on the schematic at all 15 corners. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
 
 ## Ports
 
@@ -223,7 +223,7 @@ Each block is one xschem schematic in xschem/, drawn from the kit's device symbo
 | bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS |
 | curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
 
-Scripts type out every schematic and symbol in xschem/, and you never edit one: change its script or the sizes file and run the script again. The first line of each file names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the symbols' pin table in curmulti.blocks.sheets: it places the four blocks, labels each pin with its net where the symbol draws the pin, and refuses a join to a pin that a symbol lacks. curmulti.blocks.sheets holds the pin table of every symbol, taking the mirror bank's from that block's script, the placement of the cap_array, gm_cell and bias devices with their nets, and the dc and ac benches with their control scripts. It takes W, L, fingers, multiplier and segment count from the sizes file, draws a resistor of several segments, and the start-up trickle MTR, as a chain of devices in series, and refuses a device with no sizes entry, an entry of another cell, or an entry of the cell that it does not draw.
+Scripts type out every schematic and symbol in xschem/, and you never edit one: change its script or the sizes file and run the script again. The first line of each file names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the symbols' pin table in curmulti.blocks.sheets: it places the four blocks, labels each pin with its net where the symbol draws the pin, and refuses a join to a pin that a symbol lacks. curmulti.blocks.sheets holds the pin table of every symbol, taking the mirror bank's from that block's script, the placement of the cap_array, gm_cell and bias devices with their nets, and the benches with their sources and control scripts. It takes W, L, fingers, multiplier and segment count from the sizes file, draws a resistor of several segments, and the start-up trickle MTR, as a chain of devices in series, and refuses a device with no sizes entry, an entry of another cell, or an entry of the cell that it does not draw.
 
 ```
 python3 -m curmulti.blocks.sheets             # writes the symbols, cap_array, gm_cell, bias and xschem/tb/*.sch
@@ -231,16 +231,18 @@ python3 -m curmulti.blocks.mirror_bank        # writes xschem/mirror_bank.sch
 python3 -m curmulti.blocks.top                # writes xschem/curmulti.sch from the pin table
 ```
 
-The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that every committed schematic and symbol equals a fresh one from its script. xschem/tb/code.spice and xschem/tb/guard.spice, the includes of the benches, have no script in the project, and you edit them as text.
+The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that every committed schematic and symbol equals a fresh one from its script. xschem/tb/code.spice, xschem/tb/guard.spice and xschem/tb/probe.spice, the includes of the benches, have no script in the project, and you edit them as text.
 
 ## Benches
 
-The benches are xschem schematics in xschem/tb, netlisted into build/bench, and `signoff run` runs each at every corner with the kit's models. Each deck steps the codes itself through xschem/tb/code.spice, which sets B0 to B2 for a code, and after every operating point it includes xschem/tb/guard.spice. The guard writes the point's node voltages and prints |V(N) - VREF|, and the bench's post script in curmulti/measure prints a figure of that code only when N is within 0.2 V of VREF and no node lies more than 10 mV outside the rails. Otherwise the figure is printed as failed with the reason, which signoff counts as not measured. N has no DC path but the loop, so an operating point can settle with N at a rail, and the guard keeps such a point from being read.
+The benches are xschem schematics in xschem/tb, netlisted into build/bench, and `signoff run` runs each at every corner with the kit's models. Each deck steps the codes itself through xschem/tb/code.spice, which sets B0 to B2 for a code, and after every operating point it includes xschem/tb/guard.spice, with the variables node_n and node_vref naming N and VREF as the deck sees them. The guard writes the point's node voltages and prints |V(N) - VREF|, and the bench's post script in curmulti/measure prints a figure of that code only when N is within 0.2 V of VREF and no node lies more than 10 mV outside the rails. Otherwise the figure is printed as failed with the reason, which signoff counts as not measured. N has no DC path but the loop, so an operating point can settle with N at a rail, and the guard keeps such a point from being read.
 
 | Bench | Codes | Figures |
 |---|---|---|
 | dc | 0, 1, 3, 7, X held at vdd/2 | iq_g64_ua (supply current at G = 64), ix_g8_ua to ix_g64_ua (current into X, positive into the pin) |
 | ac | 0 to 7, X held at vdd/2, 1 kHz to 100 kHz at 20 points a decade | ceq_gN_pf and q_gN at 10 kHz for G = 8 to 64, ratio_16_8, ratio_32_16, ratio_64_32, flat_dev_pct, c_fit_pf and cp_fit_pf (slope and intercept of C_eq against G) |
+| xdrive | 0, 1, 3, 7, 1 A of AC current into X, X held at vdd/2 through 1 MOhm, 10 kHz to 300 MHz at 40 points a decade | zeta_g8 to zeta_g64 (least damping ratio of the modes at X) |
+| loop | 0 and 7, the four blocks joined as in the top, X held at vdd/2, a Tian probe between the N copy's port and N, 1 kHz to 1 GHz at 40 points a decade | pm_g8_deg and pm_g64_deg (phase margin of the loop at N), unity_g8_khz and unity_g64_khz |
 
 C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run at tt_27, and names the run.
 
@@ -249,7 +251,15 @@ signoff sim signoff/curmulti.toml ac --corner tt_27 --schematic --samples 0
 python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, about a minute
 ```
 
-The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/faults/msb_half_width.py) halves W of the 32 units of group D in the mirror bank schematic. signoff plants it in a copy of the project, and ratio_64_32 on the schematic must fail.
+### Stability benches
+
+In use X is driven by a current, and a bench that holds X with a voltage source cannot see the resonance that the bank's gate lines make with the capacitance at X. The xdrive bench therefore drives X with an AC current and writes the impedance at X for each octave code. Its post script, curmulti/measure/xdrive.py, fits a rational function to each table by vector fitting (curmulti/measure/vectfit.py) and prints the least damping ratio of the fitted poles, a real pole counting as 1 and a right-half-plane pole as negative. It keeps the fit with the fewest poles, 1 to 26, whose largest error relative to the table is at most 1e-6, and fails the figure when no fit meets that bound. A fit with spare poles places them, each with a zero, on the table's rounding, so only the poles that the table fixes are judged: those with a natural frequency in the swept band whose term reaches the fit bound somewhere in the table. The log lists every pole, judged or not. tests/test_xdrive.py holds the fit to impedance tables of the sizing's small-signal model with known poles, tests/cases/xdrive_*.txt, which tests/cases/xdrive_tables.py writes (the tables begin with the bench's own first line, so the script, not the file, says that they are generated).
+
+The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, except that the N copy's port drives the net ncopy, and the probe VPROBE (a voltage source from ncopy to n) and IPROBE (a current source into ncopy) close the loop. xschem/tb/probe.spice runs two AC sweeps, one with each source, and curmulti/measure/loop.py forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(ncopy)/V(n) from the voltage run and Ti = (1 - I)/I from the current run, I being the probe current into n. It reads the phase margin at the single unity-gain crossing, and fails a loop that is not negative at 1 kHz (its phase outside -180 to 0 degrees there), starts below unity gain or crosses unity more than once. Because the bench holds the blocks, signoff/curmulti.toml lists them as cells, schematic only until their layouts exist.
+
+doc/stability.md compares both benches with each other and with the sizing at tt_27 and G = 64. With X held, the closed-loop poles of the loop at N are also poles of the admittance at X, so the poles of the loop bench's joined node are set against those of the xdrive table turned into the block's admittance. You rewrite it with `python3 -m curmulti.measure.stability`, which runs both benches through `signoff sim`, and tests/test_stability.py holds the same comparison.
+
+The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/faults/msb_half_width.py) halves W of the 32 units of group D in the mirror bank schematic. signoff plants it in a copy of the project, and ratio_64_32 on the schematic must fail. The fault degeneration_short_xdrive (written by tests/faults/degeneration_short.py) joins the follower source SB to SA in the gm_cell schematic, which shorts the degeneration resistor, and xdrive_g64 on the schematic must fail.
 
 ## Saturation margins
 
