@@ -27,13 +27,13 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - blocker
      - The budget is set in 2-core wall time, at most 45 minutes for the sign-off and 10 for the rest of the CI script. Each bench is one ngspice run per corner with the codes stepped inside the deck, and the sizing characterises the devices in one deck per corner.
      - Partly covered
-     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, are measured again in each part. At commit f1c4a97 (the schematics, the dc and ac benches at 15 corners with their 40 mismatch samples, and one planted fault) the whole script took 6.6 minutes and the sign-off 4.3. The xdrive, loop, sine and model benches and the layout faults come later, and the table is a recorded run, not a CI check.
+     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, are measured again in each part. At commit f1c4a97 (the schematics, the dc and ac benches at 15 corners with their 40 mismatch samples, and one planted fault) the whole script took 6.6 minutes and the sign-off 4.3, and at commit bddcf5e (with the xdrive and loop benches and a second fault) 15.4 and 10.5 (doc/ci_times.md). The sine and model benches and the layout faults come later, and the table is a recorded run, not a CI check.
    * - 2
      - Above about 1 MHz the bank looks from X like an inductance, which rings with the capacitance at X near 12 MHz with a damping of 0.08 (tt, 27 C, G = 64), and a second pole in the copy path makes it oscillate. Every bench held X with a voltage source, so none could see it.
      - major
      - The xdrive bench drives X with a current, its DC level set through 1 MOhm, and xdrive_g8 to xdrive_g64 hold the least damping ratio at X to 0.4 at every octave code and corner. The compensation is the R-C branch at N with a plain capacitor on each gate line (the architecture, section Principle).
      - Partly covered
-     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. The xdrive bench judges xdrive_g8 to xdrive_g64 on the schematic at the 15 corners in every sign-off. Part 4, the xdrive rows on the extracted netlist; not built yet.
+     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. The xdrive bench judges xdrive_g8 to xdrive_g64 on the schematic at the 15 corners in every sign-off. In the sign-off of commit bddcf5e the least damping is 0.453 (fs_m40, G = 32), in a mode near 270 MHz, and the resonance of this finding keeps at least 0.575 (sf_m40, G = 16, 2.6 MHz). Part 4, the xdrive rows on the extracted netlist; not built yet.
    * - 3
      - The loop zeroes the net current of the N copy only, so every X copy passes its NMOS-to-PMOS mismatch on to X, about 2.3 uA (1 sigma) at G = 64 for 1 uA units of 4/2. Every bench absorbed it in its source.
      - major
@@ -75,7 +75,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - The loop bench rebuilds the block from its extracted cells with a probe at N, and pm_g8 and pm_g64 hold at least 45 degrees at every corner.
      - Partly covered
-     - tests/test_sizing_model.py computes the loop's phase margin at G = 8 and 64, and the loop bench judges pm_g8 and pm_g64 on the schematic cells at the 15 corners in every sign-off, through a Tian probe that tests/test_loop.py holds to two hand-calculated loops of ideal elements within 2 degrees. Part 3, a transient that steps the code from 0 to 7 and back, and Part 4, the loop bench on the extracted cells; not built yet.
+     - tests/test_sizing_model.py computes the loop's phase margin at G = 8 and 64, and the loop bench judges pm_g8 and pm_g64 on the schematic cells at the 15 corners in every sign-off, through a Tian probe that tests/test_loop.py holds to two hand-calculated loops of ideal elements within 2 degrees. In the sign-off of commit bddcf5e the least margin is 83.4 degrees at G = 8 (ss_m40) and 83.8 degrees at G = 64 (sf_m40), with unity gain near 230 kHz. Part 3, a transient that steps the code from 0 to 7 and back, and Part 4, the loop bench on the extracted cells; not built yet.
    * - 10
      - At G = 8 Re(Y) is almost all gX, so a slip in its handling shows there first, yet Q was cross-checked at G = 64 only.
      - minor
@@ -135,7 +135,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - The pair runs near weak inversion, so without its resistor its linear range is far below 0.1 V. The same patch is planted again as degeneration_short_xdrive, aimed at xdrive_g64, though a well-damped design may leave it a listed miss (S3).
      - Partly covered
-     - The fault degeneration_short_xdrive (tests/faults/degeneration_short_xdrive.patch, joining the follower sources in the gm_cell schematic) is planted in every sign-off and must fail xdrive_g64 on the schematic. Part 3, the fault degeneration_short against the gm bench, and Part 4, both faults in the layout; not built yet.
+     - The fault degeneration_short_xdrive (tests/faults/degeneration_short_xdrive.patch, joining the follower sources in the gm_cell schematic) is planted in every sign-off and must fail xdrive_g64 on the schematic. In the sign-off of commit bddcf5e it was caught at all 15 corners, with xdrive_g64 at -0.389 to -0.361, so the short makes X unstable and S3's listed miss did not arise. Part 3, the fault degeneration_short against the gm bench, and Part 4, both faults in the layout; not built yet.
    * - 20
      - A 1 sigma of 2.3 uA gives mean +-3 sigma of +-6.9 uA against the +-2 uA of ix_g64_3sigma. A bench that prints amperes reads +-6.9e-6, inside the row, because signoff does not check units.
      - minor
