@@ -6,6 +6,7 @@ import sys
 import tomllib
 
 from curmulti.blocks.mirror_bank import PINS, PORTS, SIZES, Sheet
+from curmulti.measure.guard import TOP_NODES
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 XSCHEM = os.path.join(ROOT, "xschem")
@@ -109,7 +110,7 @@ def held(x_value):
     return (SUPPLY, ("VX", "vsource", f'"{x_value}"', "x", "0"), *CODE_SOURCES)
 
 
-def control(bench, step, codes, steps, appended=True, nodes=("xdut.n", "xdut.vref")):
+def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES):
     """A bench's control script: the shared start, then each code's operating point, guard and steps."""
     lines = [".control", "set num_threads=1"]
     if appended:
@@ -121,23 +122,24 @@ def control(bench, step, codes, steps, appended=True, nodes=("xdut.n", "xdut.vre
     return "\n".join(lines + [f"  {line}" if line else "" for line in steps.splitlines()] + ["end", ".endc"])
 
 
-# Benches: title, sources and the control script
+# Benches: title, device under test (the top cell, or its blocks with the N copy's port apart),
+# sources and the control script
 BENCHES = {
-    "dc": ("dc bench: quiescent current and the current into X at each octave code, X held at vdd/2",
+    "dc": ("dc bench: quiescent current and the current into X at each octave code, X held at vdd/2", "top",
            held("dc \\{vdd/2\\}"), control("dc", "Step the octave codes", (0, 1, 3, 7), """
 * Record the supply current and the current into X, in uA
 let supply_ua = -i(vdd) * 1e6
 let x_ua = -i(vx) * 1e6
 echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt""", appended=False)),
     "ac": ("ac bench: admittance at X from 1 kHz to 100 kHz at all eight codes, X held at vdd/2 through its source",
-           held("dc \\{vdd/2\\} ac 1"), control("ac", "Step all eight codes", range(8), """
+           "top", held("dc \\{vdd/2\\} ac 1"), control("ac", "Step all eight codes", range(8), """
 * Sweep the admittance into X, 20 points a decade so that 10 kHz is on the grid
 ac dec 20 1k 100k
 let y = -i(vx) / v(x)
 echo point g$gain_v >> ac_points.txt
 wrdata ac_points.txt y""")),
     "xdrive": ("xdrive bench: impedance at X driven by a current at each octave code, X held at vdd/2 through 1 MOhm",
-               (SUPPLY, ("IX", "isource", '"dc 0 ac 1"', "0", "x"),
+               "top", (SUPPLY, ("IX", "isource", '"dc 0 ac 1"', "0", "x"),
                 ("RDC", "res", "1meg", "x", "xdc"), ("VDC", "vsource", '"dc \\{vdd/2\\}"', "xdc", "0"),
                 *CODE_SOURCES), control("xdrive", "Step the octave codes", (0, 1, 3, 7), """
 * Sweep the impedance at X, 1 A into X, 40 points a decade
@@ -145,10 +147,10 @@ ac dec 40 10k 300meg
 echo point g$gain_v >> xdrive_points.txt
 wrdata xdrive_points.txt v(x)""")),
     "loop": ("loop bench: the blocks joined as in the top, with a Tian probe from the N copy's port to N, X held at vdd/2",
-             (*held("dc \\{vdd/2\\}"), ("VPROBE", "vsource", '"dc 0 ac 0"', "ncopy", "n"),
+             "blocks", (*held("dc \\{vdd/2\\}"), ("VPROBE", "vsource", '"dc 0 ac 0"', "ncopy", "n"),
               ("IPROBE", "isource", '"dc 0 ac 0"', "0", "ncopy")),
              control("loop", "Step the codes at both ends of the range", (0, 7),
-                     ".include $ROOT/xschem/tb/probe.spice", nodes=("n", "vref"))),
+                     ".include $ROOT/xschem/tb/probe.spice", nodes=(BENCH_NETS["N"], BENCH_NETS["VREF"]))),
 }
 
 
@@ -286,15 +288,11 @@ def blocks(page, names=None, apart=()):
 
 
 def bench(name):
-    """A bench: its device under test, its sources and the control script.
-
-    The loop bench holds the top's blocks with the N copy's port on a net of its own, and every
-    other bench holds the top cell.
-    """
-    title, sources, control = BENCHES[name]
+    """A bench: its device under test, its sources and the control script."""
+    title, dut, sources, script = BENCHES[name]
     page = Sheet()
-    page.text(-300, -700 if name == "loop" else -300, title, 0.4)
-    if name == "loop":
+    page.text(-300, -700 if dut == "blocks" else -300, title, 0.4)
+    if dut == "blocks":
         blocks(page, BENCH_NETS, apart=("NCOPY",))
     else:
         offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
@@ -306,7 +304,7 @@ def bench(name):
         page.instance(300 + 120 * index, 150, f"devices/{kind}.sym", f"name={source} value={value}",
                       OFFSETS[kind], {pins[0]: plus, pins[1]: minus})
     page.lines.append(f'C {{devices/code_shown.sym}} -300 250 0 0 {{name=control only_toplevel=false value="\n'
-                      f'{control}\n"}}')
+                      f'{script}\n"}}')
     return page.file(BENCH_VERSION, comment("its bench table"))
 
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from curmulti import spice, tech
-from curmulti.measure.guard import Guard
+from curmulti.measure.guard import TOP_NODES, Guard
 from curmulti.measure.readings import GAINS, OCTAVE_GAINS, MeasureError, number, read_text
 from curmulti.sizing import corners
 
@@ -225,7 +225,7 @@ def deck(corner, text, devices):
               "* Bench", f"xdut {pins} {TOP}", "VDD vdd 0 {vdd}", "VX x 0 {vdd/2}",
               "VB0 b0 0 0", "VB1 b1 0 0", "VB2 b2 0 0", ""]
 
-    control = [".control", "set num_threads=1", "set node_n = xdut.n", "set node_vref = xdut.vref",
+    control = [".control", "set num_threads=1", f"set node_n = {TOP_NODES[0]}", f"set node_vref = {TOP_NODES[1]}",
                f"echo bench {BENCH} > op_points.txt"]
     for gain in OCTAVE_GAINS:
         code = gain // 8 - 1

@@ -51,9 +51,7 @@ def figures(run_folder):
     # Read C_eq and Q at 10 kHz, and the flatness, code by code
     for gain in GAINS:
         try:
-            reason = guard.failure(gain)
-            if reason:
-                raise MeasureError(reason)
+            guard.require(gain)
             if gain not in blocks:
                 raise MeasureError(f"no sweep for G = {gain}")
             rows = sweep(blocks[gain], gain)

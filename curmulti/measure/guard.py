@@ -59,6 +59,12 @@ class Guard:
         self.points = {gain: node_voltages(lines, gain)
                        for gain, lines in split_points(read_text(path), bench, path).items()}
 
+    def require(self, gain):
+        """Raise the reason why a figure at this gain must not be read, if there is one."""
+        reason = self.failure(gain)
+        if reason:
+            raise MeasureError(reason)
+
     def failure(self, gain):
         """Why a figure at this gain must not be read, or None."""
         if gain not in self.lines:

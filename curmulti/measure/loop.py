@@ -50,12 +50,8 @@ def tables(text, path):
     return found
 
 
-def loop_gain(voltage, current):
-    """Loop gain T at each frequency from the two probe runs, with the sweep checked.
-
-    The voltage run gives Tv = -V(ncopy)/V(n), and the current run, with 1 A into ncopy, gives
-    Ti = (1 - I)/I, where I is the probe's current into n. T = (Tv Ti - 1)/(Tv + Ti + 2).
-    """
+def probe_sweep(voltage, current):
+    """The frequencies of the two probe runs, checked to be one rising sweep from end to end."""
     if not voltage or not current:
         raise MeasureError("a probe run has no rows")
     if len(voltage) != len(current):
@@ -69,6 +65,16 @@ def loop_gain(voltage, current):
     for end, hz in zip(SWEEP_HZ, (frequency[0], frequency[-1])):
         if abs(hz / end - 1) > GRID_TOLERANCE:
             raise MeasureError(f"the probe's sweep ends at {hz:g} Hz, not {end:g} Hz")
+    return frequency
+
+
+def loop_gain(voltage, current):
+    """Loop gain T at each frequency from the two probe runs.
+
+    The voltage run gives Tv = -V(ncopy)/V(n), and the current run, with 1 A into ncopy, gives
+    Ti = (1 - I)/I, where I is the probe's current into n. T = (Tv Ti - 1)/(Tv + Ti + 2).
+    """
+    frequency = probe_sweep(voltage, current)
     output, loop_input = np.array([row[1] for row in voltage]), np.array([row[2] for row in voltage])
     probe = np.array([row[3] for row in current])
     if np.any(loop_input == 0) or np.any(probe == 0):
@@ -113,9 +119,7 @@ def figures(run_folder):
     results = {}
     for gain in LOOP_GAINS:
         try:
-            reason = guard.failure(gain)
-            if reason:
-                raise MeasureError(reason)
+            guard.require(gain)
             missing = [run for run in RUNS if (gain, run) not in found]
             if missing:
                 raise MeasureError(f"no {' or '.join(missing)} probe run for G = {gain}")

@@ -10,6 +10,7 @@ from curmulti.measure import loop, vectfit, xdrive
 from curmulti.measure.ac import sweep
 from curmulti.measure.predictions import ROOT, commit, simulate
 from curmulti.measure.readings import MeasureError, read_text, split_points
+from curmulti.sizing import corners, design, devices, model, report
 
 OUTPUT = os.path.join(ROOT, "doc", "stability.md")
 COMMAND = "python3 -m curmulti.measure.stability"
@@ -47,7 +48,7 @@ def two_port(voltage, current):
     Port 1 is ncopy and port 2 is n, each current taken into the blocks. The voltage run puts
     -I and I into the ports, and the current run 1 - I and I.
     """
-    frequency, _ = loop.loop_gain(voltage, current)
+    frequency = loop.probe_sweep(voltage, current)
     first = np.array([row[1:] for row in voltage]).T
     second = np.array([row[1:] for row in current]).T
     (v1a, v2a, ia), (v1b, v2b, ib) = first, second
@@ -63,27 +64,26 @@ def two_port(voltage, current):
 
 
 def band_poles(frequency, values, ends, bound=xdrive.FIT_BOUND):
-    """The fit of least order within bound over the band, and its poles in the band."""
+    """The fit of least order within bound over the band, and the poles that the xdrive post would judge."""
     inside = (frequency >= ends[0] * (1 - 1e-9)) & (frequency <= ends[1] * (1 + 1e-9))
-    model = vectfit.lowest_fit(frequency[inside], values[inside], bound, xdrive.ORDERS)
-    natural = np.abs(model.poles) / vectfit.TWO_PI
-    kept = model.poles[(natural >= ends[0]) & (natural <= ends[1]) & (model.poles.imag >= 0)]
-    return model, np.array(sorted(kept, key=abs))
+    fitted = vectfit.lowest_fit(frequency[inside], values[inside], bound, xdrive.ORDERS)
+    judged, _ = xdrive.judged_poles(fitted, frequency[inside], values[inside], ends, bound)
+    return fitted, np.array(sorted((pole for pole in judged if pole.imag >= 0), key=abs))
 
 
-def zeros(model):
-    """Zeros of a fitted model, from its numerator over the product of its poles."""
+def zeros(fitted):
+    """Zeros of a fitted fitted, from its numerator over the product of its poles."""
     scale = vectfit.TWO_PI * 1e6
-    poles, residues = model.poles / scale, model.residues / scale
-    numerator = model.constant * polynomial.polyfromroots(poles)
+    poles, residues = fitted.poles / scale, fitted.residues / scale
+    numerator = fitted.constant * polynomial.polyfromroots(poles)
     for index in range(len(poles)):
         numerator = polynomial.polyadd(numerator, residues[index] * polynomial.polyfromroots(np.delete(poles, index)))
     return polynomial.polyroots(polynomial.polytrim(numerator, 0)) * scale
 
 
-def uncancelled(model, poles):
+def uncancelled(fitted, poles):
     """The poles that no zero within DOUBLET of them cancels."""
-    found = zeros(model)
+    found = zeros(fitted)
     return [pole for pole in poles if not any(abs(zero - pole) <= DOUBLET * abs(pole) for zero in found)]
 
 
@@ -118,7 +118,6 @@ def mismatched(pairs):
 
 def predicted():
     """The sizing's core at the typical corner and G = 64: least damping, its pole and the margin."""
-    from curmulti.sizing import corners, design, devices, model, report
     table, passives = devices.read(), devices.read_passives()
     choice = report.read_choice(os.path.join(ROOT, "curmulti", "sizing", "sizes.toml"))
     corner = next(corner for corner in corners.spec() if corner.name == CORNER)
@@ -151,14 +150,14 @@ def figures(xdrive_folder, loop_folder):
     voltage, current = found[GAIN, "voltage"], found[GAIN, "current"]
     probe_frequency, y11, y12, y21, y22 = two_port(voltage, current)
     _, closed_poles = band_poles(probe_frequency, 1 / (y11 + y12 + y21 + y22), xdrive.SWEEP_HZ)
-    copy_model, copy_poles = band_poles(probe_frequency, -y12, (loop.SWEEP_HZ[0], xdrive.SWEEP_HZ[1]), COPY_BOUND)
-    copy_kept = uncancelled(copy_model, copy_poles)
+    copy_fit, copy_poles = band_poles(probe_frequency, -y12, (loop.SWEEP_HZ[0], xdrive.SWEEP_HZ[1]), COPY_BOUND)
+    copy_kept = uncancelled(copy_fit, copy_poles)
     if len(copy_kept) < 2:
         raise MeasureError("the copy path shows no second pole in the band")
     return {
         "impedance_poles": impedance_poles, "admittance_poles": admittance_poles,
         "closed_poles": closed_poles, "pairs": matches(closed_poles, admittance_poles),
-        "copy_poles": copy_poles, "copy_zeros": zeros(copy_model), "copy_kept": copy_kept,
+        "copy_poles": copy_poles, "copy_zeros": zeros(copy_fit), "copy_kept": copy_kept,
         "least": vectfit.least_damping(impedance_poles),
         "margin": loop.margin(*loop.loop_gain(voltage, current))[1],
     }
@@ -204,7 +203,7 @@ def text(found, sizing, made_at):
         "",
         "The least damped mode of the schematic lies near the top of the band, and the sizing's model, "
         "which holds C, Cn, Cp, the branch at N, the two gate lines and one second pole, has no such mode. "
-        "Its resonance is the mode that the model predicts.",
+        "The resonance row sets the model's least damped pole beside the schematic's pole nearest to it.",
         "",
         "The copy path is the transfer from N to the N copy's current (-y12 of the probe's two-port), "
         f"fitted within {COPY_BOUND:g}. Its first pole is the gate lines'. The second pole is the next one "

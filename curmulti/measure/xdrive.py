@@ -20,7 +20,7 @@ FIT_BOUND = 1e-6
 ORDERS = tuple(range(1, 27))
 
 
-def judged_poles(model, frequency, values, ends=SWEEP_HZ):
+def judged_poles(model, frequency, values, ends=SWEEP_HZ, bound=FIT_BOUND):
     """The fitted poles in the swept band whose term reaches the fit bound somewhere in the table.
 
     A pole outside the band is fixed by no point of the table, and a pole whose term stays under
@@ -29,7 +29,7 @@ def judged_poles(model, frequency, values, ends=SWEEP_HZ):
     """
     natural = np.abs(model.poles) / vectfit.TWO_PI
     inside = (natural >= ends[0] * (1 - 1e-9)) & (natural <= ends[1] * (1 + 1e-9))
-    judged = inside & (model.weights(frequency, values) >= FIT_BOUND)
+    judged = inside & (model.weights(frequency, values) >= bound)
     return model.poles[judged], model.poles[~judged]
 
 
@@ -64,9 +64,7 @@ def figures(run_folder):
     results = {}
     for gain in OCTAVE_GAINS:
         try:
-            reason = guard.failure(gain)
-            if reason:
-                raise MeasureError(reason)
+            guard.require(gain)
             if gain not in blocks:
                 raise MeasureError(f"no impedance table for G = {gain}")
             results[f"zeta_g{gain}"] = least_damping(sweep(blocks[gain], gain, SWEEP_HZ), gain)
