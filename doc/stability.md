@@ -1,6 +1,6 @@
 # Stability at the typical corner
 
-This page is generated; do not edit it. `python3 -m curmulti.measure.stability` made it at commit bddcf5e from `signoff sim` runs of the xdrive and loop benches at tt_27 on the schematic, G = 64, and from the sizing's small-signal model at the same corner.
+This page is generated; do not edit it. `python3 -m curmulti.measure.stability` made it at commit 59cc0f2 from `signoff sim` runs of the xdrive and loop benches at tt_27 on the schematic, G = 64, and from the sizing's small-signal model at the same corner.
 
 With X held, the closed-loop poles of the loop at N are also poles of the admittance at X. The loop bench gives them as the poles of the impedance at the probe's joined node, solved from its two runs, and the xdrive bench as the poles of its impedance table turned into the block's admittance (1/Z less the 1 MOhm). Each fit is the vector fit of least order within a relative error of 1e-06, judged from 10 kHz to 300 MHz.
 
@@ -22,7 +22,7 @@ A pair passes within 2% in frequency and 0.02 in damping; the poles under 30 MHz
 | Phase margin at N, G = 64 | 83.2 deg | 84.0 deg |
 | Copy path's second pole | 123.1 MHz | 147.6 MHz (0.960) |
 
-The least damped mode of the schematic lies near the top of the band, and the sizing's model, which holds C, Cn, Cp, the branch at N, the two gate lines and one second pole, has no such mode. Its resonance is the mode that the model predicts.
+The least damped mode of the schematic lies near the top of the band, and the sizing's model, which holds C, Cn, Cp, the branch at N, the two gate lines and one second pole, has no such mode. The resonance row sets the model's least damped pole beside the schematic's pole nearest to it.
 
 The copy path is the transfer from N to the N copy's current (-y12 of the probe's two-port), fitted within 0.0001. Its first pole is the gate lines'. The second pole is the next one that no zero within 10% cancels.
 
