@@ -7,6 +7,7 @@ import numpy as np
 from numpy.polynomial import polynomial
 
 from curmulti.measure import loop, vectfit, xdrive
+from curmulti.measure.xdrive import describe
 from curmulti.measure.ac import sweep
 from curmulti.measure.predictions import ROOT, commit, simulate
 from curmulti.measure.readings import MeasureError, read_text, split_points
@@ -36,10 +37,6 @@ DOUBLET = 0.1
 
 def mhz(pole):
     return abs(pole) / vectfit.TWO_PI / 1e6
-
-
-def describe(pole):
-    return f"{mhz(pole):.4g} MHz ({vectfit.damping(pole):.3f})"
 
 
 def two_port(voltage, current):
