@@ -14,6 +14,11 @@ STEP_LIMIT = 100_000
 ERROR = re.compile(r"error|fatal|could not find|aborted|failed|not available|no such|"
                    r"cannot|can't|unknown|singular|too small|not converge", re.IGNORECASE)
 
+# A convergence aid that gives way to the next one; the point stands once a later aid completes
+AID_FAILED = re.compile(r"^warning: (?:dynamic gmin|spice3 gmin|true gmin|source) stepping failed$", re.IGNORECASE)
+AID_COMPLETED = re.compile(r"^note: (?:dynamic gmin|spice3 gmin|true gmin|source) stepping completed$", re.IGNORECASE)
+AID_START = re.compile(r"^note: starting dynamic gmin stepping$", re.IGNORECASE)
+
 # One thread for every run, whatever the deck sets
 SPICEINIT = "set num_threads=1\n"
 
@@ -153,6 +158,27 @@ def steps(text, folder, seen=()):
     return total
 
 
+def error_lines(output):
+    """The lines of an ngspice output that report an error.
+
+    A failed convergence aid is an error only when no later aid completes the same point.
+    """
+    errors, waiting = [], []
+    for raw in output.splitlines():
+        line = raw.strip()
+        if AID_FAILED.match(line):
+            waiting.append(line)
+        elif AID_COMPLETED.match(line):
+            waiting = []
+        else:
+            if AID_START.match(line):
+                errors += waiting
+                waiting = []
+            if ERROR.search(line):
+                errors.append(line)
+    return errors + waiting
+
+
 def run(name, text, folder, limit=STEP_LIMIT):
     """Run one deck in folder and return its printed output, its error lines and all it wrote.
 
@@ -174,7 +200,7 @@ def run(name, text, folder, limit=STEP_LIMIT):
     except FileNotFoundError:
         raise SpiceError(f"{name}: ngspice not found") from None
     output = result.stdout + result.stderr
-    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    errors = error_lines(output)
     if result.returncode and not errors:
         errors = [f"ngspice exited with status {result.returncode}"]
     return result.stdout, errors, output

@@ -153,7 +153,7 @@ def test_guard_line_twice_for_one_code_fails(tmp_path, first, second):
 def test_node_twice_in_one_point_fails(tmp_path, value):
     print(f"xdut.n listed twice at G = 32, the second at {value} V")
     write_run(tmp_path, "dc", nodes={32: {"xdut.n": value}}, dc_points=[])
-    with pytest.raises(MeasureError, match="node xdut.n appears twice"):
+    with pytest.raises(MeasureError, match="xdut.n appears twice"):
         Guard(str(tmp_path), "dc")
 
 

@@ -126,3 +126,39 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="ngspice not found"):
         spice.run("nothing", control("op"), str(tmp_path))
+
+
+STEPPED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+UNRESOLVED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+"""
+
+
+def test_convergence_aid_that_gives_way_is_no_error():
+    assert spice.error_lines(STEPPED * 2) == []
+
+
+def test_convergence_aids_that_all_fail_are_errors():
+    found = spice.error_lines(UNRESOLVED)
+    print(found)
+    assert found == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                     "Warning: source stepping failed"]
+
+
+@pytest.mark.parametrize("first, second", [(UNRESOLVED, STEPPED), (STEPPED, UNRESOLVED)],
+                         ids=["failed point first", "failed point last"])
+def test_a_failed_point_is_not_cleared_by_another_point(first, second):
+    # The next op's own completion must not clear the failure of the one before it
+    assert len(spice.error_lines(first + second)) == 3
+
+
+def test_other_errors_stay_beside_a_completed_aid():
+    assert spice.error_lines(STEPPED + "Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]

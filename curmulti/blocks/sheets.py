@@ -17,7 +17,8 @@ BENCH_VERSION = "3.4.5"
 # Pin offsets of the kit's resistor and of xschem's voltage source, beside the bank's
 OFFSETS = {**PINS, "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
            "vsource": {"p": (0, -30), "m": (0, 30)}, "isource": {"p": (0, -30), "m": (0, 30)},
-           "res": {"P": (0, -30), "M": (0, 30)}}
+           "res": {"P": (0, -30), "M": (0, 30)},
+           "vcvs": {"p": (0, -30), "m": (0, 30), "cp": (-40, -20), "cm": (-40, 20)}}
 KINDS = {"in": "ipin", "inout": "iopin", "out": "opin"}
 
 # Symbol pins in port order; in on the left, out and inout on the right. The bank's come from its generator.
@@ -68,7 +69,7 @@ CELLS = {
         sections=(((0, -420), "Beta multiplier"),
                   ((450, -420), "VREF, a replica of the follower input over its source level"),
                   ((800, -420), "Cascode biases"),
-                  ((0, 150), "Start-up: MST pulls PG down until MSS senses the running reference")),
+                  ((0, 150), "Start-up: MST feeds N1 from VDDS until MSS senses the running reference")),
         devices=(
             ("MB3", (0, -300), ("PG", "PG", "VDD", "VDD")),
             ("MB4", (200, -300), ("N1", "PG", "VDD", "VDD")),
@@ -84,7 +85,7 @@ CELLS = {
             ("MCNB", (1000, -150), ("VCN", "VCN", "VSS", "VSS")),
             ("MTR", (0, 300), ("SU", "VSS", "VDDS", "VDDS"), "TR"),
             ("MSS", (250, 300), ("SU", "N1", "VSS", "VSS")),
-            ("MST", (450, 300), ("PG", "SU", "VSS", "VSS")),
+            ("MST", (450, 300), ("VDDS", "SU", "N1", "VSS")),
         )),
 }
 
@@ -122,8 +123,79 @@ def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES):
     return "\n".join(lines + [f"  {line}" if line else "" for line in steps.splitlines()] + ["end", ".endc"])
 
 
-# Benches: title, device under test (the top cell, or its blocks with the N copy's port apart),
-# sources and the control script
+# gm bench: the bias cell feeds PG and VREF, each input swings 0.05 V about VREF in opposite phase,
+# and a copy of VREF holds both outputs through ammeters
+GM_CELLS = (
+    ("xbias", "bias", (0, 150), {"VDD": "vdd", "VSS": "0", "VDDS": "vdd", "VREF": "vref", "PG": "pg",
+                                 "VCP": "vcp", "VCN": "vcn"}),
+    ("xgm", "gm_cell", (0, -150), {"VDD": "vdd", "VSS": "0", "VREF": "inb", "N": "ina", "PG": "pg",
+                                   "PL": "pl", "NL": "nl"}),
+)
+GM_SOURCES = (
+    SUPPLY,
+    ("VINA", "vsource", '"dc 0 sin(0 0.05 10k)"', "ina", "vref"),
+    ("VINB", "vsource", '"dc 0 sin(0 -0.05 10k)"', "inb", "vref"),
+    ("EHOLD", "vcvs", "1", "hold", "0", "vref", "0"),
+    ("VPL", "vsource", "0", "hold", "pl"),
+    ("VNL", "vsource", "0", "nl", "hold"),
+)
+GM_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-5 abstol=1e-14 vntol=1e-9
+
+* Record the operating point for the post's check
+echo bench gm > op_points.txt
+op
+print all >> op_points.txt
+
+* Run two periods at a fixed 50 ns step; the post reads the second
+tran 50n 200u 0 50n
+linearize
+wrdata gm_points.txt v(ina) v(inb) i(vpl) i(vnl)
+.endc"""
+
+# startup bench: each copy of the bias cell has its own supply, and an ammeter feeds its start-up pin
+# from that supply. Each waveform is read 1 ms after it reaches vdd.
+STARTUP_WAVES = (
+    ("ramp_10us", "pwl(0 0 10u \\{vdd\\})", 10e-6),
+    ("ramp_1ms", "pwl(0 0 1m \\{vdd\\})", 1e-3),
+    ("ramp_100ms", "pwl(0 0 100m \\{vdd\\})", 100e-3),
+    ("dip", "pwl(0 \\{vdd\\} 1m \\{vdd\\} 1.001m 0.5 2.001m 0.5 12.001m \\{vdd\\})", 12.001e-3),
+)
+READ_DELAY = 1e-3
+STARTUP_CELLS = tuple(
+    (f"xw{index}", "bias", (0, 400 * index - 1000),
+     {"VDD": f"w{index}", "VSS": "0", "VDDS": f"u{index}", "VREF": f"vref{index}", "PG": f"pg{index}",
+      "VCP": f"vcp{index}", "VCN": f"vcn{index}"})
+    for index in range(1, len(STARTUP_WAVES) + 1))
+STARTUP_SOURCES = (("VLEVEL", "vsource", '"\\{vdd\\}"', "level", "0"),) + tuple(
+    source for index, (_, wave, _) in enumerate(STARTUP_WAVES, 1)
+    for source in ((f"VW{index}", "vsource", f'"{wave}"', f"w{index}", "0"),
+                   (f"VU{index}", "vsource", "0", f"w{index}", f"u{index}")))
+
+
+def startup_control():
+    """The startup bench's control script: one transient, then each waveform read after it settles."""
+    stop = max(settled for _, _, settled in STARTUP_WAVES) + READ_DELAY
+    lines = [".control", "set num_threads=1", "echo bench startup > startup_points.txt", "",
+             "* Power all four copies in one run", f"tran 100u {stop * 1e3:g}m"]
+    for index, (name, _, settled) in enumerate(STARTUP_WAVES, 1):
+        at = f"at={(settled + READ_DELAY) * 1e3:g}m"
+        lines += ["", f"* Read {name}: vdd, its supply, the bias cell's VDD pin and its start-up pin VDDS",
+                  f"let vdd_pin_w{index} = -i(vw{index}) - i(vu{index})",
+                  f"meas tran vdd_w{index} find v(level) {at}",
+                  f"meas tran supply_w{index} find v(w{index}) {at}",
+                  f"meas tran vdd_a_w{index} find vdd_pin_w{index} {at}",
+                  f"meas tran vdds_a_w{index} find i(vu{index}) {at}",
+                  f"echo wave {name} read_s {settled + READ_DELAY:g} level_v $&vdd_w{index} supply_v $&supply_w{index}"
+                  f" main_a $&vdd_a_w{index} start_a $&vdds_a_w{index} >> startup_points.txt"]
+    return "\n".join(lines + [".endc"])
+
+
+# Benches: title, device under test (the top cell, its blocks with the N copy's port apart, or the bench's
+# own instances), sources (name, symbol, value and a net for each pin) and the control script
 BENCHES = {
     "dc": ("dc bench: quiescent current and the current into X at each octave code, X held at vdd/2", "top",
            held("dc \\{vdd/2\\}"), control("dc", "Step the octave codes", (0, 1, 3, 7), """
@@ -151,6 +223,10 @@ wrdata xdrive_points.txt v(x)""")),
               ("IPROBE", "isource", '"dc 0 ac 0"', "0", "ncopy")),
              control("loop", "Step the codes at both ends of the range", (0, 7),
                      ".include $ROOT/xschem/tb/probe.spice", nodes=(BENCH_NETS["N"], BENCH_NETS["VREF"]))),
+    "gm": ("gm bench: the gm_cell biased by the bias cell, 0.2 Vpp differential at 10 kHz about VREF, outputs held at VREF",
+           GM_CELLS, GM_SOURCES, GM_CONTROL),
+    "startup": ("startup bench: four copies of the bias cell, each powered by its own supply waveform",
+                STARTUP_CELLS, STARTUP_SOURCES, startup_control()),
 }
 
 
@@ -287,22 +363,40 @@ def blocks(page, names=None, apart=()):
                       {pin: names.get(net, net) for pin, net in nets.items()})
 
 
+def cells(page, instances):
+    """A bench's own block instances, each pin on the net that the bench gives it."""
+    for instance, cell, (x, y), nets in instances:
+        found = {pin: (px, py) for pin, (_, px, py) in sides(cell)[0].items()}
+        if set(nets) != set(found):
+            missing, unknown = sorted(set(found) - set(nets)), sorted(set(nets) - set(found))
+            raise ValueError(f"{instance}: {cell} pins without a net: {missing}, nets of no pin: {unknown}")
+        page.instance(x, y, f"{cell}.sym", f"name={instance}", found, nets)
+
+
 def bench(name):
     """A bench: its device under test, its sources and the control script."""
     title, dut, sources, script = BENCHES[name]
     page = Sheet()
-    page.text(-300, -700 if dut == "blocks" else -300, title, 0.4)
+    if isinstance(dut, str):
+        top = -700 if dut == "blocks" else -300
+    else:
+        top = min(y for _, _, (_, y), _ in dut) - 300
+    page.text(-300, top, title, 0.4)
     if dut == "blocks":
         blocks(page, BENCH_NETS, apart=("NCOPY",))
-    else:
+    elif dut == "top":
         offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
         page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, {pin: BENCH_NETS[pin] for pin in offsets})
+    else:
+        cells(page, dut)
 
     # Sources in a row
-    for index, (source, kind, value, plus, minus) in enumerate(sources):
+    for index, (source, kind, value, *nets) in enumerate(sources):
         pins = tuple(OFFSETS[kind])
+        if len(nets) != len(pins):
+            raise ValueError(f"{name}: {source} has {len(nets)} nets, its symbol {len(pins)} pins")
         page.instance(300 + 120 * index, 150, f"devices/{kind}.sym", f"name={source} value={value}",
-                      OFFSETS[kind], {pins[0]: plus, pins[1]: minus})
+                      OFFSETS[kind], dict(zip(pins, nets)))
     page.lines.append(f'C {{devices/code_shown.sym}} -300 250 0 0 {{name=control only_toplevel=false value="\n'
                       f'{script}\n"}}')
     return page.file(BENCH_VERSION, comment("its bench table"))

@@ -2,7 +2,7 @@
 
 import re
 
-from curmulti.measure.readings import MeasureError, number, read_text, split_points
+from curmulti.measure.readings import MeasureError, assignments, number, read_text, split_points
 
 # Largest |V(N) - VREF| at a true operating point, V (design review S6)
 GUARD_LIMIT_V = 0.2
@@ -31,18 +31,8 @@ def guard_lines(log_text):
 
 def node_voltages(lines, gain):
     """Node voltages of one op_points block; branch currents are left out."""
-    nodes = {}
-    for line in lines:
-        match = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line.strip())
-        if not match:
-            raise MeasureError(f"point g{gain}: unparsed line '{line.strip()}'")
-        name, value = match.groups()
-        if name.endswith("#branch"):
-            continue
-        if name in nodes:
-            raise MeasureError(f"point g{gain}: node {name} appears twice")
-        nodes[name] = number(value, f"point g{gain} node {name}")
-    return nodes
+    found = assignments(lines, f"point g{gain}")
+    return {name: value for name, value in found.items() if not name.endswith("#branch")}
 
 
 # Nets N and VREF as a bench of the top cell names them

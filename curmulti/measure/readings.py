@@ -56,6 +56,20 @@ def split_points(text, bench, path):
     return blocks
 
 
+def assignments(lines, what):
+    """The "name = value" lines of a block as a dict; any other line fails."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"{what}: unparsed line '{line.strip()}'")
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{what}: {name} appears twice")
+        found[name] = number(value, f"{what} {name}")
+    return found
+
+
 def write_figure(name, value, digits=6):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.{digits}g}")
@@ -77,17 +91,21 @@ def run_dir(argv):
 
 
 def post(bench, figures, argv):
-    """Print a post script's figures, failed ones with their reason; return the exit status."""
+    """Print a post script's figures, failed ones with their reason; return the exit status.
+
+    figures gives a dict, or a list of name and value pairs where a name is printed more than once.
+    """
     try:
         results = figures(run_dir(argv))
     except MeasureError as error:
         print(f"{bench} post: {error}")
         return 1
-    for name, value in results.items():
+    pairs = list(results.items()) if isinstance(results, dict) else list(results)
+    for name, value in pairs:
         if isinstance(value, str):
             write_failed(name, value)
         else:
             write_figure(name, value)
-    failed = [name for name, value in results.items() if isinstance(value, str)]
-    print(f"{bench} post: {len(results) - len(failed)} figures read, {len(failed)} failed")
+    failed = [name for name, value in pairs if isinstance(value, str)]
+    print(f"{bench} post: {len(pairs) - len(failed)} figures read, {len(failed)} failed")
     return 0

@@ -494,7 +494,7 @@ def device_list(choice, trickle_devices):
     add("bias", "MCPS", "nfet_01v8", *MIRROR, VCP_UNITS, "VCP sink, units of the NMOS reference line")
     add("bias", "MCNB", "nfet_01v8", *choice.cascode_bias_n, 1, "VCN diode")
     add("bias", "MCNS", "pfet_01v8", *MIRROR, 1, "VCN source, one unit of the PMOS reference line")
-    add("bias", "MST", "nfet_01v8", 1.0, 1.0, 1, "start-up device, pulls the PMOS reference line down")
+    add("bias", "MST", "nfet_01v8", 1.0, 1.0, 1, "start-up device, from the start-up supply pin into the NMOS reference line")
     add("bias", "MSS", "nfet_01v8", *MIRROR, 1, "start-up sense, one unit of the NMOS reference line")
     add("bias", "MTR", "pfet_01v8", 0.5, 20.0, trickle_devices,
         "start-up trickle, devices in series from the start-up supply pin, gates at VSS")

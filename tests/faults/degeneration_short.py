@@ -12,6 +12,7 @@ FOLDER = os.path.dirname(__file__)
 
 # One patch for each row that the short is aimed at
 FAULTS = {
+    "degeneration_short": "gm_thd, since the followers alone take far less than the 0.1 V peak input",
     "degeneration_short_xdrive": "xdrive_g64, since Gm rises several times without R",
 }
 

@@ -2,7 +2,7 @@
 
 curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
-At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, and the dc, ac, xdrive and loop benches judge the core on the schematic at all 15 corners. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
+At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, the dc, ac, xdrive and loop benches judge the core on the schematic at all 15 corners, and the gm and startup benches judge the transconductor and the reference there. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
 
 ## Ports
 
@@ -220,7 +220,7 @@ Each block is one xschem schematic in xschem/, drawn from the kit's device symbo
 | cap_array | X, N, VSS | The 2 pF MIM capacitor between X and N, and the compensation branch at N (res_high_po in series with a MIM capacitor to VSS) |
 | gm_cell | VDD, VSS, VREF, N, PG, PL, NL | The flipped-voltage-follower pair with the degeneration resistor between its sources, N on side A and VREF on side B, and the outputs to the PMOS (PL) and NMOS (NL) gate lines |
 | mirror_bank | VDD, VSS, PL, NL, PG, VCP, VCN, B0, B1, B2, X, NCOPY | The gate-line diodes and their capacitors, the N copy on NCOPY, the 7 + 8 + 16 + 32 cascoded X-side units, and the cascode-gate switches with their code inverters |
-| bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS |
+| bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS: MST feeds the NMOS reference line N1 from VDDS while the trickle MTR holds its gate up, until the sense device MSS, a unit of that line, pulls the gate down |
 | curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
 
 Scripts type out every schematic and symbol in xschem/, and you never edit one: change its script or the sizes file and run the script again. The first line of each file names its script. The mirror bank comes from the sizes file, and each unit is an instance of its own (MPX_D_0 to MPX_D_31 for group D), because a vector instance or m= on a unit would hide it from the kit's mismatch models and from the tests. The top comes from the symbols' pin table in curmulti.blocks.sheets: it places the four blocks, labels each pin with its net where the symbol draws the pin, and refuses a join to a pin that a symbol lacks. curmulti.blocks.sheets holds the pin table of every symbol, taking the mirror bank's from that block's script, the placement of the cap_array, gm_cell and bias devices with their nets, and the benches with their sources and control scripts. It takes W, L, fingers, multiplier and segment count from the sizes file, draws a resistor of several segments, and the start-up trickle MTR, as a chain of devices in series, and refuses a device with no sizes entry, an entry of another cell, or an entry of the cell that it does not draw.
@@ -261,6 +261,30 @@ doc/stability.md compares both benches with each other and with the sizing at tt
 
 The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/faults/msb_half_width.py) halves W of the 32 units of group D in the mirror bank schematic. signoff plants it in a copy of the project, and ratio_64_32 on the schematic must fail. The fault degeneration_short_xdrive (written by tests/faults/degeneration_short.py) joins the follower source SB to SA in the gm_cell schematic, which shorts the degeneration resistor, and xdrive_g64 on the schematic must fail.
 
+### Transconductor and reference benches
+
+The gm and startup benches hold blocks of their own rather than the core, so they carry no operating-point guard of N. Each post script checks its own operating point instead.
+
+| Bench | Device under test | Stimulus | Figures |
+|---|---|---|---|
+| gm | gm_cell, biased by the bias cell | Inputs 0.05 V peak each, in opposite phase about VREF (0.2 Vpp differential) at 10 kHz, both outputs held at VREF by a copy of it through ammeters, two periods at a fixed 50 ns step | gm_us, gm_thd_db, branch_mod_a, branch_mod_b |
+| startup | Four copies of the bias cell, each with its own supply | VDD ramped from 0 in 10 us, 1 ms and 100 ms, and dipped from vdd to 0.5 V in 1 us, held 1 ms and brought back over 10 ms, all in one transient | iref_ratio and release_ratio for each waveform, also printed as iref_ratio_WAVE and release_ratio_WAVE |
+
+The gm post, curmulti/measure/gm.py, reads the second period. gm_us is the differential output current (the current sunk at PL less the current sourced at NL) over the differential input, with the sign that a negative loop at N needs. gm_thd_db is the THD of that current over harmonics 2 to 10. branch_mod_a and branch_mod_b are the peak deviation of each output from its mean, over that mean; the outputs mirror the followers' shunt currents 1:1, so a value of 1 means a shunt cut off, and gm_thd_db is then printed as failed. Before it reads anything the post refuses a node more than 10 mV past a rail and an output at rest outside 0.5 to 2 times the sizing's typical reference current. curmulti/measure/harmonics.py, which the sine bench will share, takes the harmonics of a record with a fixed step over a whole number of periods after settling, and refuses any other record.
+
+The startup post, curmulti/measure/startup.py, reads each waveform 1 ms after its supply reaches vdd. Without the start-up device the beta multiplier still leaves its zero-current state through leakage, slowly in the cold and quickly when hot, so a reading taken long after the supply settles would not tell a working start-up from a dead one (doc/design_review.rst, finding 4, gives the fault's run). iref_ratio is the bias cell's VDD current over the sizing's predicted value at tt_27. The VDD pin carries four branches of the reference current (MB3, MB4, MVS, and MCPB with MCNS), so release_ratio is the VDDS current over a quarter of the VDD current. A supply more than 1 mV from vdd at the reading fails both figures of its waveform, and release_ratio is not read when iref_ratio is under 0.5, because the reference is then not running.
+
+```
+signoff sim signoff/curmulti.toml gm --corner ss_m40
+signoff sim signoff/curmulti.toml startup --corner ff_m40
+```
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| degeneration_short | SB joined to SA in the gm_cell schematic, the same change as degeneration_short_xdrive (tests/faults/degeneration_short.py) | gm_thd on the schematic |
+| startup_disabled | MST's gate on VSS in the bias schematic (tests/faults/startup.py) | startup on the schematic |
+| startup_stuck_on | MST's gate on VDDS in the bias schematic (tests/faults/startup.py) | startup_release on the schematic |
+
 ## Saturation margins
 
 `make margins` runs one operating point per corner, at the 15 corners and the five crossings, at the four octave codes on build/netlist/curmulti.spice, with X at vdd/2, and reads vds and vdsat of every signal-path device from ngspice: every MOSFET of the gm_cell, and the units, cascodes, gate-line diodes and N copy of the mirror bank. Units of a group that is off at the code are left out. It prints the least |vds| - |vdsat| of each corner with its device and code, writes build/margins/summary.txt, and fails when a margin is under 50 mV (the architecture, section Headroom) or when a corner can't be judged.
@@ -271,7 +295,7 @@ python3 -m curmulti.checks.margins build --corner ss_m40
 
 ## Running ngspice
 
-Every ngspice run of the project outside the sign-off goes through `curmulti.spice.run(name, text, folder)`: the sizing's characterisation and load check, the margin check and the tests. It writes the deck and a .spiceinit that sets one thread into the run folder, runs ngspice in batch mode, and returns the printed output with every line that reports an error. The callers fail on any such line.
+Every ngspice run of the project outside the sign-off goes through `curmulti.spice.run(name, text, folder)`: the sizing's characterisation and load check, the margin check and the tests. It writes the deck and a .spiceinit that sets one thread into the run folder, runs ngspice in batch mode, and returns the printed output with every line that reports an error. The callers fail on any such line. A failed convergence aid ("Warning: Dynamic gmin stepping failed") counts as an error only when no later aid completes the same operating point, because ngspice goes on to true gmin stepping and source stepping, and the start-up loop of the bias cell sends the cold corners' operating points there.
 
 A run is bounded by the analysis points that its deck asks for, at most 100,000, and never by seconds, so a slow host judges a deck as a fast one does. The runner counts op, dc, ac, noise and tran lines, multiplies them by the foreach and repeat loops around them, and follows includes inside the project. It refuses a deck that it cannot count, such as one with a parameter in a sweep or a while loop, and one over the limit, before ngspice starts. ngspice's own iteration limits bound the work at each point.
 
