@@ -45,7 +45,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The startup row holds the reference after power-up to 0.5 to 2 times the sizing's predicted typical value, startup_release holds the settled start-up current to 1% of the reference, and the fault startup_disabled ties the start-up gate off.
      - Partly covered
-     - The sizes file gives the predicted reference current at every corner, and tests/test_sizing_bias.py holds the tt_27 value to 15% of an ngspice operating point of the bias devices. Part 3, the startup bench at every corner and at 1.62 V in the crossings, and Part 4, the fault startup_disabled; not built yet.
+     - The sizes file gives the predicted reference current at every corner, and tests/test_sizing_bias.py holds the tt_27 value to 15% of an ngspice operating point of the bias devices. The startup bench powers the bias cell from four supply waveforms and reads each 1 ms after its supply reaches vdd, and startup and startup_release are judged on the schematic at the 15 corners in every sign-off. In the sign-off of commit 5cf6a1a iref_ratio lies between 0.795 (ff_m40) and 1.250 (ss_125). The fault startup_disabled (tests/faults/startup_disabled.patch, the start-up gate on VSS) was caught: 18 of the 60 readings lie outside the row, at 2e-6 to 3e-5 of the predicted current, after the 10 us ramp at all ten corners at 27 C and below and after the 1 ms ramp at eight of them. Without the start-up device the beta multiplier leaves its zero-current state only through leakage, which at 125 C, and during the 100 ms ramp and the dip's slow recovery at every corner, is fast enough to start it before the reading, so the fault is caught only after the fast ramps. Part 4, the startup bench on the extracted bias cell, and the startup bench at 1.62 V in the crossings; not built yet.
    * - 5
      - A sampled row that names no corner runs at the first typical corner of the list, which was tt at -40 C.
      - major
@@ -93,7 +93,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - The gm_cell's branch currents are set by its linearity and scaled down to the unit current by the mirror ratio, and the gm bench drives 0.2 Vpp.
      - Partly covered
-     - tests/test_sizing_model.py judges the gm_cell's branch current times R, at least 0.1 V at every corner, from the sizes file. Part 3, gm_thd met by the gm bench, and Part 4, the fault degeneration_short; not built yet.
+     - tests/test_sizing_model.py judges the gm_cell's branch current times R, at least 0.1 V at every corner, from the sizes file. The gm bench drives the gm_cell with 0.2 Vpp differential from the bias cell's own bias at the 15 corners in every sign-off, prints the peak modulation of each branch, and prints gm_thd_db as failed when a branch reaches 1. In the sign-off of commit 5cf6a1a gm_thd is at most -53.67 dB (ss_m40) and the largest modulation 0.793 (sf_m40, side A). The fault degeneration_short (tests/faults/degeneration_short.patch) was caught at all 15 corners: a branch reaches cut-off (modulation 1.000 to 1.016) with the THD at -7.47 to -7.71 dB, so gm_thd is printed as failed with both figures in its reason. Part 4, the fault in the layout; not built yet.
    * - 13
      - N moves only about 2.5 mV, so the bank sets the terminal's THD (near -55 dB) whether or not the pair is degenerated.
      - minor
@@ -116,8 +116,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - signoff renumbers extracted devices and flattens the bias cell, so neither a device current nor a series source inside it can be reached, and the start-up branch reaches no port.
      - major
      - The start-up branch has a supply pin of its own on the bias cell, joined to the rail at the top, and the reference is read through the bias cell's supply current. The fault startup_stuck_on ties the start-up gate on and must fail startup_release.
-     - Not built yet
-     - Part 4, the startup bench on the extracted bias cell and the faults startup_disabled and startup_stuck_on; not built yet.
+     - Partly covered
+     - The start-up device MST feeds the NMOS reference line from VDDS, so every current of the start-up branch passes that pin, and tests/test_schematics.py checks MST's nets. The startup bench reads the reference through the bias cell's VDD pin and the start-up current through VDDS, with an ammeter between each copy's supply and its VDDS pin, and tests/test_startup.py runs the bench's own deck on an ideal bias cell of known pin currents (0.9 and 0.002 read exactly, and the pins swapped fail). In the sign-off of commit 5cf6a1a startup_release is at most 0.548% (fs_m40), and the fault startup_stuck_on (MST's gate on VDDS) was caught at all 15 corners at 105 to 176%. Part 4, the startup bench on the extracted bias cell and both faults in the layout; not built yet.
    * - 17
      - The loop bench held the gm_cell, mirror_bank, bias and MIM, but no cell held the compensation branch at N. At G = 8 and 125 C that gives 40 degrees instead of 70, so a good design would fail pm_g8.
      - major
@@ -135,7 +135,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - The pair runs near weak inversion, so without its resistor its linear range is far below 0.1 V. The same patch is planted again as degeneration_short_xdrive, aimed at xdrive_g64, though a well-damped design may leave it a listed miss (S3).
      - Partly covered
-     - The fault degeneration_short_xdrive (tests/faults/degeneration_short_xdrive.patch, joining the follower sources in the gm_cell schematic) is planted in every sign-off and must fail xdrive_g64 on the schematic. In the sign-off of commit bddcf5e it was caught at all 15 corners, with xdrive_g64 at -0.389 to -0.361, so the short makes X unstable and S3's listed miss did not arise. Part 3, the fault degeneration_short against the gm bench, and Part 4, both faults in the layout; not built yet.
+     - The fault degeneration_short_xdrive (tests/faults/degeneration_short_xdrive.patch, joining the follower sources in the gm_cell schematic) is planted in every sign-off and must fail xdrive_g64 on the schematic. In the sign-off of commit bddcf5e it was caught at all 15 corners, with xdrive_g64 at -0.389 to -0.361, so the short makes X unstable and S3's listed miss did not arise. The same patch is planted as degeneration_short against gm_cell and was caught at all 15 corners in the sign-off of commit 5cf6a1a, with the THD at -7.5 to -7.7 dB and a branch at cut-off (finding 12). Part 4, both faults in the layout; not built yet.
    * - 20
      - A 1 sigma of 2.3 uA gives mean +-3 sigma of +-6.9 uA against the +-2 uA of ix_g64_3sigma. A bench that prints amperes reads +-6.9e-6, inside the row, because signoff does not check units.
      - minor
@@ -146,8 +146,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - A start-up gate coupled to VDD through 1 pF fires on the 10 us and 1 ms ramps and passes both start-up rows and both start-up faults. On a 100 ms ramp its coupling current falls to 18 pA, which leakage absorbs when hot, and the reference can stay at zero current.
      - major
      - The startup bench also ramps VDD in 100 ms and dips it to 0.5 V with a slow recovery, and every waveform is held to startup and startup_release at every corner.
-     - Not built yet
-     - Part 3, the startup bench; not built yet. Its row in the pending list names the four supply waveforms.
+     - Partly covered
+     - The startup bench ramps VDD in 10 us, 1 ms and 100 ms and dips it from vdd to 0.5 V for 1 ms with a 10 ms recovery, all four copies of the bias cell in one run a corner, and every waveform is held to startup and startup_release at the 15 corners in every sign-off. The start-up is held on by a DC trickle, never coupled from the ramp. In the sign-off of commit 5cf6a1a every waveform gives the same figures within 0.0001 at each corner, iref_ratio after the 100 ms ramp at 125 C is 1.214 (ff_125) to 1.250 (ss_125), and release_ratio is at most 0.548%. Part 4, the bench on the extracted bias cell; not built yet.
    * - S2
      - Scaled by the mirror ratio, a degenerated pair gives 2*I_u/(I_b*R + 2*n*U_T) whatever its branch current, and at I_b*R = 0.07 V it fails gm_thd (-37.6 dB). So Gm at 1 uA units is about 9 uS, not 10 to 15 uS, and the typical Q at G = 64 with Cn = 5 pF falls to about 16.
      - major
@@ -171,7 +171,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - I_b*R is sized to at least 0.10 V at -40 C (about 0.13 V at 27 C), and the lower Gm, about 8.2 uS at 1 uA units, is carried into the Q and damping budgets.
      - Partly covered
-     - tests/test_sizing_model.py judges the product at every corner from the sizes file, and the sizing report gives it and the headroom table at the 15 corners and the crossings. Part 3, the gm bench at every corner; not built yet.
+     - tests/test_sizing_model.py judges the product at every corner from the sizes file, and the sizing report gives it and the headroom table at the 15 corners and the crossings. The gm bench takes its bias from the bias cell, so the product follows the reference. In the sign-off of commit 5cf6a1a gm_thd at the five -40 C corners is -53.67 (ss), -53.92 (fs), -53.98 (tt), -53.99 (sf) and -54.27 dB (ff), the worst of all corners, and -58.48 dB or better at 125 C. Part 4, the gm bench on the extracted gm_cell; not built yet.
    * - S6
      - N has no DC path but the loop, and one mismatch sample of a transistor-level model settled with N at 0.4 mV, a negative C_eq at every code and 89 uA into X at G = 64, yet the run ended without an error. Every figure read at such a point is wrong, and the xdrive bench would read a damping of 1 and pass.
      - major
@@ -183,7 +183,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The product is sized to at least 0.1 V at -40 C, which 24 kOhm at 5.8 uA a side meets (0.108 V) and 20 kOhm does not, and the gm bench takes the gm_cell's bias from the bias cell.
      - Partly covered
-     - tests/test_sizing_model.py judges the product at every corner from the sizes file. Part 3, the gm bench at the -40 C corners; not built yet.
+     - tests/test_sizing_model.py judges the product at every corner from the sizes file. The gm bench biases the gm_cell from the bias cell and prints each branch's peak modulation, which is 0.1 V over the branch current times the resistance that the input sees. In the sign-off of commit 5cf6a1a the modulation at the -40 C corners is 0.785 to 0.793, so that product is 0.126 to 0.127 V. The branch current at rest (the current of the shunt's 1:1 output copy) times R (five segments of the passive table's res_high_po) is 0.115 to 0.116 V there, the sizing's 0.108 V being the reference current times R. Part 4, the gm bench on the extracted gm_cell; not built yet.
    * - S8
      - The transistor-level figures were first quoted with 0.2 pF at X and 0.1 pF at N. At the budgeted parasitics the configuration with 6 pF on the gate lines and Cn = 3 pF falls to a least damping of 0.33 at sf, 125 C and G = 64, failing xdrive_g64.
      - major
@@ -200,8 +200,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - A start-up that keeps a trickle of eight 0.5/20 PMOS devices in series on its own pin gives, against a 7 to 11 uA reference, a release ratio of 1.08% at ff, -40 C and 1.06% at fs, -40 C, failing startup_release.
      - major
      - The trickle is sized at the -40 C corners with margin. Sixteen such devices give 0.33 to 0.53% against the design review's reference. The sizing's reference is lower (about 4.2 uA at -40 C), so the sizes file doubles the stack to 32 devices, a hand scaling of the study that only the startup bench can confirm.
-     - Not built yet
-     - Part 3, startup_release of the startup bench at every corner; not built yet.
+     - Partly covered
+     - startup_release of the startup bench at the 15 corners in every sign-off. In the sign-off of commit 5cf6a1a the 32-device trickle gives 0.273% (ss_125) to 0.548% (fs_m40), highest at the -40 C corners (0.422 to 0.548%). The ratio is the VDDS current over the reference current, a quarter of the bias cell's VDD current (four branches of the reference pass that pin). Part 4, the same on the extracted bias cell; not built yet.
    * - S11
      - The netlist that the sign-off read for each cell was xschem's LVS form, which leaves out ad, as, pd and ps of every MOS device, so every row judged on the schematic ran without junction capacitance. At tt, 27 C the full bench netlist gave ratio_16_8 = 1.9785 and the sign-off 1.9873, and the fitted Cp fell from 0.35 to 0.21 pF.
      - major

@@ -422,3 +422,21 @@ def test_startup_patch_moves_the_gate(tmp_path, fault, gate):
     print(f"{fault}: MST {devices['XMST']}")
     assert devices["XMST"] == ["VDDS", gate, "N1", "VSS"]
     assert devices["XMSS"][0] == "SU"
+
+
+def test_bench_instance_refuses_a_pin_without_a_net(monkeypatch):
+    # Drop the gm bench's net of the bias cell's VDDS pin
+    nets = dict(sheets.GM_CELLS[0][3])
+    nets.pop("VDDS")
+    monkeypatch.setitem(sheets.BENCHES, "gm", (sheets.BENCHES["gm"][0], (sheets.GM_CELLS[0][:3] + (nets,),),
+                                               *sheets.BENCHES["gm"][2:]))
+    with pytest.raises(ValueError, match=r"xbias: bias pins without a net: \['VDDS'\]"):
+        sheets.bench("gm")
+
+
+def test_bench_source_refuses_a_wrong_net_count(monkeypatch):
+    # Give the VREF copy of the gm bench three nets for its four pins
+    sources = tuple(source[:-1] if source[0] == "EHOLD" else source for source in sheets.GM_SOURCES)
+    monkeypatch.setitem(sheets.BENCHES, "gm", (*sheets.BENCHES["gm"][:2], sources, sheets.BENCHES["gm"][3]))
+    with pytest.raises(ValueError, match="EHOLD has 3 nets, its symbol 4 pins"):
+        sheets.bench("gm")
