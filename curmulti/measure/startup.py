@@ -5,12 +5,13 @@ import re
 import sys
 import tomllib
 
+from curmulti.blocks.sheets import STARTUP_WAVES
 from curmulti.measure.readings import NUMBER, MeasureError, number, post, read_text
 
 SIZES = os.path.join(os.path.dirname(__file__), "..", "sizing", "sizes.toml")
 
 # Waveforms in the order that the bench prints them
-WAVES = ("ramp_10us", "ramp_1ms", "ramp_100ms", "dip")
+WAVES = tuple(name for name, _, _ in STARTUP_WAVES)
 
 # Largest distance of a supply from vdd at the moment it is read, V
 SUPPLY_TOLERANCE_V = 0.001
