@@ -25,8 +25,8 @@ VREF = 0.94
 # reads 60.8 and 82.0 degrees.
 HAND = {8: (956.17, 46.21), 64: (241.65, 76.40)}
 
-# Probe grid, 40 points a decade from 1 kHz to 1 GHz
-GRID = np.logspace(3, 9, 241)
+# Probe grid, 40 points a decade from 1 Hz to 1 GHz
+GRID = np.logspace(0, 9, 361)
 
 
 @pytest.fixture(scope="module")
@@ -119,41 +119,112 @@ def test_ideal_loop_against_hand_calculation(points, gain):
 
 # Margin of synthetic loops
 
-def single_pole(unity_hz):
-    """T = A / (j f/f0) with A = 1000 and unity gain at A f0."""
-    return 1000 / (1j * GRID / (unity_hz / 1000))
+def poles(dc_gain, corner_hz, count, grid=GRID):
+    """T = A / (1 + j f/fp)^n over the grid."""
+    return dc_gain / (1 + 1j * grid / corner_hz) ** count
 
 
-@pytest.mark.parametrize("unity_hz", [GRID[100], GRID[100] * 1.0001, GRID[100] * 0.9999,
-                                      GRID[100] * 10 ** (1 / 80)],
+def single_pole(unity_hz, dc_gain=1000):
+    """T = A / (1 + j f/fp) with fp placed for unity gain at unity_hz."""
+    return poles(dc_gain, unity_hz / np.sqrt(dc_gain ** 2 - 1), 1)
+
+
+# With |T(fu)| = 1 the single pole has fu/fp = sqrt(A^2 - 1), so its margin is
+# 180 - atan(sqrt(A^2 - 1)) = 90 + asin(1/A), 90.0573 degrees for A = 1000.
+SINGLE_POLE_MARGIN = 90 + np.degrees(np.arcsin(1 / 1000))
+
+
+@pytest.mark.parametrize("unity_hz", [GRID[220], GRID[220] * 1.0001, GRID[220] * 0.9999,
+                                      GRID[220] * 10 ** (1 / 80)],
                          ids=["on a point", "just above", "just below", "midway"])
 def test_single_pole_reads_ninety_degrees(unity_hz):
-    print(f"single pole with unity gain at {unity_hz:.7g} Hz")
+    print(f"single pole with unity gain at {unity_hz:.7g} Hz, {SINGLE_POLE_MARGIN:.4f} degrees by hand")
     unity, phase_margin = loop.margin(GRID, single_pole(unity_hz))
+    print(f"read unity at {unity:.7g} Hz and {phase_margin:.6f} degrees")
+    assert unity == pytest.approx(unity_hz, rel=1e-4)
+    assert phase_margin == pytest.approx(SINGLE_POLE_MARGIN, abs=1e-4)
+
+
+# T = 1e4 / (1 + j f/100 Hz)^n. |T(fu)| = 1 gives (1 + (fu/100 Hz)^2)^(n/2) = 1e4, so
+# fu = 100 Hz * sqrt(1e4^(2/n) - 1) and the margin is 180 - n atan(fu/100 Hz):
+#   n = 1: fu = 1.0000 MHz, margin = 180 - 89.994 = 90.01 degrees
+#   n = 2: fu = 9999.5 Hz,  margin = 180 - 2 * 89.427 = 1.15 degrees
+#   n = 3: fu = 2152.1 Hz,  margin = 180 - 3 * 87.340 = -82.02 degrees
+#   n = 4: fu = 994.99 Hz,  margin = 180 - 4 * 84.261 = -157.04 degrees
+# At 1 Hz the loop lags 0.57 degrees a pole.
+POLE_COUNTS = (1, 2, 3, 4)
+
+
+@pytest.mark.parametrize("count", POLE_COUNTS)
+def test_poles_read_hand_margin(count):
+    unity_hz = 100 * np.sqrt(1e4 ** (2 / count) - 1)
+    hand = 180 - count * np.degrees(np.arctan(unity_hz / 100))
+    print(f"T = 1e4 / (1 + jf/100 Hz)^{count}: unity at {unity_hz:.6g} Hz and {hand:.3f} degrees by hand")
+    unity, phase_margin = loop.margin(GRID, poles(1e4, 100, count))
+    print(f"T = 1e4 / (1 + jf/100 Hz)^{count}: read unity at {unity:.6g} Hz and {phase_margin:.3f} degrees")
     assert unity == pytest.approx(unity_hz, rel=1e-3)
-    assert phase_margin == pytest.approx(90, abs=1e-6)
+    assert phase_margin == pytest.approx(hand, abs=0.01)
 
 
-def test_wrong_sense_loop_fails():
-    print("single pole negated")
-    with pytest.raises(MeasureError, match="not negative"):
-        loop.margin(GRID, -single_pole(1e6))
+@pytest.mark.parametrize("count", POLE_COUNTS)
+def test_poles_of_wrong_sense_fail(count):
+    print(f"T = -1e4 / (1 + jf/100 Hz)^{count}")
+    with pytest.raises(MeasureError, match="wrong sense") as error:
+        loop.margin(GRID, -poles(1e4, 100, count))
+    print(error.value)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["right sense", "wrong sense"])
+def test_sweep_starting_past_the_poles_fails(sign):
+    # Start at 1 kHz, where three poles at 100 Hz lag 252.9 degrees
+    grid = np.logspace(3, 9, 241)
+    print(f"T = {sign:+d}e4 / (1 + jf/100 Hz)^3 on a sweep from 1 kHz")
+    with pytest.raises(MeasureError, match="sense cannot be told") as error:
+        loop.margin(grid, sign * poles(1e4, 100, 3, grid))
+    print(error.value)
+
+
+# One pole at fp = 1 Hz / tan(lag) puts the first point a lag of 14.9 or 15.1 degrees from 0 or 180,
+# just inside or just past the post's tolerance of 15 degrees
+def corner_for_lag(lag):
+    return 1 / np.tan(np.radians(lag))
+
+
+def test_right_sense_just_inside_the_tolerance_reads():
+    corner_hz = corner_for_lag(14.9)
+    print(f"one pole at {corner_hz:.4f} Hz, phase at 1 Hz -14.9 degrees")
+    unity, phase_margin = loop.margin(GRID, poles(1000, corner_hz, 1))
+    print(f"read unity at {unity:.5g} Hz and {phase_margin:.4f} degrees")
+    assert unity == pytest.approx(corner_hz * np.sqrt(1000 ** 2 - 1), rel=1e-4)
+    assert phase_margin == pytest.approx(SINGLE_POLE_MARGIN, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign, lag, reason", [(1, 15.1, "sense cannot be told"), (-1, 14.9, "wrong sense"),
+                                               (-1, 15.1, "sense cannot be told")],
+                         ids=["right sense past", "wrong sense inside", "wrong sense past"])
+def test_first_point_at_the_tolerance_fails(sign, lag, reason):
+    corner_hz = corner_for_lag(lag)
+    start = -lag if sign > 0 else 180 - lag
+    print(f"one pole at {corner_hz:.4f} Hz times {sign}, phase at 1 Hz {start:.1f} degrees")
+    with pytest.raises(MeasureError, match=reason) as error:
+        loop.margin(GRID, sign * poles(1000, corner_hz, 1))
+    print(error.value)
 
 
 def test_loop_starting_below_one_fails():
-    print("single pole with unity gain under 1 kHz")
+    print("single pole of DC gain 0.9")
     with pytest.raises(MeasureError, match="not above 1"):
-        loop.margin(GRID, single_pole(900))
+        loop.margin(GRID, poles(0.9, 1e3, 1))
 
 
 @pytest.mark.parametrize("levels, counts", [((10, 0.5, 2, 0.1), "down 2 times and going up 1"),
                                             ((10, 0.5, 1.5, 2), "down 1 times and going up 1")],
                          ids=["down, up, down", "down, up"])
 def test_loop_crossing_one_twice_fails(levels, counts):
-    print(f"magnitude through {', '.join(map(str, levels))} at 1 kHz, 10 kHz, 1 MHz and 1 GHz")
-    magnitude = np.exp(np.interp(np.log10(GRID), [3, 4, 6, 9], np.log(levels)))
+    print(f"magnitude through {', '.join(map(str, levels))} at 1 Hz, 10 kHz, 1 MHz and 1 GHz, phase 0")
+    magnitude = np.exp(np.interp(np.log10(GRID), [0, 4, 6, 9], np.log(levels)))
     with pytest.raises(MeasureError, match=f"going {counts} times"):
-        loop.margin(GRID, magnitude * -1j)
+        loop.margin(GRID, magnitude.astype(complex))
 
 
 # Loop post on a run folder
@@ -175,7 +246,7 @@ def test_missing_table_fails(tmp_path, points):
 
 def test_garbled_number_fails(tmp_path, points):
     print("a garbled number in the G = 8 voltage run")
-    garbled = edit_block(points, "g8 voltage", lambda rows: [rows[0].replace("e+03", "e+0.3", 1)] + rows[1:])
+    garbled = edit_block(points, "g8 voltage", lambda rows: [rows[0].replace("e+00", "e+0.0", 1)] + rows[1:])
     assert "not a number" in refusal(write_run(tmp_path, garbled), 8)
 
 
@@ -209,9 +280,19 @@ def test_sweep_cut_short_fails(tmp_path, points):
     print("both G = 64 runs ending at 100 MHz")
     cut = points
     for run in loop.RUNS:
-        cut = edit_block(cut, f"g64 {run}", lambda rows: rows[:201])
+        cut = edit_block(cut, f"g64 {run}", lambda rows: rows[:321])
     results = loop.figures(write_run(tmp_path, cut))
     assert "not 1e+09 Hz" in failed(results, 64)
+    assert isinstance(results["pm_g8_deg"], float)
+
+
+def test_sweep_from_one_kilohertz_fails(tmp_path, points):
+    print("both G = 64 runs starting at 1 kHz")
+    cut = points
+    for run in loop.RUNS:
+        cut = edit_block(cut, f"g64 {run}", lambda rows: rows[120:])
+    results = loop.figures(write_run(tmp_path, cut))
+    assert "ends at 1000 Hz, not 1 Hz" in failed(results, 64)
     assert isinstance(results["pm_g8_deg"], float)
 
 

@@ -440,3 +440,22 @@ def test_bench_source_refuses_a_wrong_net_count(monkeypatch):
     monkeypatch.setitem(sheets.BENCHES, "gm", (*sheets.BENCHES["gm"][:2], sources, sheets.BENCHES["gm"][3]))
     with pytest.raises(ValueError, match="EHOLD has 3 nets, its symbol 4 pins"):
         sheets.bench("gm")
+
+
+# Design and benches
+
+def test_design_imports_no_bench_reader():
+    print("imports of curmulti/blocks, curmulti/primitives and curmulti/sizing")
+    package = pathlib.Path(mirror_bank.ROOT) / "curmulti"
+    found = []
+    for folder in ("blocks", "primitives", "sizing"):
+        for path in sorted((package / folder).glob("*.py")):
+            for match in re.finditer(r"^\s*(?:from|import)\s+(curmulti\.(?:measure|checks)\S*)", path.read_text(), re.M):
+                found.append(f"{path.relative_to(package.parent)}: {match.group(1)}")
+    assert not found, found
+
+
+def test_guard_reads_the_bench_instance():
+    print(f"guard nodes {sheets.TOP_NODES} against the typed benches' instance")
+    assert sheets.TOP_NODES == (f"{sheets.DUT}.n", f"{sheets.DUT}.vref")
+    assert f"name={sheets.DUT}" in sheets.bench("dc")

@@ -34,7 +34,7 @@ def probe_runs(y, frequency):
 
 def test_two_port_returns_the_admittances():
     print("a two-port of known admittances through both probe runs")
-    frequency = np.logspace(3, 9, 241)
+    frequency = np.logspace(0, 9, 361)
 
     def y(hz):
         s = 2j * np.pi * hz
@@ -99,6 +99,15 @@ def test_least_damped_pole_is_compared_above_the_limit(order):
     assert len(pairs) == 2 and stability.mismatched(pairs)
 
 
+def test_real_pole_over_the_limit_is_not_compared():
+    # Only the pole under COMPARED_BELOW and the least damped one make pairs
+    poles = np.array([pole(1.0, 1.0), pole(40.0, 1.0), pole(280.0, 0.48)])
+    pairs = stability.matches(poles, poles)
+    print(f"closed-loop poles of 1, 40 and 280 MHz: {len(pairs)} pairs, at "
+          f"{[round(stability.mhz(pair[0]), 1) for pair in pairs]} MHz")
+    assert [round(stability.mhz(pair[0])) for pair in pairs] == [1, 280]
+
+
 def test_zeros_of_a_fitted_model():
     print("zeros of (s + 2)/((s + 1)(s + 3)) in MHz units")
     scale = TWO_PI * 1e6
@@ -117,11 +126,9 @@ def test_doublet_is_dropped():
     assert [round(abs(p) / scale) for p in kept] == [1, 100]
 
 
-def test_benches_agree_at_the_typical_corner():
-    # Run both benches at tt_27 and compare their poles, then the sizing's model
-    xdrive_folder = stability.os.path.join(stability.simulate("xdrive", 0), "xdrive", stability.CORNER)
-    loop_folder = stability.os.path.join(stability.simulate("loop", 0), "loop", stability.CORNER)
-    found = stability.figures(xdrive_folder, loop_folder)
+def test_benches_agree_at_the_typical_corner(typical_runs):
+    # Compare both benches' poles at tt_27, then the sizing's model
+    found = stability.figures(typical_runs["xdrive"], typical_runs["loop"])
     for closed, other, frequency, damping in found["pairs"]:
         print(f"closed loop {stability.describe(closed)} against admittance {stability.describe(other)}: "
               f"{frequency * 100:+.2f}%, {damping:+.3f}")

@@ -6,7 +6,6 @@ import sys
 import tomllib
 
 from curmulti.blocks.mirror_bank import PINS, PORTS, SIZES, Sheet
-from curmulti.measure.guard import TOP_NODES
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 XSCHEM = os.path.join(ROOT, "xschem")
@@ -101,6 +100,10 @@ TOP_BLOCKS = (
 BENCH_NETS = {"X": "x", "VDD": "vdd", "VSS": "0", "B0": "b0", "B1": "b1", "B2": "b2", "N": "n", "VREF": "vref",
               "NCOPY": "ncopy"}
 
+# Instance of the top in a bench, and its nets N and VREF as the bench reaches them
+DUT = "xdut"
+TOP_NODES = tuple(f"{DUT}.{BENCH_NETS[net]}" for net in ("N", "VREF"))
+
 # Bench sources: name, symbol, value, and the nets of its plus and minus pins
 SUPPLY = ("VDD", "vsource", '"\\{vdd\\}"', "vdd", "0")
 CODE_SOURCES = tuple((f"VB{bit}", "vsource", "0", f"b{bit}", "0") for bit in range(3))
@@ -111,16 +114,31 @@ def held(x_value):
     return (SUPPLY, ("VX", "vsource", f'"{x_value}"', "x", "0"), *CODE_SOURCES)
 
 
-def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES):
-    """A bench's control script: the shared start, then each code's operating point, guard and steps."""
+def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES, settle=""):
+    """A bench's control script: the shared start, then each code's operating point, guard and steps.
+
+    settle holds lines that run after each code's first operating point and end with the one
+    that the guard reads.
+    """
     lines = [".control", "set num_threads=1"]
     if appended:
         lines += ["set appendwrite", "set wr_singlescale"]
     lines += [f"set node_n = {nodes[0]}", f"set node_vref = {nodes[1]}", f"echo bench {bench} > op_points.txt",
               f"echo bench {bench} > {bench}_points.txt", "op", "let vdd_level = v(vdd)", "set vdd_v = $&vdd_level",
               "", f"* {step}", f"foreach code {' '.join(str(code) for code in codes)}",
-              "  .include $ROOT/xschem/tb/code.spice", "  op", "  .include $ROOT/xschem/tb/guard.spice"]
+              "  .include $ROOT/xschem/tb/code.spice", "  op"]
+    lines += [f"  {line}" if line else "" for line in settle.splitlines()]
+    lines += ["  .include $ROOT/xschem/tb/guard.spice"]
     return "\n".join(lines + [f"  {line}" if line else "" for line in steps.splitlines()] + ["end", ".endc"])
+
+
+# Passes of the xdrive bench's trim of its DC source
+X_TRIMS = 3
+
+# The DC current into X would move X by a quarter volt through 1 MOhm, so each pass moves VDC by
+# the error of X. The error shrinks by about gX times 1 MOhm a pass.
+X_TRIM = "\n".join(["", f"* Trim VDC until X sits at vdd/2, {X_TRIMS} passes", f"repeat {X_TRIMS}",
+                     "  let vdc_next = v(xdc) - v(x) + $vdd_v / 2", "  alter vdc dc = $&vdc_next", "  op", "end"])
 
 
 # gm bench: the bias cell feeds PG and VREF, each input swings 0.05 V about VREF in opposite phase,
@@ -215,9 +233,9 @@ wrdata ac_points.txt y""")),
                 ("RDC", "res", "1meg", "x", "xdc"), ("VDC", "vsource", '"dc \\{vdd/2\\}"', "xdc", "0"),
                 *CODE_SOURCES), control("xdrive", "Step the octave codes", (0, 1, 3, 7), """
 * Sweep the impedance at X, 1 A into X, 40 points a decade
-ac dec 40 10k 300meg
+ac dec 40 10k 1g
 echo point g$gain_v >> xdrive_points.txt
-wrdata xdrive_points.txt v(x)""")),
+wrdata xdrive_points.txt v(x)""", settle=X_TRIM)),
     "loop": ("loop bench: the blocks joined as in the top, with a Tian probe from the N copy's port to N, X held at vdd/2",
              "blocks", (*held("dc \\{vdd/2\\}"), ("VPROBE", "vsource", '"dc 0 ac 0"', "ncopy", "n"),
               ("IPROBE", "isource", '"dc 0 ac 0"', "0", "ncopy")),
@@ -386,7 +404,7 @@ def bench(name):
         blocks(page, BENCH_NETS, apart=("NCOPY",))
     elif dut == "top":
         offsets = {pin: (x, y) for pin, (_, x, y) in sides("curmulti")[0].items()}
-        page.instance(0, 0, "curmulti.sym", "name=xdut", offsets, {pin: BENCH_NETS[pin] for pin in offsets})
+        page.instance(0, 0, "curmulti.sym", f"name={DUT}", offsets, {pin: BENCH_NETS[pin] for pin in offsets})
     else:
         cells(page, dut)
 

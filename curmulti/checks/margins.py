@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from curmulti import spice, tech
-from curmulti.measure.guard import TOP_NODES, Guard
+from curmulti.blocks.sheets import TOP_NODES
+from curmulti.measure.guard import Guard
 from curmulti.measure.readings import GAINS, OCTAVE_GAINS, MeasureError, number, read_text
 from curmulti.sizing import corners
 

@@ -2,6 +2,7 @@
 
 import re
 
+from curmulti.blocks.sheets import TOP_NODES
 from curmulti.measure.readings import MeasureError, assignments, number, read_text, split_points
 
 # Largest |V(N) - VREF| at a true operating point, V (design review S6)
@@ -33,10 +34,6 @@ def node_voltages(lines, gain):
     """Node voltages of one op_points block; branch currents are left out."""
     found = assignments(lines, f"point g{gain}")
     return {name: value for name, value in found.items() if not name.endswith("#branch")}
-
-
-# Nets N and VREF as a bench of the top cell names them
-TOP_NODES = ("xdut.n", "xdut.vref")
 
 
 class Guard:

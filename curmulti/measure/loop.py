@@ -10,8 +10,13 @@ from curmulti.measure.readings import MeasureError, number, post, read_text
 
 # Codes of the loop bench by gain, and the probe's sweep ends in Hz
 LOOP_GAINS = (8, 64)
-SWEEP_HZ = (1e3, 1e9)
+SWEEP_HZ = (1.0, 1e9)
 RUNS = ("voltage", "current")
+
+# Largest distance of the phase at the sweep's first point from 0 (right sense) or 180 degrees
+# (wrong sense), degrees. The design lags under 2 degrees at 1 Hz. A loop of the other sense passes
+# only with 165 degrees of lag at the first point, which needs two poles far under it.
+SENSE_TOLERANCE_DEG = 15
 
 # Bench nets of N and VREF
 NODES = ("n", "vref")
@@ -84,18 +89,28 @@ def loop_gain(voltage, current):
     return frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def start_phase(frequency, gain):
+    """Phase of the loop gain at the sweep's first point, degrees, once it shows the right sense."""
+    phase = float(np.degrees(np.angle(gain[0])))
+    where = f"the loop gain's phase at {frequency[0]:g} Hz is {phase:.1f} degrees"
+    if 180 - abs(phase) <= SENSE_TOLERANCE_DEG:
+        raise MeasureError(f"{where}, within {SENSE_TOLERANCE_DEG:g} degrees of 180, so the loop has the wrong sense")
+    if abs(phase) > SENSE_TOLERANCE_DEG:
+        raise MeasureError(f"{where}, over {SENSE_TOLERANCE_DEG:g} degrees from both 0 and 180, "
+                           "so the loop's sense cannot be told there")
+    return phase
+
+
 def margin(frequency, gain):
     """Unity-gain frequency (Hz) and phase margin (degrees) of a loop gain over a rising sweep.
 
-    The loop must be negative: its phase at the lowest frequency lies between -180 and 0 degrees.
-    Its magnitude must start above 1 and cross 1 exactly once.
+    The phase at the first point must lie near 0 degrees (negative feedback), and the margin is
+    180 degrees plus the phase at the crossing, unwrapped from there, so an unstable loop reads a
+    negative margin. The magnitude must start above 1 and cross 1 exactly once.
     """
+    start_phase(frequency, gain)
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round(phase[0] / 360)
-    if not -180 < phase[0] <= 0:
-        raise MeasureError(f"the loop gain's phase at {frequency[0]:g} Hz is {phase[0]:.1f} degrees, "
-                           "so the loop is not negative there")
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, not above 1")
     crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
@@ -123,8 +138,10 @@ def figures(run_folder):
             missing = [run for run in RUNS if (gain, run) not in found]
             if missing:
                 raise MeasureError(f"no {' or '.join(missing)} probe run for G = {gain}")
-            unity, phase_margin = margin(*loop_gain(found[gain, "voltage"], found[gain, "current"]))
-            print(f"loop post: G = {gain}: unity gain at {unity / 1e3:.4g} kHz, phase margin {phase_margin:.2f} degrees")
+            frequency, loop_transfer = loop_gain(found[gain, "voltage"], found[gain, "current"])
+            unity, phase_margin = margin(frequency, loop_transfer)
+            print(f"loop post: G = {gain}: phase at {frequency[0]:g} Hz {start_phase(frequency, loop_transfer):.2f} "
+                  f"degrees, unity gain at {unity / 1e3:.4g} kHz, phase margin {phase_margin:.2f} degrees")
             results[f"pm_g{gain}_deg"], results[f"unity_g{gain}_khz"] = phase_margin, unity / 1e3
         except MeasureError as error:
             results[f"pm_g{gain}_deg"] = results[f"unity_g{gain}_khz"] = str(error)

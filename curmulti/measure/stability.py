@@ -60,12 +60,25 @@ def two_port(voltage, current):
     return frequency, y11, y12, y21, y22
 
 
+def upper_sorted(poles):
+    return np.array(sorted((pole for pole in poles if pole.imag >= 0), key=abs))
+
+
 def band_poles(frequency, values, ends, bound=xdrive.FIT_BOUND):
-    """The fit of least order within bound over the band, and the poles that the xdrive post would judge."""
+    """The fit of least order within bound over the band, and its poles in the band over the bound."""
     inside = (frequency >= ends[0] * (1 - 1e-9)) & (frequency <= ends[1] * (1 + 1e-9))
     fitted = vectfit.lowest_fit(frequency[inside], values[inside], bound, xdrive.ORDERS)
     judged, _ = xdrive.judged_poles(fitted, frequency[inside], values[inside], ends, bound)
-    return fitted, np.array(sorted((pole for pole in judged if pole.imag >= 0), key=abs))
+    return fitted, upper_sorted(judged)
+
+
+def swept_poles(frequency, values):
+    """The poles that the xdrive post would judge in a table over the xdrive bench's sweep."""
+    ends = xdrive.SWEEP_HZ
+    inside = (frequency >= ends[0] * (1 - 1e-9)) & (frequency <= ends[1] * (1 + 1e-9))
+    if abs(frequency[inside][0] / ends[0] - 1) > 1e-6 or abs(frequency[inside][-1] / ends[1] - 1) > 1e-6:
+        raise MeasureError(f"the table does not span {ends[0]:g} Hz to {ends[1]:g} Hz")
+    return upper_sorted(xdrive.modes(frequency[inside], values[inside]).judged)
 
 
 def zeros(fitted):
@@ -136,8 +149,8 @@ def figures(xdrive_folder, loop_folder):
     impedance = np.array([value for _, value in rows])
 
     # Fit the impedance, and the admittance of the block alone
-    _, impedance_poles = band_poles(frequency, impedance, xdrive.SWEEP_HZ)
-    _, admittance_poles = band_poles(frequency, 1 / impedance - DC_CONDUCTANCE, xdrive.SWEEP_HZ)
+    impedance_poles = swept_poles(frequency, impedance)
+    admittance_poles = swept_poles(frequency, 1 / impedance - DC_CONDUCTANCE)
 
     # Fit the closed loop at N and the copy path from the probe runs
     path = os.path.join(loop_folder, "loop_points.txt")
@@ -146,8 +159,8 @@ def figures(xdrive_folder, loop_folder):
         raise MeasureError(f"{path}: no probe runs for G = {GAIN}")
     voltage, current = found[GAIN, "voltage"], found[GAIN, "current"]
     probe_frequency, y11, y12, y21, y22 = two_port(voltage, current)
-    _, closed_poles = band_poles(probe_frequency, 1 / (y11 + y12 + y21 + y22), xdrive.SWEEP_HZ)
-    copy_fit, copy_poles = band_poles(probe_frequency, -y12, (loop.SWEEP_HZ[0], xdrive.SWEEP_HZ[1]), COPY_BOUND)
+    closed_poles = swept_poles(probe_frequency, 1 / (y11 + y12 + y21 + y22))
+    copy_fit, copy_poles = band_poles(probe_frequency, -y12, (loop.SWEEP_HZ[0], xdrive.BAND_HZ[1]), COPY_BOUND)
     copy_kept = uncancelled(copy_fit, copy_poles)
     if len(copy_kept) < 2:
         raise MeasureError("the copy path shows no second pole in the band")
@@ -174,8 +187,11 @@ def text(found, sizing, made_at):
         "With X held, the closed-loop poles of the loop at N are also poles of the admittance at X. "
         "The loop bench gives them as the poles of the impedance at the probe's joined node, solved from "
         "its two runs, and the xdrive bench as the poles of its impedance table turned into the block's "
-        "admittance (1/Z less the 1 MOhm). Each fit is the vector fit of least order within a relative "
-        f"error of {xdrive.FIT_BOUND:g}, judged from 10 kHz to 300 MHz.",
+        "admittance (1/Z less the 1 MOhm). Each table is fitted as the xdrive post fits it: the vector fit "
+        f"of least order within a relative error of {xdrive.FIT_BOUND:g} from {xdrive.SWEEP_HZ[0] / 1e3:g} kHz "
+        f"to {xdrive.SWEEP_HZ[1] / 1e9:g} GHz, with the poles from {xdrive.BAND_HZ[0] / 1e3:g} kHz to "
+        f"{xdrive.BAND_HZ[1] / 1e6:g} MHz judged where a fit of the table cut at "
+        f"{xdrive.CONFIRM_TOP_HZ / 1e6:g} MHz finds them too.",
         "",
         "| Closed-loop pole (loop bench) | Admittance pole (xdrive bench) | Frequency | Damping |",
         "|---|---|---|---|",

@@ -49,6 +49,14 @@ def _split(poles):
     lower = [p for p in poles if p.imag < -1e-9 * abs(p)]
     if len(upper) != len(lower):
         raise MeasureError("the fit left a complex pole without its conjugate")
+
+    # Match each upper pole with the nearest lower one, which must be its conjugate
+    unmatched = [np.conj(pole) for pole in lower]
+    for pole in upper:
+        index = int(np.argmin([abs(pole - other) for other in unmatched]))
+        if abs(pole - unmatched[index]) > 1e-9 * abs(pole):
+            raise MeasureError(f"the fit left the complex pole {pole:.6g} without its conjugate")
+        del unmatched[index]
     return np.array(real), np.array(upper)
 
 

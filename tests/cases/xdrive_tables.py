@@ -10,11 +10,11 @@ from curmulti.measure.readings import OCTAVE_GAINS
 from curmulti.sizing import model
 
 FOLDER = pathlib.Path(__file__).resolve().parent
+SWEEP_HZ = (10e3, 1e9)
 BAND_HZ = (10e3, 300e6)
 
-# ngspice 45 spreads 40 points a decade over the 4.48 decades as 180 points evenly spaced in
-# log f, so that the last one falls on 300 MHz rather than short of it
-GRID_HZ = np.geomspace(*BAND_HZ, 180)
+# ngspice 45 writes 40 points a decade over the five decades as 201 points
+GRID_HZ = np.geomspace(*SWEEP_HZ, 201)
 
 # Behavioural core of design review finding 15 and S3
 CORE = model.Core(gm=15e-6, k=7, cc=5e-12, rn=10e3)
@@ -31,12 +31,20 @@ CORES = {
 MODES = {
     "two_modes": ((2e6, 0.3, 1e3), (20e6, 0.6, 1e3)),
     "two_modes_swapped": ((2e6, 0.6, 1e3), (20e6, 0.3, 1e3)),
+    "high_mode": ((2e6, 0.6, 1e3), (250e6, 0.3, 1e3)),
 }
+
+# Cluttered cases: a 2 MHz mode (0.7) behind forty seeded pole and zero pairs from 10 MHz to 5 GHz,
+# as a circuit's many poles, one seed at each code's place in the table. On each, the fit of least
+# order over the whole table holds a pair less damped than any true pole.
+CLUTTER_MODE = (2e6, 0.7)
+CLUTTER_PAIRS = 40
+CLUTTER_SEEDS = {8: 7, 16: 8, 32: 9, 64: 11}
 
 # DC path beside the resonances: Ohm and its real pole, Hz
 DC_PATH = (10e3, 100e3)
 
-CASES = tuple(CORES) + tuple(MODES)
+CASES = tuple(CORES) + tuple(MODES) + ("cluttered",)
 
 
 def resonances(modes):
@@ -54,8 +62,41 @@ def resonances(modes):
     return np.array(poles), np.array(found)
 
 
+def second_order(s, hz, zeta):
+    omega = 2 * np.pi * hz
+    return omega ** 2 / (s ** 2 + 2 * zeta * omega * s + omega ** 2)
+
+
+def cluttered(seed):
+    """Z of one cluttered case over the grid, and its exact poles."""
+    resistance, corner = DC_PATH
+    s = 2j * np.pi * GRID_HZ
+    values = resistance / (1 + s / (2 * np.pi * corner)) * second_order(s, *CLUTTER_MODE)
+    omega = 2 * np.pi * CLUTTER_MODE[0]
+    upper = omega * complex(-CLUTTER_MODE[1], np.sqrt(1 - CLUTTER_MODE[1] ** 2))
+    poles = [complex(-2 * np.pi * corner), upper, upper.conjugate()]
+
+    # Each pair: a real pole, or with odd 0.3 a resonance of 0.7 to 1, with its zero up to 30% away
+    generator = np.random.default_rng(seed)
+    for _ in range(CLUTTER_PAIRS):
+        hz = 10 ** generator.uniform(7, 9.7)
+        spread = 1 + generator.uniform(-0.3, 0.3)
+        if generator.uniform() < 0.3:
+            zeta = generator.uniform(0.7, 1.0)
+            values = values * second_order(s, hz, zeta) / second_order(s, hz * spread, zeta)
+            omega = 2 * np.pi * hz
+            upper = omega * complex(-zeta, np.sqrt(1 - zeta ** 2))
+            poles += [upper, upper.conjugate()]
+        else:
+            values = values * (1 + s / (2 * np.pi * hz * spread)) / (1 + s / (2 * np.pi * hz))
+            poles.append(complex(-2 * np.pi * hz))
+    return values, np.array(poles)
+
+
 def impedance(case, gain):
     """Z at X over the grid and the exact poles of one case at one gain."""
+    if case == "cluttered":
+        return cluttered(CLUTTER_SEEDS[gain])
     if case in CORES:
         core = replace(CORES[case], k=gain - 1)
         return 1 / (model.admittance(core, GRID_HZ) + core.dc), model.x_poles(core)

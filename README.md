@@ -241,8 +241,8 @@ The benches are xschem schematics in xschem/tb, netlisted into build/bench, and 
 |---|---|---|
 | dc | 0, 1, 3, 7, X held at vdd/2 | iq_g64_ua (supply current at G = 64), ix_g8_ua to ix_g64_ua (current into X, positive into the pin) |
 | ac | 0 to 7, X held at vdd/2, 1 kHz to 100 kHz at 20 points a decade | ceq_gN_pf and q_gN at 10 kHz for G = 8 to 64, ratio_16_8, ratio_32_16, ratio_64_32, flat_dev_pct, c_fit_pf and cp_fit_pf (slope and intercept of C_eq against G) |
-| xdrive | 0, 1, 3, 7, 1 A of AC current into X, X held at vdd/2 through 1 MOhm, 10 kHz to 300 MHz at 40 points a decade | zeta_g8 to zeta_g64 (least damping ratio of the modes at X) |
-| loop | 0 and 7, the four blocks joined as in the top, X held at vdd/2, a Tian probe between the N copy's port and N, 1 kHz to 1 GHz at 40 points a decade | pm_g8_deg and pm_g64_deg (phase margin of the loop at N), unity_g8_khz and unity_g64_khz |
+| xdrive | 0, 1, 3, 7, 1 A of AC current into X, X held at vdd/2 through 1 MOhm, 10 kHz to 1 GHz at 40 points a decade | zeta_g8 to zeta_g64 (least damping ratio of the modes at X from 10 kHz to 300 MHz) |
+| loop | 0 and 7, the four blocks joined as in the top, X held at vdd/2, a Tian probe between the N copy's port and N, 1 Hz to 1 GHz at 40 points a decade | pm_g8_deg and pm_g64_deg (phase margin of the loop at N), unity_g8_khz and unity_g64_khz |
 
 C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run at tt_27, and names the run.
 
@@ -253,9 +253,11 @@ python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, ab
 
 ### Stability benches
 
-In use X is driven by a current, and a bench that holds X with a voltage source cannot see the resonance that the bank's gate lines make with the capacitance at X. The xdrive bench therefore drives X with an AC current and writes the impedance at X for each octave code. Its post script, curmulti/measure/xdrive.py, fits a rational function to each table by vector fitting (curmulti/measure/vectfit.py) and prints the least damping ratio of the fitted poles, a real pole counting as 1 and a right-half-plane pole as negative. It keeps the fit with the fewest poles, 1 to 26, whose largest error relative to the table is at most 1e-6, and fails the figure when no fit meets that bound. A fit with spare poles places them, each with a zero, on the table's rounding, so only the poles that the table fixes are judged: those with a natural frequency in the swept band whose term reaches the fit bound somewhere in the table. The log lists every pole, judged or not. tests/test_xdrive.py holds the fit to impedance tables of the sizing's small-signal model with known poles, tests/cases/xdrive_*.txt, which tests/cases/xdrive_tables.py writes (the tables begin with the bench's own first line, so the script, not the file, says that they are generated).
+In use X is driven by a current, and a bench that holds X with a voltage source cannot see the resonance that the bank's gate lines make with the capacitance at X. The xdrive bench therefore drives X with an AC current and writes the impedance at X for each octave code. The DC current into X (about 0.27 uA at G = 64, tt_27) would lift X by a quarter volt through the 1 MOhm, so at each code the deck moves the DC source VDC by the error of X three times before the guard reads the point, and X then sits within a millivolt of vdd/2, where the margin check judges the devices. The post refuses a code whose X lies more than 10 mV from vdd/2.
 
-The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, except that the N copy's port drives the net ncopy, and the probe VPROBE (a voltage source from ncopy to n) and IPROBE (a current source into ncopy) close the loop. xschem/tb/probe.spice runs two AC sweeps, one with each source, and curmulti/measure/loop.py forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(ncopy)/V(n) from the voltage run and Ti = (1 - I)/I from the current run, I being the probe current into n. It reads the phase margin at the single unity-gain crossing, and fails a loop that is not negative at 1 kHz (its phase outside -180 to 0 degrees there), starts below unity gain or crosses unity more than once. Because the bench holds the blocks, signoff/curmulti.toml lists them as cells, schematic only until their layouts exist.
+The post script, curmulti/measure/xdrive.py, fits a rational function to each table by vector fitting (curmulti/measure/vectfit.py) and prints the least damping ratio of the judged poles, a real pole counting as 1 and a right-half-plane pole as negative. It keeps the fit with the fewest poles, 1 to 26, whose largest error relative to the table is at most 1e-6, and fails the figure when no fit meets that bound. The table runs to 1 GHz and the judged band to 300 MHz, so that a mode near 300 MHz is fixed by the points above it. A pole is judged when its natural frequency lies in the band, its term reaches the fit bound somewhere in the table, and a second fit, of the table cut at 600 MHz, holds a pole within 2% in frequency and 0.02 in damping of it. A fit over a wide table can add a spare pair of arbitrary damping, and such a pair moves when the table's end moves. A fit of the same table with one more pole was tried as the second fit and kept the spare pairs of the cluttered test case in place. The log lists every pole with the reason why it was not judged. The figure fails when no pole is judged. tests/test_xdrive.py holds the fit to impedance tables of the sizing's small-signal model with known poles, tests/cases/xdrive_*.txt, which tests/cases/xdrive_tables.py writes (the tables begin with the bench's own first line, so the script, not the file, says that they are generated). The cluttered table holds a 2 MHz mode damped 0.7 behind forty seeded pole and zero pairs from 10 MHz to 5 GHz, as a circuit's many poles, with one seed at each code's place. At three seeds the fit over the whole table adds a pair less damped than any true pole, which the second fit does not find, and the post reads 0.700. At seed 11 both fits find a pair damped 0.682, so the post reads 0.682, and the test is a listed miss (a strict xfail).
+
+The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, except that the N copy's port drives the net ncopy, and the probe VPROBE (a voltage source from ncopy to n) and IPROBE (a current source into ncopy) close the loop. xschem/tb/probe.spice runs two AC sweeps, one with each source, and curmulti/measure/loop.py forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(ncopy)/V(n) from the voltage run and Ti = (1 - I)/I from the current run, I being the probe current into n. It reads the phase margin at the single unity-gain crossing from the phase unwrapped from 1 Hz, so an unstable loop reads a negative margin. The sweep starts far under the loop's first pole (35 to 50 Hz), where a loop of the right sense lags by 1.1 to 1.7 degrees at every corner. The post fails a loop whose phase at 1 Hz lies within 15 degrees of 180 (the wrong sense) or more than 15 degrees from both 0 and 180 (a sense that cannot be told), one that starts below unity gain, and one that crosses unity more than once. Because the bench holds the blocks, signoff/curmulti.toml lists them as cells, schematic only until their layouts exist.
 
 doc/stability.md compares both benches with each other and with the sizing at tt_27 and G = 64. With X held, the closed-loop poles of the loop at N are also poles of the admittance at X, so the poles of the loop bench's joined node are set against those of the xdrive table turned into the block's admittance. You rewrite it with `python3 -m curmulti.measure.stability`, which runs both benches through `signoff sim`, and tests/test_stability.py holds the same comparison.
 
