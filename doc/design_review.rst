@@ -1,7 +1,7 @@
 Design review of curmulti
 =========================
 
-The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and the later case S11 after the schematics. Each has a row in the table below, findings 1 to 20 first and the later cases S1 to S11 after them. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
+The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and the later cases S11 to S14 after the schematics. Each has a row in the table below, findings 1 to 20 first and the later cases S1 to S14 after them. The layout cases L1 to L4 get their rows with the block layouts. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
 
 The figures in the failing cases are the design review's. Findings 1 to 20 keep the severity that the design review gave them, and a later case is major where it would make a row of the specification fail and minor otherwise. A row is Covered when its covering test exists and runs in CI, Partly covered when some of it does and the rest comes in a later part, and Not built yet otherwise. The parts are those of the architecture, section Order of work:
 
@@ -33,7 +33,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The xdrive bench drives X with a current, its DC level set through 1 MOhm, and xdrive_g8 to xdrive_g64 hold the least damping ratio at X to 0.4 at every octave code and corner. The compensation is the R-C branch at N with a plain capacitor on each gate line (the architecture, section Principle).
      - Partly covered
-     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. The xdrive bench judges xdrive_g8 to xdrive_g64 on the schematic at the 15 corners in every sign-off. In the sign-off of commit bddcf5e the least damping is 0.453 (fs_m40, G = 32), in a mode near 270 MHz, and the resonance of this finding keeps at least 0.575 (sf_m40, G = 16, 2.6 MHz). Part 4, the xdrive rows on the extracted netlist; not built yet.
+     - tests/test_sizing_derivation.py checks the poles at X under current drive against a hand-solved one-pole case, and tests/test_sizing_model.py holds the chosen compensation to a least damping of 0.4 over the corners, codes and spread and shows the bank without it ringing. The xdrive bench judges xdrive_g8 to xdrive_g64 on the schematic at the 15 corners in every sign-off. In the sign-off of commit bddcf5e the least damping is 0.453 (fs_m40, G = 32), in a mode near 270 MHz, and the resonance of this finding keeps at least 0.575 (sf_m40, G = 16, 2.6 MHz). In the sign-off of commit 49a965b, with X held at vdd/2 and the table to 1 GHz (S14), the least damping is 0.458 (fs_m40, G = 8, 267.5 MHz). Part 4, the xdrive rows on the extracted netlist; not built yet.
    * - 3
      - The loop zeroes the net current of the N copy only, so every X copy passes its NMOS-to-PMOS mismatch on to X, about 2.3 uA (1 sigma) at G = 64 for 1 uA units of 4/2. Every bench absorbed it in its source.
      - major
@@ -109,7 +109,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
    * - 15
      - The phase slope of the impedance at X gives no value at G = 8, where the phase never crosses zero, and reads 0.43 where the damping is 0.35, so a ringing design passes. ngspice's pole-zero analysis is unreliable on a large extracted netlist, and a current step first shows only the bare C.
      - major
-     - The xdrive bench writes the impedance at X from 10 kHz to 300 MHz, and a post script fits a rational function to it and prints the least damping ratio of its poles.
+     - The xdrive bench writes the impedance at X from 10 kHz to 1 GHz, and a post script fits a rational function to it and prints the least damping ratio of its poles from 10 kHz to 300 MHz (S14).
      - Partly covered
      - tests/test_xdrive.py holds the fit to impedance tables of the behavioural model in tests/cases, written by tests/cases/xdrive_tables.py: a 10 MHz second pole whose least damping is 0.35 (at G = 32, since G = 64 gives 0.15 there), the compensated G = 8 case at 0.53, and a right-half-plane case, each read within 0.03 of its exact value, and a pair of resonances read in both orders. tests/test_stability.py compares the xdrive and loop benches at tt_27 and G = 64 on the schematic, and doc/stability.md records it. Part 4, the xdrive rows on the extracted netlist; not built yet.
    * - 16
@@ -208,3 +208,49 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The netlister writes xschem's normal form, which keeps the diffusion areas. Netgen's setup for the kit deletes ad, as, pd and ps (with mult, nf, nrd, nrs, sa, sb and sd) before it compares MOS devices, so LVS still compares only W and L. The block layouts are not drawn yet, so no block LVS has run on this form.
      - Covered
      - tests/test_schematics.py checks that every MOS line of every block netlist and of build/netlist/curmulti.spice has ad, as, pd and ps, and tests/test_core_benches.py compares ratio_16_8 at tt, 27 C from ``signoff sim`` on the schematic with the full bench netlist, within 0.1%. At commit 78c5c59 both read 1.97852, and the core figures give Cp = 0.339 pF.
+   * - S12
+     - On the schematic the least damped mode at X under current drive is each flipped voltage follower's own loop near 260 MHz, damped 0.45 to 0.52 over the 15 corners. 25 fF on each follower source (SA, SB) drops it to 0.36 at fs, -40 C and G = 64, and 50 fF to 0.31, both under the 0.4 of the xdrive rows, and a common-centroid layout can add that much.
+     - major
+     - About 200 fF from each follower's drain to VSS makes the drain the loop's dominant pole. The sizing sizes it from the follower's loop, and the layout keeps the source nodes short.
+     - Not built yet
+     - Part 3, the drain capacitors in the sizing and the gm_cell schematic, with the xdrive bench run with 50 fF added on each follower source, and Part 4, the xdrive rows on the extracted block; not built yet. In the sign-off of commit 49a965b, without the capacitors, this mode gives the least damping at every corner, 0.458 (fs_m40, G = 8, 267.5 MHz) to 0.522 (sf_125, G = 32, 296.6 MHz).
+   * - S13
+     - The loop post took the loop's sense from its phase at 1 kHz, modulo 360 degrees. T = -1e4 / (1 + jf/100 Hz)^3, a loop of the wrong sense, read as a 98 degree margin, and the loop of the right sense with the same poles, which is unstable, was refused as one of the wrong sense. The design's loop lies at -88 degrees at 1 kHz, where neither sense can be told.
+     - major
+     - The probe sweeps from 1 Hz, far under the loop's first pole (35 to 50 Hz). The post takes the sense from the phase there, and fails a first point within 15 degrees of 180 (the wrong sense) or more than 15 degrees from both 0 and 180 (a sense that cannot be told). The margin is read from the phase unwrapped from that point, so an unstable loop reads a negative margin.
+     - Partly covered
+     - tests/test_loop.py holds loops of one to four real poles at 100 Hz on a grid from 1 Hz. The right sense reads the hand margin (90.006, 1.146, -82.016 and -157.040 degrees) and the wrong sense fails. The three-pole loop on a grid from 1 kHz fails in both senses, where the code of commit 6f0b04e read the wrong sense as 97.98 degrees and refused the right one. First points 14.9 and 15.1 degrees from 0 and from 180 fall either side of the limit. In the sign-off of commit 49a965b the phase at 1 Hz is -1.12 to -1.71 degrees at every corner. Part 4, the loop bench on the extracted cells; not built yet.
+   * - S14
+     - With the xdrive band widened to 3 GHz, fits of the same tables need one to three more poles, and some come out as complex pairs near 400 to 500 MHz of arbitrary damping whose frequency moves with the band. At ss, 125 C and G = 32, with 100 fF on the followers' drains, the printed least damping fell from 0.605 to 0.543 on such a pair.
+     - major
+     - The bench sweeps to 1 GHz and the judged band stays 10 kHz to 300 MHz, so a mode near 300 MHz is fixed by the points above it. A pole is judged only where a second fit, of the table cut at 600 MHz, holds a pole within 2% in frequency and 0.02 in damping of it. A fit with one more pole was tried as the second fit and kept the spare pairs of the cluttered test case in place.
+     - Partly covered
+     - tests/test_xdrive.py holds a behavioural table with a mode damped 0.3 at 250 MHz, read as 0.300, and the behavioural cases that passed before, read at their exact dampings. The cluttered table holds a 2 MHz mode damped 0.7 behind forty seeded pole and zero pairs. At three seeds the fit over the whole table adds a pair (0.640, 0.684 and 0.618) that the second fit does not find, and the post lists it and reads 0.700, where the code of commit 6f0b04e read the pair. At seed 11 both fits find a pair damped 0.682 and the post reads it, a listed miss. The confirmation limits are held just inside and just past 2% and 0.02 either way. In the sign-off of commit 49a965b every pole that the second fit does not find is damped 0.899 or more. Part 4, the xdrive rows on the extracted netlist; not built yet.
+
+Repairs to the stability readers
+--------------------------------
+
+Besides S13 and S14, the readers of the xdrive and loop benches had four weaknesses, each now held by a test. The column Commit 6f0b04e gives what the same test did on the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - Test
+     - Commit 6f0b04e
+   * - The DC current into X lifted X by up to 0.30 V through the xdrive bench's 1 MOhm (1.134 V at tt_27, G = 64), away from vdd/2, where the margin check judges the devices. The deck now moves its DC source three times at each code, and the post refuses a point with X more than 10 mV from vdd/2.
+     - tests/test_xdrive.py reads the bench's operating point at tt_27 and holds X within 10 mV of vdd/2 at every octave code, and run folders with X 9.9 mV off pass and 10.1 mV off fail, either side, as does one without the node x.
+     - X at 1.204 V (sf_125, G = 64) in the bench's run at every corner
+   * - The vector fit's starting poles had no test of their own.
+     - starting_poles(1e3, 1e5, 4) gives -10 +- j1000 and -1000 +- j100000 times 2 pi, closed under conjugation, and an odd order adds one real pole. Starting poles of twice the frequency, and poles not in conjugate pairs, each fail it.
+     - Passed (the code was right)
+   * - The split of fitted poles took a pole such as -1+2j with -1-3j as a conjugate pair.
+     - Each upper pole must meet its own conjugate within 1e-9 of its size. A lower imaginary part off, a lower real part off and a second pair off are refused, and pairs with a real pole, or shuffled, are kept.
+     - The three mismatched sets were taken as pairs
+   * - The 30 MHz limit of the stability comparison was held only by the test on the simulated benches.
+     - tests/test_stability.py gives closed-loop poles of 1, 40 and 280 MHz (damping 1, 1 and 0.48) and finds two compared pairs, at 1 and 280 MHz.
+     - Passed (the code was right)
+   * - The block sheets imported the top's node names from the guard, so the design imported a bench reader.
+     - The names N and VREF of the bench's top instance are defined with the bench sheets, and tests/test_schematics.py fails any import of curmulti.measure or curmulti.checks in curmulti/blocks, curmulti/primitives or curmulti/sizing.
+     - Failed on curmulti/blocks/sheets.py

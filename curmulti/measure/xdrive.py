@@ -36,9 +36,9 @@ X_WINDOW_V = 0.010
 def judged_poles(model, frequency, values, ends=BAND_HZ, bound=FIT_BOUND):
     """The fitted poles in the band whose term reaches the fit bound somewhere in the table.
 
-    A pole outside the band is left to the sweep's wider part, and a pole whose term stays under
-    the bound everywhere is a spare pole on the table's rounding, so a fit may put either anywhere.
-    Both are listed in the log and not judged.
+    The sweep runs past the band only to fix the poles near its top. A pole whose term stays under
+    the bound everywhere is a spare pole on the table's rounding, which a fit may put anywhere.
+    Both kinds are listed in the log and not judged.
     """
     natural = np.abs(model.poles) / vectfit.TWO_PI
     inside = (natural >= ends[0] * (1 - 1e-9)) & (natural <= ends[1] * (1 + 1e-9))
@@ -66,8 +66,8 @@ def modes(frequency, values, bound=None):
     """Fit a table, then judge only the band's poles that a fit of the table cut at CONFIRM_TOP_HZ finds too.
 
     A fit over a wide table can add a spare pair of arbitrary damping, and a spare pair moves when
-    the table's end moves. A fit with one more pole tends to keep it in place, so the second fit
-    takes the shorter table instead.
+    the table's end moves. On the cluttered test tables a fit with one more pole kept such pairs in
+    place, so the second fit takes the shorter table instead.
     """
     bound = FIT_BOUND if bound is None else bound
     frequency, values = np.asarray(frequency, float), np.asarray(values, complex)
