@@ -21,6 +21,10 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 Run: commit 49a965b on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). Other jobs of this work ran on the other cores during the run, so these times are high for this host. The rest of the script took 480 s against its 600. `make sizing` and `python3 -m curmulti.measure.stability` are not part of CI.
 
+## A second run
+
+The same command on a clean clone of commit fc2055d, which changes only documents and docstrings against 49a965b, ran with nothing else on the host. It passed in 2782.4 s, with 2174 s in the sign-off (1251 s in spec, 918 s in faults), 387.2 s in pytest and 199.4 s in the margin check. The rest of the script took 608 s, over its 600. The same steps took 480 s at 49a965b, so the host's speed varies between runs by more than this work added. Note that the budget of the rest is now thin on a slow host.
+
 ## The xdrive and loop benches
 
 At this commit the xdrive deck trims its DC source three times at each code (an operating point each) and sweeps to 1 GHz, and the loop bench's probe sweeps from 1 Hz. To separate their cost from the host's, `make signoff` of commit 6f0b04e and of commit 49a965b ran at the same time on clean clones, each pinned to two cores of its own and nothing else running. The run time of a bench is summed over its runs, from each run's deck to its post log.
