@@ -2,6 +2,7 @@
 
 import os
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -173,3 +174,13 @@ def test_gm_against_two_over_r(kit_run):
     hand = 2e3 / (design.DEGENERATION_SEGMENTS * segment)
     print(f"gm {found['gm_us']:.2f} uS, 2/R {hand:.2f} uS, ratio {found['gm_us'] / hand:.3f}")
     assert 0.8 < found["gm_us"] / hand < 0.95
+
+
+def test_gm_against_the_sizing(kit_run):
+    # The sizing holds the followers' gain and each output copy's gain from its drain voltage
+    folder, _ = kit_run
+    found = gm.figures(folder)
+    with open(gm.SIZES, "rb") as handle:
+        predicted = tomllib.load(handle)["predicted"]["gm_cell_us_tt_27"]
+    print(f"gm {found['gm_us']:.2f} uS, sizing {predicted:.2f} uS, {100 * (found['gm_us'] / predicted - 1):+.2f}%")
+    assert found["gm_us"] == pytest.approx(predicted, rel=0.03)

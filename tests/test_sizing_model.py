@@ -85,9 +85,46 @@ def test_quiescent_current_by_hand(result):
 
 
 def test_gm_by_hand(result):
-    typical, choice = result["typical"], result["choice"]
+    typical, choice, table = result["typical"], result["choice"], result["table"]
     resistance = choice.degeneration_segments * typical.segment_kohm * 1e3
-    assert typical.gm_us == pytest.approx(2e6 / (design.DIODE_UNITS * resistance), rel=1e-9)
+    source = typical.reference_ua * 1e-6 * choice.vref_segments * typical.segment_kohm * 1e3
+    side_a, side_b = design.output_gains(table, "tt_27", 1.8, typical.reference_ua, source, resistance,
+                                         typical.line_p_v, typical.line_n_v)
+    hand = 1e6 * typical.follower_gain * (side_a + side_b) / (design.DIODE_UNITS * resistance)
+    assert typical.gm_us == pytest.approx(hand, rel=1e-9)
+
+    # Without the followers' gain and the copies' it would be 2 / (5 R)
+    assert 0.8 < typical.gm_us / (2e6 / (design.DIODE_UNITS * resistance)) < 0.95
+
+
+def test_follower_gain_by_hand(result):
+    typical, choice, table = result["typical"], result["choice"], result["table"]
+    ib = typical.reference_ua
+    resistance = choice.degeneration_segments * typical.segment_kohm * 1e3
+    source = ib * 1e-6 * choice.vref_segments * typical.segment_kohm * 1e3
+    print(f"follower at {ib:.3f} uA, source at {source:.3f} V")
+
+    # gm, gmb = dVth/dVsb * gm and gds of the input, gm of the shunt, from the table
+    follower = design.point(table, "nfet_01v8", "tt_27", design.FOLLOWER_INPUT, ib, vsb=source)
+    shunt = design.point(table, "nfet_01v8", "tt_27", design.FOLLOWER_SHUNT, ib)
+    gm = follower.gm_id * ib * 1e-6
+    density = ib * design.FOLLOWER_INPUT[1] / design.FOLLOWER_INPUT[0]
+    slope = (table.at("nfet_01v8", "tt_27", 0.5, density, vsb=0.3).vth
+             - table.at("nfet_01v8", "tt_27", 0.5, density).vth) / 0.3
+    gds = ib * 1e-6 / follower.va
+    hand = gm / (gm + slope * gm + gds * (1 + 2 / (shunt.gm_id * ib * 1e-6 * resistance)))
+    assert typical.follower_gain == pytest.approx(hand, rel=1e-9)
+
+    # An ngspice operating point of the gm bench at tt_27 gave gm 99.2 uS and gmb 20.6 uS, a gain of 0.818
+    assert typical.follower_gain == pytest.approx(0.818, abs=0.015)
+
+
+@pytest.mark.parametrize("vds_out, low, high", [(0.3, 1.0, 1.0), (1.0, 1.05, 1.15), (0.1, 0.95, 0.99)],
+                         ids=["equal", "higher output", "lower output"])
+def test_copy_gain_follows_the_drain_voltage(result, vds_out, low, high):
+    gain = design.copy_gain(result["table"], "nfet_01v8", "tt_27", design.OUTPUT_MIRROR, 5.0, 0.3, vds_out)
+    print(f"copy gain {gain:.4f} with the output at {vds_out} V and the diode at 0.3 V")
+    assert low <= gain <= high
 
 
 def test_every_device_is_in_the_sizes_file(result):
@@ -101,8 +138,7 @@ def test_every_device_is_in_the_sizes_file(result):
 
 
 def test_search_still_picks_the_committed_choice(result):
-    picked = design.search(result["table"], result["passives"], run.base_choice(),
-                           run.corner_list.spec(), progress=lambda text: None)
+    picked = run.search(result["table"], result["passives"])
     assert picked == result["choice"]
 
 

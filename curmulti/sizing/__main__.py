@@ -4,8 +4,9 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import replace
 
-from curmulti.sizing import budgets, design, devices, mismatch, report
+from curmulti.sizing import budgets, design, devices, follower, mismatch, report
 from curmulti.sizing import corners as corner_list
 
 FOLDER = os.path.dirname(__file__)
@@ -21,7 +22,26 @@ def base_choice():
         reference_segments=design.REFERENCE_SEGMENTS,
         vref_segments=design.VREF_SEGMENTS,
         compensation_segments=2, compensation_pf=5.0, line_p_pf=8.0, line_n_pf=8.0,
-        cascode_bias_p=design.CASCODE_BIAS_P, cascode_bias_n=design.CASCODE_BIAS_N)
+        cascode_bias_p=design.CASCODE_BIAS_P, cascode_bias_n=design.CASCODE_BIAS_N, drain_pf=0.0)
+
+
+def search(table, passives, rounds=3):
+    """Size the followers' drain capacitors and the compensation, each again until neither moves.
+
+    The drain capacitor lowers the copy path's second pole, which the compensation
+    search holds, and the compensation loads N, where side A's follower has its gate.
+    """
+    choice = base_choice()
+    for _ in range(rounds):
+        print("sizing: sizing the followers' drain capacitors")
+        biases = [design.evaluate(table, passives, corner, choice) for corner in corner_list.everything()]
+        drain_pf = follower.drain_capacitor(table, biases)
+        print(f"sizing: {drain_pf:g} pF on each follower drain")
+        if drain_pf == choice.drain_pf:
+            return choice
+        print("sizing: searching the compensation")
+        choice = design.search(table, passives, replace(base_choice(), drain_pf=drain_pf), corner_list.spec())
+    raise ValueError(f"the drain capacitor and the compensation still move after {rounds} rounds")
 
 
 def figures(table, passives, choice):
@@ -55,7 +75,15 @@ def figures(table, passives, choice):
         "headroom_v": headroom,
         "area_um2": {"estimate": area},
     }
+    drain, source = choice.drain_pf * 1e-12, follower.SOURCE_DESIGN_FF * 1e-15
+    mode = follower.least_mode(follower.values(table, typical), drain, source)
     return {
+        "table": table, "cn_estimate": design.parasitic_n_estimate(table, typical),
+        "follower": follower.study(table, biases, choice.drain_pf),
+        "follower_typical": {f"{drain_pf:g}_{source_ff:g}": follower.follower_modes(
+            follower.values(table, typical), drain_pf * 1e-12, source_ff * 1e-15)
+            for drain_pf in (0.0, choice.drain_pf) for source_ff in follower.SOURCE_STUDY_FF},
+        "follower_mode": mode,
         "places": places, "biases": biases, "spec": spec, "typical": typical, "judged": judged,
         "rows": budgets.check(judged), "nominal_damping": nominal, "spread_damping": spread,
         "margins": margins, "quality": quality, "sigma": (sigma_n, sigma_p),
@@ -105,6 +133,10 @@ def sizes_text(choice, result):
         "reference_ua_tt_27": typical.reference_ua,
         "unit_ua_tt_27": typical.unit_ua,
         "gm_us_tt_27": typical.gm_us,
+        "gm_cell_us_tt_27": typical.gm_cell_us,
+        "follower_gain_tt_27": typical.follower_gain,
+        "follower_mode_tt_27": {"mhz": result["follower_mode"][0] / 1e6, "damping": result["follower_mode"][1],
+                                "source_ff": follower.SOURCE_DESIGN_FF},
         "vref_v_tt_27": typical.vref,
         "vcp_v_tt_27": typical.vcp,
         "vcn_v_tt_27": typical.vcn,
@@ -140,8 +172,7 @@ def main(argv=None):
 
     table, passives = devices.read(), devices.read_passives()
     if options.search:
-        print("sizing: searching the compensation")
-        choice = design.search(table, passives, base_choice(), corner_list.spec())
+        choice = search(table, passives)
     else:
         choice = report.read_choice(options.sizes)
     print("sizing: evaluating the choice at every corner and crossing")

@@ -114,6 +114,7 @@ class Choice:
     line_n_pf: float
     cascode_bias_p: tuple                # W, L of the VCP diode (PMOS)
     cascode_bias_n: tuple                # W, L of the VCN diode (NMOS)
+    drain_pf: float = 0.0                # each follower's drain capacitor to VSS
 
 
 @dataclass
@@ -125,6 +126,8 @@ class CornerPoint:
     segment_kohm: float
     gm_us: float
     ib_r_v: float
+    follower_gain: float
+    gm_cell_us: float
     vref: float
     vcp: float
     vcn: float
@@ -172,11 +175,16 @@ def point(table, device, corner, size, current_ua, vsb=0.0):
                          f"is too near the table's vds of {TABLE_VDS} V")
     if vsb == 0.0:
         return found
+    shift = body_slope(table, device, corner, size, current_ua) * vsb
+    return found._replace(vgs=found.vgs + shift, vth=found.vth + shift)
+
+
+def body_slope(table, device, corner, size, current_ua):
+    """dVth/dVsb of a device at a current, from the L = 0.5 rows at vsb 0 and 0.3 V; also gmb/gm."""
+    density = current_ua * size[1] / size[0]
     plain = table.at(device, corner, 0.5, density)
     shifted = table.at(device, corner, 0.5, density, vsb=0.3)
-    body = (shifted.vth - plain.vth) / 0.3
-    shift = body * vsb
-    return found._replace(vgs=found.vgs + shift, vth=found.vth + shift)
+    return (shifted.vth - plain.vth) / 0.3
 
 
 def gate_capacitance(table, device, corner, size, current_ua, off=False):
@@ -192,6 +200,47 @@ def gds(found, current_ua):
 
 def gm(found, current_ua):
     return found.gm_id * current_ua * 1e-6
+
+
+# Transconductor
+
+def follower_gain(table, corner, ib, source, r_deg):
+    """Small-signal gain from a follower's gate to its source, with half of R to the pair's midpoint.
+
+    The input device's current is held by the loop, so its body effect and its
+    output conductance take a share of the gate's swing away from R.
+    """
+    follower = point(table, "nfet_01v8", corner, FOLLOWER_INPUT, ib, vsb=source)
+    shunt = point(table, "nfet_01v8", corner, FOLLOWER_SHUNT, ib)
+    gm_input = gm(follower, ib)
+    gmb_input = body_slope(table, "nfet_01v8", corner, FOLLOWER_INPUT, ib) * gm_input
+    gds_input = gds(follower, ib)
+    return gm_input / (gm_input + gmb_input + gds_input * (1 + 2 / (gm(shunt, ib) * r_deg)))
+
+
+def copy_gain(table, device, corner, size, current_ua, vds_in, vds_out):
+    """Small-signal gain of a 1:1 copy whose diode sits at vds_in and whose output at vds_out.
+
+    The output's current grows with its drain voltage by the Early voltage. The two
+    devices share their gate voltage, so their gm stand in the ratio of their currents.
+    """
+    found = point(table, device, corner, size, current_ua)
+    return (found.va + vds_out) / (found.va + vds_in)
+
+
+def output_gains(table, corner, vdd, ib, source, r_deg, line_p, line_n):
+    """Gain of side A's copy into PL and side B's two copies into NL, with PL and NL at the given voltages.
+
+    The shunt's own conductance adds to the current through R, because the
+    follower's source moves with it.
+    """
+    shunt = point(table, "nfet_01v8", corner, FOLLOWER_SHUNT, ib)
+    through = 1 + gds(shunt, ib) * r_deg / 2
+    side_a = copy_gain(table, "nfet_01v8", corner, OUTPUT_MIRROR, ib, source, line_p) * through
+    diode = point(table, "pfet_01v8", corner, GM_PMOS_MIRROR, ib)
+    side_b = (copy_gain(table, "nfet_01v8", corner, OUTPUT_MIRROR, ib, source, vdd - diode.vgs) * through
+              * copy_gain(table, "pfet_01v8", corner, GM_PMOS_MIRROR, ib, diode.vgs, vdd - line_n))
+    return side_a, side_b
 
 
 # Bias
@@ -240,13 +289,15 @@ def evaluate(table, passives, corner, choice):
     ib = reference
     unit = ib / DIODE_UNITS
     r_deg = choice.degeneration_segments * segment * 1e3
-    gm_us = 2e6 / (DIODE_UNITS * r_deg)
     ib_r = ib * 1e-6 * r_deg
     margins = {}
 
-    # gm_cell at rest and at the input's peaks
-    swing = GM_PEAK / r_deg * 1e6
+    # Follower gain, then the share of the input's peak that reaches R
     source = ib * 1e-6 * choice.vref_segments * segment * 1e3
+    gain = follower_gain(table, name, ib, source, r_deg)
+    swing = gain * GM_PEAK / r_deg * 1e6
+
+    # gm_cell at rest and at the input's peaks
     follower = point(table, "nfet_01v8", name, FOLLOWER_INPUT, ib, vsb=source)
     vref = follower.vgs + source
     shunt_high = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib + swing)
@@ -260,6 +311,12 @@ def evaluate(table, passives, corner, choice):
     nmos_unit = point(table, "nfet_01v8", name, MIRROR, unit)
     line_p = vdd - pmos_unit.vgs
     line_n = nmos_unit.vgs
+
+    # Transconductance of a unit copy, from both lines, and of the cell with its outputs at VREF
+    side_a, side_b = output_gains(table, name, vdd, ib, source, r_deg, line_p, line_n)
+    gm_us = 1e6 * gain * (side_a + side_b) / (DIODE_UNITS * r_deg)
+    bench_a, bench_b = output_gains(table, name, vdd, ib, source, r_deg, vref, vref)
+    gm_cell_us = 1e6 * gain * (bench_a + bench_b) / r_deg
     gm_mirror = point(table, "pfet_01v8", name, GM_PMOS_MIRROR, ib)
     output = point(table, "nfet_01v8", name, OUTPUT_MIRROR, ib + swing)
     margins["gm_output_p"] = line_p - output.vdsat
@@ -313,7 +370,8 @@ def evaluate(table, passives, corner, choice):
     # Copy path's second pole: the gm_cell PMOS mirror and the follower's shunt node
     mirror_node = 2 * gate_capacitance(table, "pfet_01v8", name, GM_PMOS_MIRROR, ib) + NODE_WIRING
     shunt_node = (gate_capacitance(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib)
-                  + gate_capacitance(table, "nfet_01v8", name, OUTPUT_MIRROR, ib) + NODE_WIRING)
+                  + gate_capacitance(table, "nfet_01v8", name, OUTPUT_MIRROR, ib) + NODE_WIRING
+                  + choice.drain_pf * 1e-12 * mim_scale)
     shunt = point(table, "nfet_01v8", name, FOLLOWER_SHUNT, ib)
     second = min(gm(gm_mirror, ib) / mirror_node, gm(shunt, ib) / shunt_node) / (2 * math.pi)
 
@@ -326,7 +384,7 @@ def evaluate(table, passives, corner, choice):
           + (len(GROUPS) - 1) * unit)         # group VCN diodes, all on
     return CornerPoint(
         corner=corner, reference_ua=reference, unit_ua=unit, segment_kohm=segment, gm_us=gm_us,
-        ib_r_v=ib_r, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
+        ib_r_v=ib_r, follower_gain=gain, gm_cell_us=gm_cell_us, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
         line_n_v=line_n, gx_unit_us=gx_unit * 1e6,
         gn_us=gx_unit * 1e6, gm_line_p_us=gm_line_p * 1e6, gm_line_n_us=gm_line_n * 1e6,
         line_p_pf=lines_p, line_n_pf=lines_n, second_pole_hz=second,
@@ -459,6 +517,11 @@ def device_list(choice, trickle_devices):
     add("gm_cell", "MQC", "pfet_01v8", *GM_PMOS_MIRROR, 1, "PMOS mirror copy into the NMOS line diode")
     add("gm_cell", "RDEG", "res_high_po", *RESISTOR_SEGMENT, 1, "degeneration resistor between the followers",
         segments=choice.degeneration_segments)
+    if choice.drain_pf > 0:
+        side, _ = mim_side(choice.drain_pf, 1)
+        for name in ("A", "B"):
+            add("gm_cell", f"CD{name}", "cap_mim_m3_1", side, side, 1,
+                f"follower drain capacitor, D{name} (top plate) to VSS (bottom plate)")
 
     # mirror_bank
     for kind, letter in (("pfet_01v8", "P"), ("nfet_01v8", "N")):

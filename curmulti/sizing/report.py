@@ -1,8 +1,13 @@
 """Sizing report and the sizes file's choice."""
 
+import os
 import tomllib
+from dataclasses import replace
 
-from curmulti.sizing import design, mismatch
+from curmulti.sizing import design, follower, mismatch, model
+
+# Schematic figures that the predictions run leaves for this report
+SCHEMATIC = os.path.join(os.path.dirname(__file__), "schematic_figures.toml")
 
 FIELDS = tuple(design.Choice.__dataclass_fields__)
 
@@ -62,7 +67,11 @@ def text(choice, result):
          f"{design.RESISTOR_SEGMENT[0]}/{design.RESISTOR_SEGMENT[1]} um, "
          f"{choice.degeneration_segments * typical.segment_kohm:.1f} kOhm at tt_27, "
          f"{choice.degeneration_segments * design.RESISTOR_SEGMENT[1] / design.RESISTOR_SEGMENT[0]:.0f} squares"),
-        ("Gm, tt_27", f"{typical.gm_us:.2f} uS (Rs = {1e3 / typical.gm_us:.0f} kOhm)"),
+        ("Follower gain, gate to source, tt_27", f"{typical.follower_gain:.3f}"),
+        ("Gm of a unit copy, tt_27", f"{typical.gm_us:.2f} uS (Rs = {1e3 / typical.gm_us:.0f} kOhm)"),
+        ("Gm of the gm_cell, outputs at VREF, tt_27", f"{typical.gm_cell_us:.2f} uS"),
+        ("Follower drain capacitors", f"{choice.drain_pf * 1e3:.0f} fF each, one MIM of "
+         f"{design.mim_side(choice.drain_pf, 1)[0]:g} um square"),
         ("Beta multiplier resistor", f"{segments(choice.reference_segments)}, {choice.reference_segments * typical.segment_kohm:.1f} kOhm"),
         ("VREF, tt_27", f"{typical.vref:.3f} V"),
         ("VCP and VCN, tt_27", f"{typical.vcp:.3f} V and {typical.vcn:.3f} V"),
@@ -136,16 +145,21 @@ def text(choice, result):
     out.append("## Transconductor linearity")
     out.append("")
     out.append("Each follower's shunt carries its branch current less the current through R, so the branch "
-               "current times R must stay above the 0.1 V peak of a 0.2 Vpp differential input.")
+               "current times R must stay above the 0.1 V peak of a 0.2 Vpp differential input. The budget is held "
+               "at the whole 0.1 V. The shunt currents below are at the input's peaks, where only the follower's "
+               "gain times 0.1 V lies across R.")
     out.append("")
     rows = []
     for bias in result["biases"]:
-        swing = design.GM_PEAK / (bias.segment_kohm * choice.degeneration_segments * 1e3) * 1e6
+        swing = bias.follower_gain * design.GM_PEAK / (bias.segment_kohm * choice.degeneration_segments * 1e3) * 1e6
         rows.append((bias.corner.name, f"{bias.reference_ua:.3f}", f"{bias.segment_kohm * choice.degeneration_segments:.1f}",
                      f"{bias.ib_r_v:.3f}", f"{bias.reference_ua - swing:.3f}", f"{bias.reference_ua + swing:.3f}"))
     out.append(table(("Corner", "Branch current (uA)", "R (kOhm)", "Current x R (V)", "Least shunt current (uA)",
                       "Most shunt current (uA)"), rows))
     out.append("")
+
+    out += follower_section(choice, result)
+    out += bench_section(result)
 
     # Headroom
     out.append("## Headroom")
@@ -182,3 +196,96 @@ def segments(count):
 
 def pole_mhz(bias, line, code):
     return design.line_pole(bias, line, code) / 1e6
+
+
+def mode_text(mode):
+    frequency, damping = mode
+    return f"{frequency / 1e6:.1f} MHz, {damping:.3f}"
+
+
+def follower_section(choice, result):
+    """The follower's loop: its values, the drain capacitor and the source study."""
+    out = ["## Follower loop", ""]
+    out.append(
+        "Each follower is a loop of its own. The input device carries SA's movement to DA, and the shunt device "
+        "carries DA back to SA. The sizing solves both followers, the VREF branch and the core's nodes X and N as one "
+        "nodal network, with each device's gm, gmb and gds from the device table, its intrinsic charge as shares of its "
+        "cgg, and the junctions of its diffusions. The shares were read from an ngspice operating point of MIA and MSA "
+        "at tt_27, where the two devices agree within 0.02. A mode whose shape lies mostly on the followers' nodes is "
+        "theirs. The layout's capacitance on each follower source is studied at 0, 25 and 50 fF. "
+        f"The drain capacitor is the least, on a {follower.DRAIN_STEP_PF * 1e3:.0f} fF step, that damps every follower "
+        f"mode to {follower.DAMPING_TARGET} with {follower.SOURCE_DESIGN_FF:g} fF on each source at every corner and "
+        f"crossing: {choice.drain_pf * 1e3:.0f} fF.")
+    out.append("")
+    out.append("The table gives the least damped follower mode without and with the drain capacitors.")
+    out.append("")
+    rows = []
+    for bias in result["biases"]:
+        name = bias.corner.name
+        side = follower.values(result["table"], bias)
+        study = result["follower"][name]
+        cells = [f"{side.gm_input * 1e6:.1f}", f"{side.gmb_input * 1e6:.1f}", f"{side.gm_shunt * 1e6:.1f}"]
+        for drain in (0.0, choice.drain_pf):
+            cells += [f"{study[(drain, source)][1]:.3f}" for source in follower.SOURCE_STUDY_FF]
+        cells.append(f"{study[(choice.drain_pf, follower.SOURCE_DESIGN_FF)][0] / 1e6:.1f}")
+        rows.append((name, *cells))
+    sources = [f"{source:g} fF" for source in follower.SOURCE_STUDY_FF]
+    out.append(table(("Corner", "gm input (uS)", "gmb input (uS)", "gm shunt (uS)")
+                     + tuple(f"Damping, no drain C, {source}" for source in sources)
+                     + tuple(f"Damping, {choice.drain_pf * 1e3:.0f} fF, {source}" for source in sources)
+                     + (f"Mode, {choice.drain_pf * 1e3:.0f} fF and {follower.SOURCE_DESIGN_FF:g} fF (MHz)",), rows))
+    out.append("")
+    out.append("At tt_27 the followers' modes are as below. Without the drain capacitor the loop's two poles form the "
+               "least damped pair. With it the pair splits into two real poles, and with capacitance on the sources "
+               "it joins again, lower and better damped. The xdrive bench finds the same mode at X, which "
+               "tests/test_follower.py compares with the sizing's figure with 50 fF on each source.")
+    out.append("")
+    rows = []
+    for key, modes in result["follower_typical"].items():
+        drain, source = (float(part) for part in key.split("_"))
+        rows.append((f"{drain * 1e3:.0f} fF", f"{source:g} fF", "; ".join(mode_text(mode) for mode in sorted(modes))))
+    out.append(table(("Drain capacitor", "Each source", "Follower modes (frequency, damping)"), rows))
+    out.append("")
+    return out
+
+
+def read_schematic(path=SCHEMATIC):
+    """The schematic's figures that the predictions run wrote, or None when it has not run."""
+    if not os.path.isfile(path):
+        return None
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    missing = [key for key in ("commit", "corner", "gm_cell_us", "q_g64", "cp_pf") if key not in data]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return data
+
+
+def bench_section(result, path=SCHEMATIC):
+    """The sizing's Gm and Q beside the gm and ac benches at tt_27."""
+    out = ["## Against the benches", ""]
+    found = read_schematic(path)
+    if found is None:
+        out += ["The schematic's figures have not been read for this sizing. "
+                "You read them with `python3 -m curmulti.measure.predictions`.", ""]
+        return out
+    typical = result["typical"]
+    core = design.core_at(typical, 7)
+    bare = replace(core, cp=found["cp_pf"] * 1e-12, cn=result["cn_estimate"])
+    out.append(
+        f"The schematic's figures are from `signoff sim` runs of the gm and ac benches at {found['corner']} on the "
+        f"schematic, made at commit {found['commit']} by `python3 -m curmulti.measure.predictions`, which writes "
+        "curmulti/sizing/schematic_figures.toml. The sizing's Gm of the gm_cell holds the followers' gain from gate to "
+        "source (their body effect and output conductance) and each output copy's gain from its drain voltage.")
+    out.append("")
+    rows = [("Gm of the gm_cell (uS)", f"{typical.gm_cell_us:.2f}", f"{found['gm_cell_us']:.2f}",
+             f"{(found['gm_cell_us'] / typical.gm_cell_us - 1) * 100:+.1f}%"),
+            ("Q, G = 64, Cp and Cn at their budgets", f"{model.quality(core):.2f}", f"{found['q_g64']:.2f}",
+             f"{(found['q_g64'] / model.quality(core) - 1) * 100:+.1f}%"),
+            (f"Q, G = 64, Cp at the ac bench's {found['cp_pf']:.3f} pF and Cn at the device estimate",
+             f"{model.quality(bare):.2f}", f"{found['q_g64']:.2f}",
+             f"{(found['q_g64'] / model.quality(bare) - 1) * 100:+.1f}%")]
+    out.append(table(("Figure", "Sizing", "Schematic", "Difference"), rows))
+    out.append("")
+    return out
+

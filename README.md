@@ -201,13 +201,14 @@ The core's numbers are set by code in curmulti/sizing, before any schematic is d
 | Sizing | `python3 -m curmulti.sizing --search` | curmulti/sizing/sizes.toml (every device's W, L, fingers and multiplier, and the predicted figures) and doc/sizing.md |
 | Load check | `python3 -m curmulti.sizing.characterise --check curmulti/sizing/sizes.toml` | curmulti/sizing/load_check.csv: every chosen MOS size loaded at every corner and crossing |
 
-Without `--search` the sizing rereads the choice from the sizes file and rewrites both outputs, which a test compares with the committed ones. The crossings are ss_m40_1v62, ff_125_1v62, sf_m40_1v62, ss_m40_rclow and ff_125_rchigh (curmulti/sizing/corners.py).
+Without `--search` the sizing rereads the choice from the sizes file and rewrites both outputs, which a test compares with the committed ones. With it, the sizing first sizes the followers' drain capacitors so that every follower mode is damped at least 0.7 with 50 fF of layout capacitance on each follower source, then searches the compensation, and repeats both until neither moves. doc/sizing.md sets the sizing's Gm and Q beside the gm and ac benches from curmulti/sizing/schematic_figures.toml, which `python3 -m curmulti.measure.predictions` writes, so you run the sizing again after it. The crossings are ss_m40_1v62, ff_125_1v62, sf_m40_1v62, ss_m40_rclow and ff_125_rchigh (curmulti/sizing/corners.py).
 
 | Module | Contents |
 |---|---|
 | derivation.py | Y(s) at X by nodal analysis in sympy, with G = K + 1, Rs = 1/Gm and Q to second order in w |
 | model.py | The same model in numbers: Y, C_eq and Q, the poles at X under current drive, and the loop gain and phase margin at N |
-| design.py | Topology and sizes, the bias and headroom at each corner, and the compensation search |
+| design.py | Topology and sizes, the bias and headroom at each corner, Gm with the followers' gain and the output copies' gain, and the compensation search |
+| follower.py | The followers' own loop as a nodal network with the VREF branch and the core's nodes X and N, its modes, and the size of the drain capacitors |
 | mismatch.py | Unit current sigma from the kit's matching constants, and the DC current into X |
 | budgets.py | The architecture's budgets, judged at their worst place |
 
@@ -218,7 +219,7 @@ Each block is one xschem schematic in xschem/, drawn from the kit's device symbo
 | Block | Ports | Contents |
 |---|---|---|
 | cap_array | X, N, VSS | The 2 pF MIM capacitor between X and N, and the compensation branch at N (res_high_po in series with a MIM capacitor to VSS) |
-| gm_cell | VDD, VSS, VREF, N, PG, PL, NL | The flipped-voltage-follower pair with the degeneration resistor between its sources, N on side A and VREF on side B, and the outputs to the PMOS (PL) and NMOS (NL) gate lines |
+| gm_cell | VDD, VSS, VREF, N, PG, PL, NL | The flipped-voltage-follower pair with the degeneration resistor between its sources and a MIM capacitor from each follower's drain to VSS, N on side A and VREF on side B, and the outputs to the PMOS (PL) and NMOS (NL) gate lines |
 | mirror_bank | VDD, VSS, PL, NL, PG, VCP, VCN, B0, B1, B2, X, NCOPY | The gate-line diodes and their capacitors, the N copy on NCOPY, the 7 + 8 + 16 + 32 cascoded X-side units, and the cascode-gate switches with their code inverters |
 | bias | VDD, VSS, VDDS, VREF, PG, VCP, VCN | The constant-gm reference with its resistor, VREF, the cascode biases, and the start-up branch fed from VDDS: MST feeds the NMOS reference line N1 from VDDS while the trickle MTR holds its gate up, until the sense device MSS, a unit of that line, pulls the gate down |
 | curmulti | X, B0, B1, B2, VDD, VSS | The top. VDDS is joined to VDD and NCOPY to N here |
@@ -244,7 +245,7 @@ The benches are xschem schematics in xschem/tb, netlisted into build/bench, and 
 | xdrive | 0, 1, 3, 7, 1 A of AC current into X, X held at vdd/2 through 1 MOhm, 10 kHz to 1 GHz at 40 points a decade | zeta_g8 to zeta_g64 (least damping ratio of the modes at X from 10 kHz to 300 MHz) |
 | loop | 0 and 7, the four blocks joined as in the top, X held at vdd/2, a Tian probe between the N copy's port and N, 1 Hz to 1 GHz at 40 points a decade | pm_g8_deg and pm_g64_deg (phase margin of the loop at N), unity_g8_khz and unity_g64_khz |
 
-C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run at tt_27, and names the run.
+C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run of the dc, ac and gm benches at tt_27, and names the run.
 
 ```
 signoff sim signoff/curmulti.toml ac --corner tt_27 --schematic --samples 0
@@ -256,6 +257,8 @@ python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, ab
 In use X is driven by a current, and a bench that holds X with a voltage source cannot see the resonance that the bank's gate lines make with the capacitance at X. The xdrive bench therefore drives X with an AC current and writes the impedance at X for each octave code. The DC current into X (about 0.27 uA at G = 64, tt_27) would lift X by a quarter volt through the 1 MOhm, so at each code the deck moves the DC source VDC by the error of X three times before the guard reads the point, and X then sits within a millivolt of vdd/2, where the margin check judges the devices. The post refuses a code whose X lies more than 10 mV from vdd/2.
 
 The post script, curmulti/measure/xdrive.py, fits a rational function to each table by vector fitting (curmulti/measure/vectfit.py) and prints the least damping ratio of the judged poles, a real pole counting as 1 and a right-half-plane pole as negative. It keeps the fit with the fewest poles, 1 to 26, whose largest error relative to the table is at most 1e-6, and fails the figure when no fit meets that bound. The table runs to 1 GHz and the judged band to 300 MHz, so that a mode near 300 MHz is fixed by the points above it. A pole is judged when its natural frequency lies in the band, its term reaches the fit bound somewhere in the table, and a second fit, of the table cut at 600 MHz, holds a pole within 2% in frequency and 0.02 in damping of it. A fit over a wide table can add a spare pair of arbitrary damping, and such a pair moves when the table's end moves. A fit of the same table with one more pole was tried as the second fit and kept the spare pairs of the cluttered test case in place. The log lists every pole with the reason why it was not judged. The figure fails when no pole is judged. tests/test_xdrive.py holds the fit to impedance tables of the sizing's small-signal model with known poles, tests/cases/xdrive_*.txt, which tests/cases/xdrive_tables.py writes (the tables begin with the bench's own first line, so the script, not the file, says that they are generated). The cluttered table holds a 2 MHz mode damped 0.7 behind forty seeded pole and zero pairs from 10 MHz to 5 GHz, as a circuit's many poles, with one seed at each code's place. At three seeds the fit over the whole table adds a pair less damped than any true pole, which the second fit does not find, and the post reads 0.700. At seed 11 both fits find a pair damped 0.682, so the post reads 0.682, and the test is a listed miss (a strict xfail).
+
+Each follower of the gm_cell is a loop of its own, and capacitance on its source (SA, SB) lowers that loop's damping, so the layout's wiring there counts. tests/test_follower.py runs the xdrive bench on a copy of the project whose gm_cell holds 50 fF on each follower source (tests/cases/follower_sources.spice). At fs_m40 every octave code must read 0.5 or more. At tt_27 the fit must find the follower's mode within 10% in frequency and 0.05 in damping of the sizing's follower_mode_tt_27.
 
 The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, except that the N copy's port drives the net ncopy, and the probe VPROBE (a voltage source from ncopy to n) and IPROBE (a current source into ncopy) close the loop. xschem/tb/probe.spice runs two AC sweeps, one with each source, and curmulti/measure/loop.py forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(ncopy)/V(n) from the voltage run and Ti = (1 - I)/I from the current run, I being the probe current into n. It reads the phase margin at the single unity-gain crossing from the phase unwrapped from 1 Hz, so an unstable loop reads a negative margin. The sweep starts far under the loop's first pole (35 to 50 Hz), where a loop of the right sense lags by 1.1 to 1.7 degrees at every corner. The post fails a loop whose phase at 1 Hz lies within 15 degrees of 180 (the wrong sense) or more than 15 degrees from both 0 and 180 (a sense that cannot be told), one that starts below unity gain, and one that crosses unity more than once. Because the bench holds the blocks, signoff/curmulti.toml lists them as cells, schematic only until their layouts exist.
 

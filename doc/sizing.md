@@ -13,22 +13,25 @@ This report is written by the sizing code from the device table of the kit's mod
 | Gate-line diode | 5 units |
 | Reference and follower branch current, tt_27 | 5.023 uA |
 | Degeneration resistor | 5 segments of 0.69/10.0 um, 26.2 kOhm at tt_27, 72 squares |
-| Gm, tt_27 | 15.28 uS (Rs = 65 kOhm) |
+| Follower gain, gate to source, tt_27 | 0.809 |
+| Gm of a unit copy, tt_27 | 13.09 uS (Rs = 76 kOhm) |
+| Gm of the gm_cell, outputs at VREF, tt_27 | 65.79 uS |
+| Follower drain capacitors | 170 fF each, one MIM of 9.055 um square |
 | Beta multiplier resistor | 2 segments, 10.5 kOhm |
 | VREF, tt_27 | 0.941 V |
 | VCP and VCN, tt_27 | 0.428 V and 0.804 V |
-| Compensation at N | 7.0 pF in series with 1 segment (5.2 kOhm) |
-| Gate-line capacitors, PMOS and NMOS | 4.0 pF and 7.0 pF |
-| Gate-line poles at G = 64 and G = 8, tt_27 | PMOS 1.55 and 1.43 MHz, NMOS 1.60 and 1.51 MHz |
-| Copy path's second pole, tt_27 | 123.1 MHz (the damping at G = 64 stays at 0.4 down to 12.5 MHz) |
-| Area estimate, MIM over the devices and beside them | 18946 um2 and 32176 um2 |
+| Compensation at N | 6.0 pF in series with 1 segment (5.2 kOhm) |
+| Gate-line capacitors, PMOS and NMOS | 2.5 pF and 5.0 pF |
+| Gate-line poles at G = 64 and G = 8, tt_27 | PMOS 1.99 and 1.79 MHz, NMOS 2.00 and 1.87 MHz |
+| Copy path's second pole, tt_27 | 53.7 MHz (the damping at G = 64 stays at 0.4 down to 14.1 MHz) |
+| Area estimate, MIM over the devices and beside them | 18946 um2 and 29105 um2 |
 | Start-up trickle | 32 pfet_01v8 of 0.5/20 um in series |
 | Unit current sigma, tt_27 | NMOS 2.51%, PMOS 2.86% |
 | DC current into X, 1 sigma, G = 8 and 64 | 0.29 uA and 2.43 uA |
 
 ## Compensation
 
-The sizing confirms the architecture's starting point, an R-C branch from N to VSS with a plain capacitor setting each gate-line pole, with the real devices. The follower pair gives a higher Gm than the behavioural study assumed, so the resonance at X sits higher and closer to the copy path's second pole, and the branch needs more capacitance: 7 pF in series with 5.2 kOhm. The search tries each branch and line capacitor in order of falling least Q at G = 64 and keeps the first whose least damping over every corner, code and spread case is at least 0.4 and whose phase margin at N is at least 45 degrees. The copy path's second pole is estimated at 123 MHz from the gm_cell's PMOS mirror and the follower's shunt node, but the spread takes it as low as 20 MHz, the lower value of the behavioural study. With every other value nominal, the damping at G = 64 and tt_27 holds 0.4 for a second pole down to 12.5 MHz.
+The sizing confirms the architecture's starting point, an R-C branch from N to VSS with a plain capacitor setting each gate-line pole, with the real devices. The follower pair gives a higher Gm than the behavioural study assumed, so the resonance at X sits higher and closer to the copy path's second pole, and the branch needs more capacitance: 6 pF in series with 5.2 kOhm. The search tries each branch and line capacitor in order of falling least Q at G = 64 and keeps the first whose least damping over every corner, code and spread case is at least 0.4 and whose phase margin at N is at least 45 degrees. The copy path's second pole is estimated at 54 MHz from the gm_cell's PMOS mirror and the follower's shunt node, but the spread takes it as low as 20 MHz, the lower value of the behavioural study. With every other value nominal, the damping at G = 64 and tt_27 holds 0.4 for a second pole down to 14.1 MHz.
 
 ## Budgets
 
@@ -36,19 +39,19 @@ Each budget of the architecture is judged at its worst place. A row marked misse
 
 | Budget | Limit | Computed | Worst at | Result |
 |---|---|---|---|---|
-| Re(Y) at G = 64 | at most 0.8 uS | 0.4527 uS | ff_125 | met |
-| Q at G = 64 | at least 10 | 17.82 | ff_125 | met |
+| Re(Y) at G = 64 | at most 0.8 uS | 0.467 uS | ff_125 | met |
+| Q at G = 64 | at least 10 | 17.27 | ff_125 | met |
 | Cn, parasitic part | at most 0.5 pF | 0.0837 pF | estimate | met |
 | gX at G = 64 | at most 0.2 uS | 0.1201 uS | ff_125 | met |
 | Cp | at most 0.6 pF | 0.5947 pF | estimate | met |
 | Unit gate area, NMOS and PMOS | at least 8 um2 | 8 um2 | nfet and pfet | met |
 | Unit current, about 1 uA or less | at most 1.05 uA | 1.005 uA | tt_27 | met |
-| Damping at X, current drive | at least 0.4 | 0.4136 | ss_m40 | met |
-| Phase margin at N, G = 8 and 64 | at least 45 deg | 82.53 deg | ss_27, G = 8 | met |
+| Damping at X, current drive | at least 0.4 | 0.4085 | ss_m40 | met |
+| Phase margin at N, G = 8 and 64 | at least 45 deg | 84.06 deg | fs_m40, G = 8 | met |
 | Quiescent current at G = 64 | at most 150 uA | 140.7 uA | ss_125 | met |
 | Quiescent current at G = 64, limit | at most 200 uA | 140.7 uA | ss_125 | met |
 | Follower current times R | at least 0.1 V | 0.1081 V | ff_m40 | met |
-| Headroom, signal path | at least 0.05 V | 0.05697 V | sf_125 | met |
+| Headroom, signal path | at least 0.05 V | 0.06677 V | ss_m40_rclow | met |
 | Area | at most 25000 um2 | 1.895e+04 um2 | estimate | met |
 | Area, limit | at most 40000 um2 | 1.895e+04 um2 | estimate | met |
 
@@ -58,53 +61,97 @@ The budgets are judged at the 15 corners, and the crossings are shown below them
 
 | Corner | Gm (uS) | Q, G = 64 | Damping | Damping, spread | PM G = 8 (deg) | PM G = 64 (deg) | Iq, G = 64 (uA) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 15.28 | 19.9 | 0.564 | 0.417 | 82.6 | 83.2 | 112.5 |
-| tt_m40 | 15.69 | 20.6 | 0.565 | 0.416 | 82.6 | 83.3 | 95.4 |
-| tt_125 | 14.46 | 18.1 | 0.568 | 0.424 | 82.7 | 83.3 | 137.9 |
-| ff_m40 | 15.45 | 20.2 | 0.566 | 0.418 | 82.7 | 83.3 | 93.5 |
-| ff_27 | 15.04 | 19.5 | 0.565 | 0.419 | 82.6 | 83.3 | 110.4 |
-| ff_125 | 14.23 | 17.8 | 0.570 | 0.426 | 82.8 | 83.4 | 135.2 |
-| ss_m40 | 15.94 | 20.9 | 0.563 | 0.414 | 82.6 | 83.2 | 97.2 |
-| ss_27 | 15.52 | 20.2 | 0.562 | 0.415 | 82.5 | 83.2 | 114.9 |
-| ss_125 | 14.69 | 18.4 | 0.566 | 0.421 | 82.6 | 83.3 | 140.7 |
-| sf_m40 | 15.69 | 20.6 | 0.564 | 0.416 | 82.6 | 83.3 | 95.3 |
-| sf_27 | 15.28 | 19.9 | 0.563 | 0.417 | 82.6 | 83.2 | 112.5 |
-| sf_125 | 14.46 | 18.1 | 0.567 | 0.423 | 82.7 | 83.3 | 137.9 |
-| fs_m40 | 15.69 | 20.6 | 0.565 | 0.416 | 82.6 | 83.3 | 95.4 |
-| fs_27 | 15.28 | 19.9 | 0.564 | 0.417 | 82.6 | 83.2 | 112.6 |
-| fs_125 | 14.46 | 18.1 | 0.568 | 0.424 | 82.7 | 83.3 | 138.0 |
-| ss_m40_1v62 | 15.94 | 20.9 | 0.563 | 0.414 | 82.6 | 83.2 | 97.2 |
-| ff_125_1v62 | 14.23 | 17.8 | 0.570 | 0.426 | 82.8 | 83.4 | 135.2 |
-| sf_m40_1v62 | 15.69 | 20.6 | 0.564 | 0.416 | 82.6 | 83.3 | 95.3 |
-| ss_m40_rclow | 18.66 | 23.7 | 0.534 | 0.365 | 81.7 | 82.5 | 115.3 |
-| ff_125_rchigh | 12.51 | 15.5 | 0.593 | 0.460 | 83.4 | 83.9 | 117.0 |
+| tt_27 | 13.09 | 19.2 | 0.563 | 0.414 | 84.1 | 84.7 | 112.5 |
+| tt_m40 | 13.50 | 20.0 | 0.562 | 0.411 | 84.1 | 84.7 | 95.4 |
+| tt_125 | 12.37 | 17.5 | 0.568 | 0.422 | 84.2 | 84.8 | 137.9 |
+| ff_m40 | 13.32 | 19.7 | 0.564 | 0.414 | 84.1 | 84.8 | 93.5 |
+| ff_27 | 12.92 | 18.9 | 0.565 | 0.416 | 84.1 | 84.8 | 110.4 |
+| ff_125 | 12.21 | 17.3 | 0.570 | 0.425 | 84.3 | 84.9 | 135.2 |
+| ss_m40 | 13.67 | 20.3 | 0.561 | 0.408 | 84.1 | 84.7 | 97.2 |
+| ss_27 | 13.26 | 19.5 | 0.561 | 0.411 | 84.1 | 84.7 | 114.9 |
+| ss_125 | 12.53 | 17.7 | 0.566 | 0.419 | 84.2 | 84.8 | 140.7 |
+| sf_m40 | 13.41 | 19.9 | 0.562 | 0.411 | 84.1 | 84.8 | 95.3 |
+| sf_27 | 13.02 | 19.1 | 0.562 | 0.414 | 84.1 | 84.8 | 112.5 |
+| sf_125 | 12.30 | 17.4 | 0.568 | 0.422 | 84.3 | 84.9 | 137.9 |
+| fs_m40 | 13.58 | 20.1 | 0.563 | 0.411 | 84.1 | 84.7 | 95.4 |
+| fs_27 | 13.17 | 19.3 | 0.563 | 0.414 | 84.1 | 84.7 | 112.6 |
+| fs_125 | 12.44 | 17.6 | 0.569 | 0.422 | 84.2 | 84.8 | 138.0 |
+| ss_m40_1v62 | 13.26 | 19.8 | 0.561 | 0.409 | 84.2 | 84.9 | 97.2 |
+| ff_125_1v62 | 11.88 | 16.9 | 0.571 | 0.425 | 84.4 | 85.0 | 135.2 |
+| sf_m40_1v62 | 13.01 | 19.4 | 0.562 | 0.412 | 84.3 | 84.9 | 95.3 |
+| ss_m40_rclow | 15.93 | 23.0 | 0.526 | 0.338 | 83.3 | 84.1 | 115.3 |
+| ff_125_rchigh | 10.78 | 15.0 | 0.602 | 0.467 | 84.8 | 85.3 | 117.0 |
 
 ## Transconductor linearity
 
-Each follower's shunt carries its branch current less the current through R, so the branch current times R must stay above the 0.1 V peak of a 0.2 Vpp differential input.
+Each follower's shunt carries its branch current less the current through R, so the branch current times R must stay above the 0.1 V peak of a 0.2 Vpp differential input. The budget is held at the whole 0.1 V. The shunt currents below are at the input's peaks, where only the follower's gain times 0.1 V lies across R.
 
 | Corner | Branch current (uA) | R (kOhm) | Current x R (V) | Least shunt current (uA) | Most shunt current (uA) |
 |---|---|---|---|---|---|
-| tt_27 | 5.023 | 26.2 | 0.131 | 1.203 | 8.843 |
-| tt_m40 | 4.257 | 25.5 | 0.109 | 0.334 | 8.181 |
-| tt_125 | 6.158 | 27.7 | 0.170 | 2.543 | 9.773 |
-| ff_m40 | 4.176 | 25.9 | 0.108 | 0.314 | 8.037 |
-| ff_27 | 4.927 | 26.6 | 0.131 | 1.167 | 8.687 |
-| ff_125 | 6.036 | 28.1 | 0.170 | 2.477 | 9.594 |
-| ss_m40 | 4.339 | 25.1 | 0.109 | 0.354 | 8.324 |
-| ss_27 | 5.128 | 25.8 | 0.132 | 1.248 | 9.008 |
-| ss_125 | 6.282 | 27.2 | 0.171 | 2.610 | 9.955 |
-| sf_m40 | 4.255 | 25.5 | 0.108 | 0.332 | 8.178 |
-| sf_27 | 5.022 | 26.2 | 0.131 | 1.202 | 8.842 |
-| sf_125 | 6.156 | 27.7 | 0.170 | 2.540 | 9.771 |
-| fs_m40 | 4.259 | 25.5 | 0.109 | 0.335 | 8.182 |
-| fs_27 | 5.026 | 26.2 | 0.132 | 1.206 | 8.846 |
-| fs_125 | 6.161 | 27.7 | 0.170 | 2.546 | 9.777 |
-| ss_m40_1v62 | 4.339 | 25.1 | 0.109 | 0.354 | 8.324 |
-| ff_125_1v62 | 6.036 | 28.1 | 0.170 | 2.477 | 9.594 |
-| sf_m40_1v62 | 4.255 | 25.5 | 0.108 | 0.332 | 8.178 |
-| ss_m40_rclow | 5.147 | 21.4 | 0.110 | 0.481 | 9.812 |
-| ff_125_rchigh | 5.225 | 32.0 | 0.167 | 2.096 | 8.353 |
+| tt_27 | 5.023 | 26.2 | 0.131 | 1.934 | 8.112 |
+| tt_m40 | 4.257 | 25.5 | 0.109 | 1.064 | 7.451 |
+| tt_125 | 6.158 | 27.7 | 0.170 | 3.266 | 9.050 |
+| ff_m40 | 4.176 | 25.9 | 0.108 | 1.033 | 7.318 |
+| ff_27 | 4.927 | 26.6 | 0.131 | 1.888 | 7.967 |
+| ff_125 | 6.036 | 28.1 | 0.170 | 3.189 | 8.882 |
+| ss_m40 | 4.339 | 25.1 | 0.109 | 1.094 | 7.583 |
+| ss_27 | 5.128 | 25.8 | 0.132 | 1.990 | 8.266 |
+| ss_125 | 6.282 | 27.2 | 0.171 | 3.344 | 9.220 |
+| sf_m40 | 4.255 | 25.5 | 0.108 | 1.062 | 7.449 |
+| sf_27 | 5.022 | 26.2 | 0.131 | 1.933 | 8.111 |
+| sf_125 | 6.156 | 27.7 | 0.170 | 3.263 | 9.048 |
+| fs_m40 | 4.259 | 25.5 | 0.109 | 1.065 | 7.452 |
+| fs_27 | 5.026 | 26.2 | 0.132 | 1.937 | 8.115 |
+| fs_125 | 6.161 | 27.7 | 0.170 | 3.269 | 9.054 |
+| ss_m40_1v62 | 4.339 | 25.1 | 0.109 | 1.094 | 7.583 |
+| ff_125_1v62 | 6.036 | 28.1 | 0.170 | 3.189 | 8.882 |
+| sf_m40_1v62 | 4.255 | 25.5 | 0.108 | 1.062 | 7.449 |
+| ss_m40_rclow | 5.147 | 21.4 | 0.110 | 1.349 | 8.944 |
+| ff_125_rchigh | 5.225 | 32.0 | 0.167 | 2.721 | 7.728 |
+
+## Follower loop
+
+Each follower is a loop of its own. The input device carries SA's movement to DA, and the shunt device carries DA back to SA. The sizing solves both followers, the VREF branch and the core's nodes X and N as one nodal network, with each device's gm, gmb and gds from the device table, its intrinsic charge as shares of its cgg, and the junctions of its diffusions. The shares were read from an ngspice operating point of MIA and MSA at tt_27, where the two devices agree within 0.02. A mode whose shape lies mostly on the followers' nodes is theirs. The layout's capacitance on each follower source is studied at 0, 25 and 50 fF. The drain capacitor is the least, on a 10 fF step, that damps every follower mode to 0.7 with 50 fF on each source at every corner and crossing: 170 fF.
+
+The table gives the least damped follower mode without and with the drain capacitors.
+
+| Corner | gm input (uS) | gmb input (uS) | gm shunt (uS) | Damping, no drain C, 0 fF | Damping, no drain C, 25 fF | Damping, no drain C, 50 fF | Damping, 170 fF, 0 fF | Damping, 170 fF, 25 fF | Damping, 170 fF, 50 fF | Mode, 170 fF and 50 fF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 96.9 | 21.4 | 79.2 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
+| tt_m40 | 96.7 | 20.6 | 81.0 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
+| tt_125 | 94.3 | 22.0 | 77.0 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.8 |
+| ff_m40 | 95.4 | 20.4 | 80.2 | 0.436 | 0.333 | 0.282 | 0.924 | 0.905 | 0.742 | 97.0 |
+| ff_27 | 95.6 | 21.2 | 78.6 | 0.453 | 0.344 | 0.291 | 0.927 | 0.930 | 0.761 | 97.3 |
+| ff_125 | 93.1 | 21.7 | 76.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
+| ss_m40 | 97.9 | 20.8 | 81.6 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
+| ss_27 | 98.1 | 21.7 | 79.8 | 0.457 | 0.347 | 0.293 | 0.928 | 0.930 | 0.765 | 99.5 |
+| ss_125 | 95.5 | 22.3 | 77.6 | 0.467 | 0.354 | 0.300 | 0.930 | 0.932 | 0.778 | 97.8 |
+| sf_m40 | 96.6 | 20.6 | 80.9 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
+| sf_27 | 96.9 | 21.4 | 79.2 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
+| sf_125 | 94.4 | 22.0 | 77.1 | 0.464 | 0.352 | 0.298 | 0.930 | 0.932 | 0.775 | 96.8 |
+| fs_m40 | 96.7 | 20.6 | 81.0 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
+| fs_27 | 96.9 | 21.4 | 79.1 | 0.455 | 0.346 | 0.292 | 0.928 | 0.930 | 0.764 | 98.4 |
+| fs_125 | 94.3 | 22.0 | 76.9 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.7 |
+| ss_m40_1v62 | 97.9 | 20.8 | 81.6 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
+| ff_125_1v62 | 93.1 | 21.7 | 76.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
+| sf_m40_1v62 | 96.6 | 20.6 | 80.9 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
+| ss_m40_rclow | 113.3 | 24.1 | 92.5 | 0.447 | 0.340 | 0.287 | 0.921 | 0.866 | 0.711 | 118.8 |
+| ff_125_rchigh | 82.6 | 19.3 | 68.8 | 0.457 | 0.347 | 0.294 | 0.933 | 0.935 | 0.811 | 81.9 |
+
+At tt_27 the followers' modes are as below. Without the drain capacitor the loop's two poles form the least damped pair. With it the pair splits into two real poles, and with capacitance on the sources it joins again, lower and better damped. The xdrive bench finds the same mode at X, which tests/test_follower.py compares with the sizing's figure with 50 fF on each source.
+
+| Drain capacitor | Each source | Follower modes (frequency, damping) |
+|---|---|---|
+| 0 fF | 0 fF | 46.2 MHz, 1.000; 63.2 MHz, 1.000; 182.9 MHz, 1.000; 298.1 MHz, 0.455; 444.0 MHz, 1.000; 585.1 MHz, 1.000 |
+| 0 fF | 25 fF | 45.6 MHz, 1.000; 63.0 MHz, 1.000; 217.5 MHz, 0.804; 225.3 MHz, 0.345; 583.8 MHz, 1.000 |
+| 0 fF | 50 fF | 45.0 MHz, 1.000; 62.8 MHz, 1.000; 184.2 MHz, 0.651; 187.9 MHz, 0.292; 583.7 MHz, 1.000 |
+| 170 fF | 0 fF | 37.4 MHz, 0.928; 75.4 MHz, 1.000; 322.2 MHz, 1.000; 583.4 MHz, 1.000; 748.6 MHz, 1.000 |
+| 170 fF | 25 fF | 38.1 MHz, 0.930; 117.7 MHz, 0.933; 403.4 MHz, 1.000; 583.6 MHz, 1.000 |
+| 170 fF | 50 fF | 39.0 MHz, 0.932; 98.4 MHz, 0.763; 269.2 MHz, 1.000; 583.6 MHz, 1.000 |
+
+## Against the benches
+
+The schematic's figures have not been read for this sizing. You read them with `python3 -m curmulti.measure.predictions`.
 
 ## Headroom
 
@@ -112,26 +159,26 @@ vds - vdsat of each signal-path device, with X at vdd/2 +- 0.2 V and the gm_cell
 
 | Corner | VDD | VREF | VCP | VCN | gm_shunt | gm_input | gm_output_p | gm_output_n | gm_pmos_copy | gm_current_source | bank_mirror_p | bank_mirror_n | bank_cascode_p | bank_cascode_n | n_copy_cascode_p | n_copy_cascode_n | line_cascode_p | line_cascode_n | group_vcn_source | switch_vcp_overdrive |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.8 | 0.941 | 0.428 | 0.804 | 0.085 | 0.207 | 0.556 | 0.492 | 0.960 | 0.967 | 0.203 | 0.104 | 0.297 | 0.469 | 0.456 | 0.710 | 0.713 | 0.369 | 0.875 | 0.647 |
-| tt_m40 | 1.8 | 0.919 | 0.386 | 0.800 | 0.068 | 0.267 | 0.495 | 0.449 | 0.958 | 0.964 | 0.165 | 0.081 | 0.373 | 0.523 | 0.553 | 0.742 | 0.879 | 0.464 | 0.902 | 0.639 |
-| tt_125 | 1.8 | 0.998 | 0.493 | 0.821 | 0.121 | 0.087 | 0.641 | 0.556 | 0.956 | 0.958 | 0.247 | 0.136 | 0.196 | 0.389 | 0.298 | 0.686 | 0.484 | 0.237 | 0.822 | 0.652 |
-| ff_m40 | 1.8 | 0.901 | 0.402 | 0.780 | 0.069 | 0.249 | 0.510 | 0.467 | 0.980 | 0.984 | 0.168 | 0.081 | 0.373 | 0.524 | 0.572 | 0.724 | 0.866 | 0.447 | 0.923 | 0.638 |
-| ff_27 | 1.8 | 0.922 | 0.444 | 0.784 | 0.087 | 0.191 | 0.572 | 0.511 | 0.982 | 0.988 | 0.206 | 0.104 | 0.297 | 0.470 | 0.475 | 0.692 | 0.700 | 0.352 | 0.897 | 0.645 |
-| ff_125 | 1.8 | 0.977 | 0.511 | 0.799 | 0.122 | 0.070 | 0.659 | 0.577 | 0.980 | 0.981 | 0.250 | 0.136 | 0.197 | 0.391 | 0.320 | 0.668 | 0.471 | 0.221 | 0.847 | 0.647 |
-| ss_m40 | 1.8 | 0.938 | 0.371 | 0.819 | 0.067 | 0.284 | 0.480 | 0.432 | 0.937 | 0.944 | 0.163 | 0.081 | 0.373 | 0.523 | 0.535 | 0.760 | 0.892 | 0.481 | 0.881 | 0.641 |
-| ss_27 | 1.8 | 0.961 | 0.411 | 0.825 | 0.084 | 0.224 | 0.540 | 0.473 | 0.937 | 0.945 | 0.200 | 0.104 | 0.296 | 0.468 | 0.436 | 0.728 | 0.726 | 0.385 | 0.852 | 0.651 |
-| ss_125 | 1.8 | 1.018 | 0.474 | 0.843 | 0.119 | 0.103 | 0.623 | 0.534 | 0.932 | 0.935 | 0.244 | 0.136 | 0.194 | 0.386 | 0.276 | 0.705 | 0.498 | 0.253 | 0.797 | 0.658 |
-| sf_m40 | 1.8 | 0.890 | 0.346 | 0.771 | 0.068 | 0.237 | 0.454 | 0.405 | 0.987 | 0.994 | 0.156 | 0.084 | 0.382 | 0.521 | 0.592 | 0.710 | 0.929 | 0.433 | 0.930 | 0.720 |
-| sf_27 | 1.8 | 0.911 | 0.387 | 0.775 | 0.085 | 0.178 | 0.515 | 0.447 | 0.988 | 0.996 | 0.194 | 0.107 | 0.306 | 0.466 | 0.495 | 0.678 | 0.763 | 0.338 | 0.903 | 0.729 |
-| sf_125 | 1.8 | 0.968 | 0.451 | 0.792 | 0.121 | 0.057 | 0.600 | 0.511 | 0.984 | 0.987 | 0.238 | 0.138 | 0.204 | 0.386 | 0.336 | 0.654 | 0.534 | 0.206 | 0.850 | 0.735 |
-| fs_m40 | 1.8 | 0.949 | 0.426 | 0.828 | 0.069 | 0.296 | 0.536 | 0.494 | 0.930 | 0.935 | 0.175 | 0.078 | 0.363 | 0.526 | 0.515 | 0.775 | 0.829 | 0.495 | 0.873 | 0.559 |
-| fs_27 | 1.8 | 0.971 | 0.468 | 0.833 | 0.085 | 0.237 | 0.597 | 0.536 | 0.931 | 0.937 | 0.212 | 0.102 | 0.288 | 0.471 | 0.417 | 0.742 | 0.663 | 0.400 | 0.846 | 0.566 |
-| fs_125 | 1.8 | 1.028 | 0.534 | 0.849 | 0.120 | 0.116 | 0.682 | 0.600 | 0.928 | 0.928 | 0.255 | 0.133 | 0.188 | 0.391 | 0.260 | 0.719 | 0.435 | 0.268 | 0.794 | 0.569 |
-| ss_m40_1v62 | 1.62 | 0.938 | 0.191 | 0.819 | 0.067 | 0.284 | 0.300 | 0.252 | 0.757 | 0.764 | 0.163 | 0.081 | 0.283 | 0.433 | 0.355 | 0.760 | 0.892 | 0.481 | 0.701 | 0.679 |
-| ff_125_1v62 | 1.62 | 0.977 | 0.331 | 0.799 | 0.122 | 0.070 | 0.479 | 0.397 | 0.800 | 0.801 | 0.250 | 0.136 | 0.107 | 0.301 | 0.140 | 0.668 | 0.471 | 0.221 | 0.667 | 0.689 |
-| sf_m40_1v62 | 1.62 | 0.890 | 0.166 | 0.771 | 0.068 | 0.237 | 0.274 | 0.225 | 0.807 | 0.814 | 0.156 | 0.084 | 0.292 | 0.431 | 0.412 | 0.710 | 0.929 | 0.433 | 0.750 | 0.758 |
-| ss_m40_rclow | 1.8 | 0.949 | 0.347 | 0.837 | 0.062 | 0.290 | 0.462 | 0.407 | 0.910 | 0.925 | 0.169 | 0.087 | 0.356 | 0.512 | 0.507 | 0.760 | 0.885 | 0.477 | 0.856 | 0.670 |
-| ff_125_rchigh | 1.8 | 0.961 | 0.538 | 0.777 | 0.128 | 0.069 | 0.684 | 0.606 | 1.011 | 1.005 | 0.247 | 0.130 | 0.214 | 0.404 | 0.353 | 0.665 | 0.473 | 0.225 | 0.878 | 0.613 |
+| tt_27 | 1.8 | 0.941 | 0.428 | 0.804 | 0.090 | 0.231 | 0.561 | 0.497 | 0.971 | 0.974 | 0.203 | 0.104 | 0.297 | 0.469 | 0.456 | 0.710 | 0.713 | 0.369 | 0.875 | 0.647 |
+| tt_m40 | 1.8 | 0.919 | 0.386 | 0.800 | 0.072 | 0.312 | 0.499 | 0.453 | 0.966 | 0.970 | 0.165 | 0.081 | 0.373 | 0.523 | 0.553 | 0.742 | 0.879 | 0.464 | 0.902 | 0.639 |
+| tt_125 | 1.8 | 0.998 | 0.493 | 0.821 | 0.126 | 0.103 | 0.647 | 0.562 | 0.968 | 0.966 | 0.247 | 0.136 | 0.196 | 0.389 | 0.298 | 0.686 | 0.484 | 0.237 | 0.822 | 0.652 |
+| ff_m40 | 1.8 | 0.901 | 0.402 | 0.780 | 0.072 | 0.296 | 0.513 | 0.470 | 0.987 | 0.990 | 0.168 | 0.081 | 0.373 | 0.524 | 0.572 | 0.724 | 0.866 | 0.447 | 0.923 | 0.638 |
+| ff_27 | 1.8 | 0.922 | 0.444 | 0.784 | 0.092 | 0.214 | 0.577 | 0.516 | 0.993 | 0.995 | 0.206 | 0.104 | 0.297 | 0.470 | 0.475 | 0.692 | 0.700 | 0.352 | 0.897 | 0.645 |
+| ff_125 | 1.8 | 0.977 | 0.511 | 0.799 | 0.128 | 0.087 | 0.665 | 0.583 | 0.992 | 0.989 | 0.250 | 0.136 | 0.197 | 0.391 | 0.320 | 0.668 | 0.471 | 0.221 | 0.847 | 0.647 |
+| ss_m40 | 1.8 | 0.938 | 0.371 | 0.819 | 0.071 | 0.329 | 0.484 | 0.436 | 0.946 | 0.950 | 0.163 | 0.081 | 0.373 | 0.523 | 0.535 | 0.760 | 0.892 | 0.481 | 0.881 | 0.641 |
+| ss_27 | 1.8 | 0.961 | 0.411 | 0.825 | 0.089 | 0.247 | 0.545 | 0.478 | 0.948 | 0.953 | 0.200 | 0.104 | 0.296 | 0.468 | 0.436 | 0.728 | 0.726 | 0.385 | 0.852 | 0.651 |
+| ss_125 | 1.8 | 1.018 | 0.474 | 0.843 | 0.125 | 0.120 | 0.629 | 0.540 | 0.944 | 0.943 | 0.244 | 0.136 | 0.194 | 0.386 | 0.276 | 0.705 | 0.498 | 0.253 | 0.797 | 0.658 |
+| sf_m40 | 1.8 | 0.890 | 0.346 | 0.771 | 0.072 | 0.283 | 0.457 | 0.408 | 0.995 | 0.999 | 0.156 | 0.084 | 0.382 | 0.521 | 0.592 | 0.710 | 0.929 | 0.433 | 0.930 | 0.720 |
+| sf_27 | 1.8 | 0.911 | 0.387 | 0.775 | 0.090 | 0.201 | 0.520 | 0.453 | 0.999 | 1.003 | 0.194 | 0.107 | 0.306 | 0.466 | 0.495 | 0.678 | 0.763 | 0.338 | 0.903 | 0.729 |
+| sf_125 | 1.8 | 0.968 | 0.451 | 0.792 | 0.127 | 0.074 | 0.606 | 0.517 | 0.996 | 0.995 | 0.238 | 0.138 | 0.204 | 0.386 | 0.336 | 0.654 | 0.534 | 0.206 | 0.850 | 0.735 |
+| fs_m40 | 1.8 | 0.949 | 0.426 | 0.828 | 0.072 | 0.342 | 0.539 | 0.497 | 0.938 | 0.941 | 0.175 | 0.078 | 0.363 | 0.526 | 0.515 | 0.775 | 0.829 | 0.495 | 0.873 | 0.559 |
+| fs_27 | 1.8 | 0.971 | 0.468 | 0.833 | 0.091 | 0.260 | 0.602 | 0.542 | 0.943 | 0.945 | 0.212 | 0.102 | 0.288 | 0.471 | 0.417 | 0.742 | 0.663 | 0.400 | 0.846 | 0.566 |
+| fs_125 | 1.8 | 1.028 | 0.534 | 0.849 | 0.126 | 0.133 | 0.688 | 0.606 | 0.940 | 0.936 | 0.255 | 0.133 | 0.188 | 0.391 | 0.260 | 0.719 | 0.435 | 0.268 | 0.794 | 0.569 |
+| ss_m40_1v62 | 1.62 | 0.938 | 0.191 | 0.819 | 0.071 | 0.329 | 0.304 | 0.256 | 0.766 | 0.770 | 0.163 | 0.081 | 0.283 | 0.433 | 0.355 | 0.760 | 0.892 | 0.481 | 0.701 | 0.679 |
+| ff_125_1v62 | 1.62 | 0.977 | 0.331 | 0.799 | 0.128 | 0.087 | 0.485 | 0.403 | 0.812 | 0.809 | 0.250 | 0.136 | 0.107 | 0.301 | 0.140 | 0.668 | 0.471 | 0.221 | 0.667 | 0.689 |
+| sf_m40_1v62 | 1.62 | 0.890 | 0.166 | 0.771 | 0.072 | 0.283 | 0.277 | 0.228 | 0.815 | 0.819 | 0.156 | 0.084 | 0.292 | 0.431 | 0.412 | 0.710 | 0.929 | 0.433 | 0.750 | 0.758 |
+| ss_m40_rclow | 1.8 | 0.949 | 0.347 | 0.837 | 0.067 | 0.332 | 0.467 | 0.412 | 0.921 | 0.932 | 0.169 | 0.087 | 0.356 | 0.512 | 0.507 | 0.760 | 0.885 | 0.477 | 0.856 | 0.670 |
+| ff_125_rchigh | 1.8 | 0.961 | 0.538 | 0.777 | 0.133 | 0.087 | 0.689 | 0.611 | 1.021 | 1.012 | 0.247 | 0.130 | 0.214 | 0.404 | 0.353 | 0.665 | 0.473 | 0.225 | 0.878 | 0.613 |
 
 ## Derivation
 
