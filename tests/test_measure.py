@@ -505,3 +505,40 @@ def test_row_spans_missing_or_garbled_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\niq_g64,tt_27,1,uA,schematic\n")
     with pytest.raises(MeasureError, match="q_g64"):
         predictions.row_spans(str(tmp_path / "values.csv"), ("iq_g64", "q_g64"))
+
+
+def write_ac_table(path, gains=(8, 64), zero=0.15e-6, square=3.0e-15, points=41):
+    """An ac table from 1 to 100 kHz at 20 points a decade with Re(Y) = zero + square f^2."""
+    lines = ["bench ac"]
+    for gain in gains:
+        lines.append(f"point g{gain}")
+        for step in range(points):
+            hz = 10 ** (3 + step / 20)
+            lines.append(f" {hz:.10e}  {zero + square * hz ** 2:.10e}  {1e-10 * hz:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_real_part_split_recovers_both_parts(tmp_path):
+    path = write_ac_table(tmp_path / "ac_points.txt")
+    zero, square = predictions.real_part_split(path)
+    print(f"0.15 uS and 0.3 uS at 10 kHz read as {zero:.6f} and {square:.6f}")
+    assert zero == pytest.approx(0.15, rel=1e-6)
+    assert square == pytest.approx(0.30, rel=1e-6)
+
+
+@pytest.mark.parametrize("gains, points, message", [((8,), 41, "no table for G = 64"),
+                                                    ((64,), 20, "20 Hz|sweep ends")],
+                         ids=["no G = 64", "sweep cut short"])
+def test_real_part_split_refuses_a_short_table(tmp_path, gains, points, message):
+    path = write_ac_table(tmp_path / "ac_points.txt", gains=gains, points=points)
+    with pytest.raises(MeasureError, match=message):
+        predictions.real_part_split(path)
+
+
+def test_real_part_split_refuses_a_garbled_row(tmp_path):
+    path = write_ac_table(tmp_path / "ac_points.txt")
+    text = (tmp_path / "ac_points.txt").read_text().replace("point g64\n 1.0", "point g64\n x.0")
+    (tmp_path / "ac_points.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        predictions.real_part_split(path)

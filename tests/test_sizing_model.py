@@ -217,3 +217,16 @@ def test_follower_cut_off_is_refused(result):
     short = replace(result["choice"], degeneration_segments=1)
     with pytest.raises(ValueError, match="cuts off"):
         design.evaluate(result["table"], result["passives"], result["typical"].corner, short)
+
+
+def test_schematic_figures_without_a_key_fail(tmp_path):
+    path = tmp_path / "schematic_figures.toml"
+    path.write_text('commit = "0000000"\ncorner = "tt_27"\ngm_cell_us = 66.8\nq_g64 = 17.8\ncp_pf = 0.34\n'
+                    're_zero_g64_us = 0.15\n')
+    with pytest.raises(ValueError, match="no re_square_g64_us"):
+        report.read_schematic(str(path))
+
+
+def test_schematic_figures_absent_say_so(result, tmp_path):
+    text = "\n".join(report.bench_section(result, str(tmp_path / "none.toml")))
+    assert "have not been read" in text

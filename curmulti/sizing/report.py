@@ -4,6 +4,8 @@ import os
 import tomllib
 from dataclasses import replace
 
+import numpy as np
+
 from curmulti.sizing import design, follower, mismatch, model
 
 # Schematic figures that the predictions run leaves for this report
@@ -255,7 +257,8 @@ def read_schematic(path=SCHEMATIC):
         return None
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
-    missing = [key for key in ("commit", "corner", "gm_cell_us", "q_g64", "cp_pf") if key not in data]
+    missing = [key for key in ("commit", "corner", "gm_cell_us", "q_g64", "cp_pf", "re_zero_g64_us",
+                               "re_square_g64_us") if key not in data]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return data
@@ -285,7 +288,30 @@ def bench_section(result, path=SCHEMATIC):
             (f"Q, G = 64, Cp at the ac bench's {found['cp_pf']:.3f} pF and Cn at the device estimate",
              f"{model.quality(bare):.2f}", f"{found['q_g64']:.2f}",
              f"{(found['q_g64'] / model.quality(bare) - 1) * 100:+.1f}%")]
+    zero, square = real_part_split(bare)
+    rows += [("Re(Y) at G = 64, its value at 0 Hz (uS)", f"{zero:.4f}", f"{found['re_zero_g64_us']:.4f}",
+              f"{(found['re_zero_g64_us'] / zero - 1) * 100:+.1f}%"),
+             ("Re(Y) at G = 64, its term in f^2 at 10 kHz (uS)", f"{square:.4f}", f"{found['re_square_g64_us']:.4f}",
+              f"{(found['re_square_g64_us'] / square - 1) * 100:+.1f}%")]
     out.append(table(("Figure", "Sizing", "Schematic", "Difference"), rows))
     out.append("")
+    parts = {"the output conductance at X (the value at 0 Hz)": found["re_zero_g64_us"] / zero - 1,
+             "the series loss that Gm, C and Cn set (the term in f^2)": found["re_square_g64_us"] / square - 1}
+    larger = max(parts, key=lambda name: abs(parts[name]))
+    smaller = min(parts, key=lambda name: abs(parts[name]))
+    out.append(
+        "Re(Y) is fitted as its value at 0 Hz plus a term in f^2, over the ac sweep's points from 1 to 20 kHz at "
+        "G = 64, for the schematic and for the sizing's model alike. "
+        f"What is left of the difference in Q lies in {larger}, which the schematic holds {parts[larger]:+.0%} from "
+        f"the sizing, where {smaller} differs by {parts[smaller]:+.0%}.")
+    out.append("")
     return out
+
+
+def real_part_split(core, top=20e3):
+    """Re(Y) = g0 + a f^2 fitted over the ac sweep's points up to top: g0 and a f^2 at 10 kHz, uS."""
+    frequency = np.array([hz for hz in 10 ** (3 + np.arange(0, 41) / 20) if hz <= top * (1 + 1e-9)])
+    real = np.real(model.admittance(core, frequency))
+    (zero, slope), *_ = np.linalg.lstsq(np.vstack([np.ones_like(frequency), frequency ** 2]).T, real, rcond=None)
+    return float(zero * 1e6), float(slope * 1e8 * 1e6)
 
