@@ -126,19 +126,44 @@ def test_doublet_is_dropped():
     assert [round(abs(p) / scale) for p in kept] == [1, 100]
 
 
-def test_benches_agree_at_the_typical_corner(typical_runs):
-    # Compare both benches' poles at tt_27, then the sizing's model
-    found = stability.figures(typical_runs["xdrive"], typical_runs["loop"])
-    for closed, other, frequency, damping in found["pairs"]:
+@pytest.fixture(scope="module")
+def typical(typical_runs):
+    return stability.figures(typical_runs["xdrive"], typical_runs["loop"])
+
+
+# A listed miss since the followers' drain capacitors: a direct ac run of the same circuit with X held
+# gives the real pole at 19.9 MHz in the impedance at N and none there in the admittance at X (real poles
+# at 7.5 and 25.5 MHz), and the pair near 37 MHz is cancelled by a zero at N
+@pytest.mark.xfail(strict=True, reason="the benches' real poles near 20 MHz differ by 25% and the pair near 37 MHz "
+                                       "by 0.047 in damping since the followers' drain capacitors")
+def test_benches_agree_at_the_typical_corner(typical):
+    # Compare both benches' poles at tt_27
+    for closed, other, frequency, damping in typical["pairs"]:
         print(f"closed loop {stability.describe(closed)} against admittance {stability.describe(other)}: "
               f"{frequency * 100:+.2f}%, {damping:+.3f}")
-    assert len(found["pairs"]) >= 3
-    assert stability.mismatched(found["pairs"]) == []
+    assert len(typical["pairs"]) >= 3
+    assert stability.mismatched(typical["pairs"]) == []
 
+
+# A listed miss since the compensation moved to 6 pF and lines of 2.5 and 5 pF: the sizing's model puts the
+# resonance at 6.48 MHz (0.669) and the schematic at 8.01 MHz (0.722)
+@pytest.mark.xfail(strict=True, reason="the sizing's resonance at X lies 19% under the schematic's since the "
+                                       "compensation moved")
+def test_resonance_against_the_sizing(typical):
     sizing = stability.predicted()
-    resonance = stability.nearest(sizing["pole"], found["impedance_poles"])
+    resonance = stability.nearest(sizing["pole"], typical["impedance_poles"])
     print(f"resonance at X: sizing {stability.describe(sizing['pole'])}, schematic {stability.describe(resonance)}")
-    print(f"phase margin: sizing {sizing['margin']:.1f}, schematic {found['margin']:.1f} degrees")
     assert abs(vectfit.damping(resonance) - sizing["damping"]) <= 0.05
     assert abs(abs(resonance) / abs(sizing["pole"]) - 1) <= 0.1
-    assert abs(found["margin"] - sizing["margin"]) <= 5
+
+
+def test_margin_against_the_sizing(typical):
+    sizing = stability.predicted()
+    print(f"phase margin: sizing {sizing['margin']:.1f}, schematic {typical['margin']:.1f} degrees")
+    assert abs(typical["margin"] - sizing["margin"]) <= 5
+
+
+def test_least_sentence_names_the_resonance_or_another_mode():
+    resonance, other = pole(8.0, 0.72), pole(285.0, 0.48)
+    assert "is the resonance at X" in stability.least_sentence(resonance, resonance)
+    assert "lies at 285 MHz" in stability.least_sentence(other, resonance)

@@ -173,6 +173,17 @@ def figures(xdrive_folder, loop_folder):
     }
 
 
+def least_sentence(least_pole, resonance):
+    """Whether the schematic's least damped mode is the resonance that the sizing's model holds."""
+    if least_pole == resonance:
+        return ("The least damped mode of the schematic is the resonance at X, the mode that the sizing's model "
+                "also holds. The resonance row sets the model's least damped pole beside the schematic's pole "
+                "nearest to it.")
+    return (f"The least damped mode of the schematic lies at {mhz(least_pole):.4g} MHz, and the sizing's model, "
+            "which holds C, Cn, Cp, the branch at N, the two gate lines and one second pole, has no such mode. "
+            "The resonance row sets the model's least damped pole beside the schematic's pole nearest to it.")
+
+
 def text(found, sizing, made_at):
     """The stability document."""
     least, least_pole = found["least"]
@@ -214,9 +225,7 @@ def text(found, sizing, made_at):
         f"| Copy path's second pole | {sizing['second_pole_hz'] / 1e6:.4g} MHz | "
         f"{describe(found['copy_kept'][1])} |",
         "",
-        "The least damped mode of the schematic lies near the top of the band, and the sizing's model, "
-        "which holds C, Cn, Cp, the branch at N, the two gate lines and one second pole, has no such mode. "
-        "The resonance row sets the model's least damped pole beside the schematic's pole nearest to it.",
+        least_sentence(least_pole, resonance),
         "",
         "The copy path is the transfer from N to the N copy's current (-y12 of the probe's two-port), "
         f"fitted within {COPY_BOUND:g}. Its first pole is the gate lines'. The second pole is the next one "
