@@ -151,7 +151,17 @@ At tt_27 the followers' modes are as below. Without the drain capacitor the loop
 
 ## Against the benches
 
-The schematic's figures have not been read for this sizing. You read them with `python3 -m curmulti.measure.predictions`.
+The schematic's figures are from `signoff sim` runs of the gm and ac benches at tt_27 on the schematic, made at commit 3925b46 by `python3 -m curmulti.measure.predictions`, which writes curmulti/sizing/schematic_figures.toml. The sizing's Gm of the gm_cell holds the followers' gain from gate to source (their body effect and output conductance) and each output copy's gain from its drain voltage.
+
+| Figure | Sizing | Schematic | Difference |
+|---|---|---|---|
+| Gm of the gm_cell (uS) | 65.79 | 66.84 | +1.6% |
+| Q, G = 64, Cp and Cn at their budgets | 19.22 | 17.83 | -7.2% |
+| Q, G = 64, Cp at the ac bench's 0.338 pF and Cn at the device estimate | 19.93 | 17.83 | -10.5% |
+| Re(Y) at G = 64, its value at 0 Hz (uS) | 0.0965 | 0.1486 | +54.1% |
+| Re(Y) at G = 64, its term in f^2 at 10 kHz (uS) | 0.3070 | 0.3006 | -2.1% |
+
+Re(Y) is fitted as its value at 0 Hz plus a term in f^2, over the ac sweep's points from 1 to 20 kHz at G = 64, for the schematic and for the sizing's model alike. What is left of the difference in Q lies in the output conductance at X (the value at 0 Hz), which the schematic holds +54% from the sizing, where the series loss that Gm, C and Cn set (the term in f^2) differs by -2%.
 
 ## Headroom
 
