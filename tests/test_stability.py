@@ -167,3 +167,11 @@ def test_least_sentence_names_the_resonance_or_another_mode():
     resonance, other = pole(8.0, 0.72), pole(285.0, 0.48)
     assert "is the resonance at X" in stability.least_sentence(resonance, resonance)
     assert "lies at 285 MHz" in stability.least_sentence(other, resonance)
+
+
+def test_miss_lines_name_each_pair_outside_the_limits():
+    good = (pole(1.0, 1.0), pole(1.0, 1.0), 0.0, 0.0)
+    bad = (pole(19.94, 1.0), pole(24.83, 1.0), 0.245, 0.0)
+    assert stability.miss_lines([]) == []
+    text = stability.miss_lines(stability.mismatched([good, bad]))[0]
+    assert "19.94 MHz (1.000) against 24.83 MHz (1.000)" in text and "1 MHz" not in text

@@ -173,6 +173,14 @@ def figures(xdrive_folder, loop_folder):
     }
 
 
+def miss_lines(bad):
+    """A paragraph naming the pairs outside the limits, or nothing."""
+    if not bad:
+        return []
+    names = ", ".join(f"{describe(pole)} against {describe(other)}" for pole, other, _, _ in bad)
+    return [f"Outside these limits: {names}. tests/test_stability.py lists the comparison as a miss.", ""]
+
+
 def least_sentence(least_pole, resonance):
     """Whether the schematic's least damped mode is the resonance that the sizing's model holds."""
     if least_pole == resonance:
@@ -215,6 +223,7 @@ def text(found, sizing, made_at):
         f"the poles under {COMPARED_BELOW / 1e6:g} MHz and the least damped one are compared. The real "
         "poles above that lie in pole and zero pairs that the two fits place differently.",
         "",
+        *miss_lines(mismatched(found["pairs"])),
         "## Against the sizing",
         "",
         "| Figure | Sizing | Schematic |",
