@@ -1,7 +1,7 @@
 Design review of curmulti
 =========================
 
-The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and the later cases S11 to S14 after the schematics. Each has a row in the table below, findings 1 to 20 first and the later cases S1 to S14 after them. The layout cases L1 to L4 get their rows with the block layouts. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
+The design review of the architecture's plan reported twenty findings and ten later cases before the hand sizing, and the later cases S11 to S15 after the schematics. Each has a row in the table below, findings 1 to 20 first and the later cases S1 to S15 after them. The layout cases L1 to L4 get their rows with the block layouts. You read a row from the case that failed, through its fix, to the test or run that covers it, and a row stays open until that test runs in CI.
 
 The figures in the failing cases are the design review's. Findings 1 to 20 keep the severity that the design review gave them, and a later case is major where it would make a row of the specification fail and minor otherwise. A row is Covered when its covering test exists and runs in CI, Partly covered when some of it does and the rest comes in a later part, and Not built yet otherwise. The parts are those of the architecture, section Order of work:
 
@@ -211,9 +211,9 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
    * - S12
      - On the schematic the least damped mode at X under current drive is each flipped voltage follower's own loop near 260 MHz, damped 0.45 to 0.52 over the 15 corners. 25 fF on each follower source (SA, SB) drops it to 0.36 at fs, -40 C and G = 64, and 50 fF to 0.31, both under the 0.4 of the xdrive rows, and a common-centroid layout can add that much.
      - major
-     - About 200 fF from each follower's drain to VSS makes the drain the loop's dominant pole. The sizing sizes it from the follower's loop, and the layout keeps the source nodes short.
-     - Not built yet
-     - Part 3, the drain capacitors in the sizing and the gm_cell schematic, with the xdrive bench run with 50 fF added on each follower source, and Part 4, the xdrive rows on the extracted block; not built yet. In the sign-off of commit 49a965b, without the capacitors, this mode gives the least damping at every corner, 0.458 (fs_m40, G = 8, 267.5 MHz) to 0.522 (sf_125, G = 32, 296.6 MHz).
+     - A MIM capacitor of 170 fF from each follower's drain to VSS (CDA and CDB, one 9.055 um square unit each) makes the drain the loop's dominant pole. The sizing solves the followers as a nodal network with the VREF branch and the core's nodes X and N, with each device's gm, gmb, gds, intrinsic charge and junctions, and takes the least capacitor on a 10 fF step that damps every follower mode to 0.7 with 50 fF on each source at every corner and crossing (0.711 at ss_m40_rclow). The compensation search then picked 6 pF at N and gate-line capacitors of 2.5 and 5 pF. The layout keeps the source nodes short.
+     - Partly covered
+     - tests/test_follower.py runs the xdrive bench on a copy whose gm_cell holds 50 fF on each follower source. At fs_m40 the least damping is 0.571 to 0.715 over the octave codes, against 0.304 to 0.306 in one run of the same case without the drain capacitors. At tt_27 the fit finds the follower's mode at 97.0 to 98.7 MHz, damped 0.757 to 0.766, against the sizing's 98.4 MHz and 0.763. tests/test_sizing_follower.py holds the capacitor at the target with one step less under it, and the model's charge shares against an ngspice operating point at tt_27. In the sign-off of the design of commit cb92179 on the schematic, the least damping at X is 0.560 (ss_m40, G = 16, the gate-line mode), against 0.458 (fs_m40, G = 8, the follower's mode) at commit 49a965b. Part 4, the xdrive rows on the extracted block; not built yet.
    * - S13
      - The loop post took the loop's sense from its phase at 1 kHz, modulo 360 degrees. T = -1e4 / (1 + jf/100 Hz)^3, a loop of the wrong sense, read as a 98 degree margin, and the loop of the right sense with the same poles, which is unstable, was refused as one of the wrong sense. The design's loop lies at -88 degrees at 1 kHz, where neither sense can be told.
      - major
@@ -226,6 +226,12 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - The bench sweeps to 1 GHz and the judged band stays 10 kHz to 300 MHz, so a mode near 300 MHz is fixed by the points above it. A pole is judged only where a second fit, of the table cut at 600 MHz, holds a pole within 2% in frequency and 0.02 in damping of it. A fit with one more pole was tried as the second fit and kept the spare pairs of the cluttered test case in place.
      - Partly covered
      - tests/test_xdrive.py holds a behavioural table with a mode damped 0.3 at 250 MHz, read as 0.300, and the behavioural cases that passed before, read at their exact dampings. The cluttered table holds a 2 MHz mode damped 0.7 behind forty seeded pole and zero pairs. At three seeds the fit over the whole table adds a pair (0.640, 0.684 and 0.618) that the second fit does not find, and the post lists it and reads 0.700, where the code of commit 6f0b04e read the pair. At seed 11 both fits find a pair damped 0.682 and the post reads it, a listed miss. The confirmation limits are held just inside and just past 2% and 0.02 either way. In the sign-off of commit 49a965b every pole that the second fit does not find is damped 0.899 or more. Part 4, the xdrive rows on the extracted netlist; not built yet.
+   * - S15
+     - Two comparisons of tests/test_stability.py at tt_27 and G = 64 fail since the drain capacitors and the new compensation. The closed-loop impedance at N has a real pole at 19.94 MHz where the admittance at X has one at 24.83 MHz, and a pair at 38.41 MHz (0.990), which a zero at N cancels, against 37.29 MHz (0.943). The sizing's model puts the resonance at X at 6.48 MHz (0.669) and the schematic at 8.01 MHz (0.722).
+     - minor
+     - None yet. Direct ac runs of the top at tt_27 and G = 64 with X held by a voltage source give the same poles as each bench, 19.93 MHz in the impedance at N and 7.45 and 25.5 MHz, with no pole near 20 MHz, in the admittance at X, so the two benches read the circuit alike and the two transfer functions place the real poles of this band differently. The sizing's gate lines agree with an ngspice operating point within 4% in gm and 1% in gate capacitance, and its copy path takes one real second pole at 53.7 MHz where the schematic's copy path shows a pair at 37.1 MHz (0.938), the VREF branch's mode.
+     - Open
+     - Both comparisons are listed misses (strict xfail) in tests/test_stability.py, and doc/stability.md names the pairs outside the limits. The phase margin at N still agrees with the sizing within 5 degrees (84.7 against 84.4 degrees).
 
 Repairs to the stability readers
 --------------------------------
