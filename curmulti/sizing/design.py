@@ -126,6 +126,8 @@ class CornerPoint:
     segment_kohm: float
     gm_us: float
     ib_r_v: float
+    r_deg_ohm: float
+    follower_source_v: float
     follower_gain: float
     gm_cell_us: float
     vref: float
@@ -384,7 +386,7 @@ def evaluate(table, passives, corner, choice):
           + (len(GROUPS) - 1) * unit)         # group VCN diodes, all on
     return CornerPoint(
         corner=corner, reference_ua=reference, unit_ua=unit, segment_kohm=segment, gm_us=gm_us,
-        ib_r_v=ib_r, follower_gain=gain, gm_cell_us=gm_cell_us, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
+        ib_r_v=ib_r, r_deg_ohm=r_deg, follower_source_v=source, follower_gain=gain, gm_cell_us=gm_cell_us, vref=vref, vcp=vcp, vcn=vcn, line_p_v=line_p,
         line_n_v=line_n, gx_unit_us=gx_unit * 1e6,
         gn_us=gx_unit * 1e6, gm_line_p_us=gm_line_p * 1e6, gm_line_n_us=gm_line_n * 1e6,
         line_p_pf=lines_p, line_n_pf=lines_n, second_pole_hz=second,

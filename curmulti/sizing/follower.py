@@ -64,10 +64,8 @@ def junction(width, ends=1):
 def values(table, bias):
     """The follower's small-signal values at one corner's bias."""
     name, ib = bias.corner.name, bias.reference_ua
-    segment = bias.segment_kohm * 1e3
-    r_deg = design.DEGENERATION_SEGMENTS * segment
-    r_vref = design.VREF_SEGMENTS * segment
-    source = ib * 1e-6 * r_vref
+    r_deg, source = bias.r_deg_ohm, bias.follower_source_v
+    r_vref = source / (ib * 1e-6)
     follower = design.point(table, "nfet_01v8", name, design.FOLLOWER_INPUT, ib, vsb=source)
     shunt = design.point(table, "nfet_01v8", name, design.FOLLOWER_SHUNT, ib)
     current = design.point(table, "pfet_01v8", name, design.MIRROR, ib / design.SOURCE_UNITS)
