@@ -103,3 +103,18 @@ def test_charge_shares_against_ngspice(tmp_path):
             share = read[(device, name)] / read[(device, "cgg")]
             print(f"{device} {name}/cgg {share:+.3f}, sizing {follower.CHARGE[key]:+.2f}")
             assert share == pytest.approx(follower.CHARGE[key], abs=0.03)
+
+
+def test_own_capacitances_by_hand(places):
+    bias, table = places["biases"][0], places["table"]
+    side = follower.values(table, bias)
+    ib = bias.reference_ua
+
+    # Junction of one 4 um diffusion: 4 x 0.29 um2 at 0.9 fF/um2 and 8.58 um of edge at 0.15 fF/um
+    assert follower.junction(4.0) == pytest.approx((4 * 0.29 * 0.9 + 2 * 4.29 * 0.15) * 1e-15)
+    gate = lambda size: design.gate_capacitance(table, "nfet_01v8", "tt_27", size, ib)
+    drain = gate(design.OUTPUT_MIRROR) + gate(design.FOLLOWER_SHUNT) + follower.junction(5.0) + 5 * follower.junction(4.0)
+    source = 0.60 * gate(design.FOLLOWER_INPUT) + 2 * follower.junction(5.0) + follower.junction(4.0)
+    print(f"drain {drain * 1e15:.2f} fF, source {source * 1e15:.2f} fF at tt_27")
+    assert follower.drain_own_total(side) == pytest.approx(drain, rel=1e-9)
+    assert follower.source_own_total(side) == pytest.approx(source, rel=1e-9)

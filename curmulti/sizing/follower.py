@@ -136,6 +136,16 @@ class Network:
         return result
 
 
+def drain_own_total(values):
+    """A follower drain's own capacitance: the shunt's gate with the drain's own load, farads."""
+    return values.drain_own + values.cgg_shunt
+
+
+def source_own_total(values):
+    """A follower source's own capacitance: the input's source charge with the junctions, farads."""
+    return values.source_own + CHARGE[("s", "s")] * values.cgg_input
+
+
 def network(values, drain, source):
     """Both followers, VREF's branch and the core's nodes X and N, with drain and source capacitors in farads.
 

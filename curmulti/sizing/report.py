@@ -219,20 +219,24 @@ def follower_section(choice, result):
         f"mode to {follower.DAMPING_TARGET} with {follower.SOURCE_DESIGN_FF:g} fF on each source at every corner and "
         f"crossing: {choice.drain_pf * 1e3:.0f} fF.")
     out.append("")
-    out.append("The table gives the least damped follower mode without and with the drain capacitors.")
+    out.append("The table gives each follower's own capacitance on its drain (the shunt's and the output copy's "
+               "gates and the junctions) and on its source (the input's source charge and the junctions), and the "
+               "least damped follower mode without and with the drain capacitors.")
     out.append("")
     rows = []
     for bias in result["biases"]:
         name = bias.corner.name
         side = follower.values(result["table"], bias)
         study = result["follower"][name]
-        cells = [f"{side.gm_input * 1e6:.1f}", f"{side.gmb_input * 1e6:.1f}", f"{side.gm_shunt * 1e6:.1f}"]
+        cells = [f"{side.gm_input * 1e6:.1f}", f"{side.gmb_input * 1e6:.1f}", f"{side.gm_shunt * 1e6:.1f}",
+                 f"{follower.drain_own_total(side) * 1e15:.1f}", f"{follower.source_own_total(side) * 1e15:.1f}"]
         for drain in (0.0, choice.drain_pf):
             cells += [f"{study[(drain, source)][1]:.3f}" for source in follower.SOURCE_STUDY_FF]
         cells.append(f"{study[(choice.drain_pf, follower.SOURCE_DESIGN_FF)][0] / 1e6:.1f}")
         rows.append((name, *cells))
     sources = [f"{source:g} fF" for source in follower.SOURCE_STUDY_FF]
-    out.append(table(("Corner", "gm input (uS)", "gmb input (uS)", "gm shunt (uS)")
+    out.append(table(("Corner", "gm input (uS)", "gmb input (uS)", "gm shunt (uS)", "Drain's own C (fF)",
+                      "Source's own C (fF)")
                      + tuple(f"Damping, no drain C, {source}" for source in sources)
                      + tuple(f"Damping, {choice.drain_pf * 1e3:.0f} fF, {source}" for source in sources)
                      + (f"Mode, {choice.drain_pf * 1e3:.0f} fF and {follower.SOURCE_DESIGN_FF:g} fF (MHz)",), rows))

@@ -113,30 +113,30 @@ Each follower's shunt carries its branch current less the current through R, so 
 
 Each follower is a loop of its own. The input device carries SA's movement to DA, and the shunt device carries DA back to SA. The sizing solves both followers, the VREF branch and the core's nodes X and N as one nodal network, with each device's gm, gmb and gds from the device table, its intrinsic charge as shares of its cgg, and the junctions of its diffusions. The shares were read from an ngspice operating point of MIA and MSA at tt_27, where the two devices agree within 0.02. A mode whose shape lies mostly on the followers' nodes is theirs. The layout's capacitance on each follower source is studied at 0, 25 and 50 fF. The drain capacitor is the least, on a 10 fF step, that damps every follower mode to 0.7 with 50 fF on each source at every corner and crossing: 170 fF.
 
-The table gives the least damped follower mode without and with the drain capacitors.
+The table gives each follower's own capacitance on its drain (the shunt's and the output copy's gates and the junctions) and on its source (the input's source charge and the junctions), and the least damped follower mode without and with the drain capacitors.
 
-| Corner | gm input (uS) | gmb input (uS) | gm shunt (uS) | Damping, no drain C, 0 fF | Damping, no drain C, 25 fF | Damping, no drain C, 50 fF | Damping, 170 fF, 0 fF | Damping, 170 fF, 25 fF | Damping, 170 fF, 50 fF | Mode, 170 fF and 50 fF (MHz) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 96.9 | 21.4 | 79.2 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
-| tt_m40 | 96.7 | 20.6 | 81.0 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
-| tt_125 | 94.3 | 22.0 | 77.0 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.8 |
-| ff_m40 | 95.4 | 20.4 | 80.2 | 0.436 | 0.333 | 0.282 | 0.924 | 0.905 | 0.742 | 97.0 |
-| ff_27 | 95.6 | 21.2 | 78.6 | 0.453 | 0.344 | 0.291 | 0.927 | 0.930 | 0.761 | 97.3 |
-| ff_125 | 93.1 | 21.7 | 76.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
-| ss_m40 | 97.9 | 20.8 | 81.6 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
-| ss_27 | 98.1 | 21.7 | 79.8 | 0.457 | 0.347 | 0.293 | 0.928 | 0.930 | 0.765 | 99.5 |
-| ss_125 | 95.5 | 22.3 | 77.6 | 0.467 | 0.354 | 0.300 | 0.930 | 0.932 | 0.778 | 97.8 |
-| sf_m40 | 96.6 | 20.6 | 80.9 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
-| sf_27 | 96.9 | 21.4 | 79.2 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
-| sf_125 | 94.4 | 22.0 | 77.1 | 0.464 | 0.352 | 0.298 | 0.930 | 0.932 | 0.775 | 96.8 |
-| fs_m40 | 96.7 | 20.6 | 81.0 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
-| fs_27 | 96.9 | 21.4 | 79.1 | 0.455 | 0.346 | 0.292 | 0.928 | 0.930 | 0.764 | 98.4 |
-| fs_125 | 94.3 | 22.0 | 76.9 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.7 |
-| ss_m40_1v62 | 97.9 | 20.8 | 81.6 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
-| ff_125_1v62 | 93.1 | 21.7 | 76.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
-| sf_m40_1v62 | 96.6 | 20.6 | 80.9 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
-| ss_m40_rclow | 113.3 | 24.1 | 92.5 | 0.447 | 0.340 | 0.287 | 0.921 | 0.866 | 0.711 | 118.8 |
-| ff_125_rchigh | 82.6 | 19.3 | 68.8 | 0.457 | 0.347 | 0.294 | 0.933 | 0.935 | 0.811 | 81.9 |
+| Corner | gm input (uS) | gmb input (uS) | gm shunt (uS) | Drain's own C (fF) | Source's own C (fF) | Damping, no drain C, 0 fF | Damping, no drain C, 25 fF | Damping, no drain C, 50 fF | Damping, 170 fF, 0 fF | Damping, 170 fF, 25 fF | Damping, 170 fF, 50 fF | Mode, 170 fF and 50 fF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 96.9 | 21.4 | 79.2 | 59.4 | 40.1 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
+| tt_m40 | 96.7 | 20.6 | 81.0 | 60.5 | 41.1 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
+| tt_125 | 94.3 | 22.0 | 77.0 | 58.5 | 39.4 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.8 |
+| ff_m40 | 95.4 | 20.4 | 80.2 | 60.6 | 41.1 | 0.436 | 0.333 | 0.282 | 0.924 | 0.905 | 0.742 | 97.0 |
+| ff_27 | 95.6 | 21.2 | 78.6 | 59.4 | 40.1 | 0.453 | 0.344 | 0.291 | 0.927 | 0.930 | 0.761 | 97.3 |
+| ff_125 | 93.1 | 21.7 | 76.4 | 58.6 | 39.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
+| ss_m40 | 97.9 | 20.8 | 81.6 | 60.4 | 41.0 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
+| ss_27 | 98.1 | 21.7 | 79.8 | 59.3 | 40.0 | 0.457 | 0.347 | 0.293 | 0.928 | 0.930 | 0.765 | 99.5 |
+| ss_125 | 95.5 | 22.3 | 77.6 | 58.4 | 39.3 | 0.467 | 0.354 | 0.300 | 0.930 | 0.932 | 0.778 | 97.8 |
+| sf_m40 | 96.6 | 20.6 | 80.9 | 60.5 | 41.1 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
+| sf_27 | 96.9 | 21.4 | 79.2 | 59.4 | 40.1 | 0.455 | 0.345 | 0.292 | 0.928 | 0.930 | 0.763 | 98.4 |
+| sf_125 | 94.4 | 22.0 | 77.1 | 58.5 | 39.4 | 0.464 | 0.352 | 0.298 | 0.930 | 0.932 | 0.775 | 96.8 |
+| fs_m40 | 96.7 | 20.6 | 81.0 | 60.5 | 41.0 | 0.438 | 0.334 | 0.283 | 0.925 | 0.908 | 0.744 | 98.2 |
+| fs_27 | 96.9 | 21.4 | 79.1 | 59.3 | 40.1 | 0.455 | 0.346 | 0.292 | 0.928 | 0.930 | 0.764 | 98.4 |
+| fs_125 | 94.3 | 22.0 | 76.9 | 58.5 | 39.4 | 0.465 | 0.353 | 0.299 | 0.930 | 0.932 | 0.776 | 96.7 |
+| ss_m40_1v62 | 97.9 | 20.8 | 81.6 | 60.4 | 41.0 | 0.440 | 0.335 | 0.283 | 0.925 | 0.910 | 0.746 | 99.3 |
+| ff_125_1v62 | 93.1 | 21.7 | 76.4 | 58.6 | 39.4 | 0.462 | 0.351 | 0.297 | 0.929 | 0.932 | 0.773 | 95.7 |
+| sf_m40_1v62 | 96.6 | 20.6 | 80.9 | 60.5 | 41.1 | 0.438 | 0.334 | 0.283 | 0.925 | 0.907 | 0.744 | 98.1 |
+| ss_m40_rclow | 113.3 | 24.1 | 92.5 | 60.8 | 41.3 | 0.447 | 0.340 | 0.287 | 0.921 | 0.866 | 0.711 | 118.8 |
+| ff_125_rchigh | 82.6 | 19.3 | 68.8 | 58.2 | 39.2 | 0.457 | 0.347 | 0.294 | 0.933 | 0.935 | 0.811 | 81.9 |
 
 At tt_27 the followers' modes are as below. Without the drain capacitor the loop's two poles form the least damped pair. With it the pair splits into two real poles, and with capacitance on the sources it joins again, lower and better damped. The xdrive bench finds the same mode at X, which tests/test_follower.py compares with the sizing's figure with 50 fF on each source.
 
