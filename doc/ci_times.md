@@ -8,18 +8,45 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
+| Whole .ci/run | 2008 |
+| signoff run, as printed by .ci/run | 1482 |
+| drc, 40 cells | 23 |
+| lvs, 40 cells | 25 |
+| pex, 40 cells | 24 |
+| spec, the dc and ac benches at 15 corners and 40 mismatch samples each at tt_27, and the xdrive, loop, gm and startup benches at 15 corners | 914 |
+| faults, msb_half_width, degeneration_short_xdrive, degeneration_short, startup_disabled and startup_stuck_on | 564 |
+| lock | 0 |
+| pytest, 1018 tests and three listed misses | 352.5 |
+| make margins, 20 corners (the check's own time, build excluded) | 159.3 |
+
+Run: commit b12bd85 on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). One xdrive run of about 30 s ran on a third core during it. The rest of the script took 526 s against its 600. `make sizing`, `python3 -m curmulti.measure.predictions` and `python3 -m curmulti.measure.stability` are not part of CI.
+
+## The followers' drain capacitors
+
+Commit cb92179 adds these to pytest, timed with `pytest --durations` on two cores with nothing else running:
+
+| Test | Time (s) |
+|---|---|
+| tests/test_follower.py, its two xdrive runs with 50 fF on each follower source (fs_m40 and tt_27) on a copy of the project | 50.3 |
+| tests/test_sizing_follower.py, the operating point of the gm bench at tt_27 for the charge shares | 5.8 |
+| Every other new test | under 1 each |
+
+The two xdrive runs are schematic runs, so they cost what the sign-off's xdrive runs cost. They are not extracted runs.
+
+## The run before
+
+The same command on a clean clone of commit 49a965b gave the times below.
+
+| Step | Wall time (s) |
+|---|---|
 | Whole .ci/run | 2337.6 |
 | signoff run, as printed by .ci/run | 1858 |
-| drc, 40 cells | 17 |
-| lvs, 40 cells | 27 |
-| pex, 40 cells | 27 |
-| spec, the dc and ac benches at 15 corners and 40 mismatch samples each at tt_27, and the xdrive, loop, gm and startup benches at 15 corners | 1095 |
-| faults, msb_half_width, degeneration_short_xdrive, degeneration_short, startup_disabled and startup_stuck_on | 759 |
-| lock | 0 |
+| spec | 1095 |
+| faults | 759 |
 | pytest, 971 tests and one listed miss | 302.5 |
-| make margins, 20 corners (the check's own time, build excluded) | 161.6 |
+| make margins | 161.6 |
 
-Run: commit 49a965b on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). Other jobs of this work ran on the other cores during the run, so these times are high for this host. The rest of the script took 480 s against its 600. `make sizing` and `python3 -m curmulti.measure.stability` are not part of CI.
+Other jobs of that work ran on the other cores during that run. Its rest of the script took 480 s.
 
 ## A second run
 
