@@ -262,7 +262,7 @@ Each follower of the gm_cell is a loop of its own, and capacitance on its source
 
 The loop bench holds cap_array, gm_cell, mirror_bank and bias as the top joins them, except that the N copy's port drives the net ncopy, and the probe VPROBE (a voltage source from ncopy to n) and IPROBE (a current source into ncopy) close the loop. xschem/tb/probe.spice runs two AC sweeps, one with each source, and curmulti/measure/loop.py forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(ncopy)/V(n) from the voltage run and Ti = (1 - I)/I from the current run, I being the probe current into n. It reads the phase margin at the single unity-gain crossing from the phase unwrapped from 1 Hz, so an unstable loop reads a negative margin. The sweep starts far under the loop's first pole (35 to 50 Hz), where a loop of the right sense lags by 1.1 to 1.7 degrees at every corner. The post fails a loop whose phase at 1 Hz lies within 15 degrees of 180 (the wrong sense) or more than 15 degrees from both 0 and 180 (a sense that cannot be told), one that starts below unity gain, and one that crosses unity more than once. Because the bench holds the blocks, signoff/curmulti.toml lists them as cells, schematic only until their layouts exist.
 
-doc/stability.md compares both benches with each other and with the sizing at tt_27 and G = 64. With X held, the closed-loop poles of the loop at N are also poles of the admittance at X, so the poles of the loop bench's joined node are set against those of the xdrive table turned into the block's admittance. You rewrite it with `python3 -m curmulti.measure.stability`, which runs both benches through `signoff sim`, and tests/test_stability.py holds the same comparison.
+doc/stability.md compares both benches with each other and with the sizing at tt_27 and G = 64. With X held, the closed-loop poles of the loop at N are also poles of the admittance at X, so the poles of the loop bench's joined node are set against those of the xdrive table turned into the block's admittance. You rewrite it with `python3 -m curmulti.measure.stability`, which runs both benches through `signoff sim`, and tests/test_stability.py holds the same comparison. Since the followers' drain capacitors, the pole match between the two benches and the resonance against the sizing fail, and the test lists both as misses (doc/design_review.rst, row S15). The phase margin still agrees with the sizing.
 
 The fault msb_half_width (tests/faults/msb_half_width.patch, written by tests/faults/msb_half_width.py) halves W of the 32 units of group D in the mirror bank schematic. signoff plants it in a copy of the project, and ratio_64_32 on the schematic must fail. The fault degeneration_short_xdrive (written by tests/faults/degeneration_short.py) joins the follower source SB to SA in the gm_cell schematic, which shorts the degeneration resistor, and xdrive_g64 on the schematic must fail.
 
