@@ -11,8 +11,7 @@ import tomllib
 import pytest
 
 from curmulti.measure import predictions, vectfit, xdrive
-from curmulti.measure.ac import sweep
-from curmulti.measure.readings import OCTAVE_GAINS, MeasureError, number, read_text, split_points
+from curmulti.measure.readings import OCTAVE_GAINS, MeasureError, number
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 CASE = os.path.join(os.path.dirname(__file__), "cases", "follower_sources.spice")
@@ -122,14 +121,7 @@ def finished(returncode, output):
 
 def judged_poles(run_folder, gain):
     """The poles that the xdrive post judges at one code, from the table as figures() reads it."""
-    guard = xdrive.Guard(run_folder, "xdrive")
-    guard.require(gain)
-    xdrive.held_at(guard, gain)
-    path = f"{run_folder}/xdrive_points.txt"
-    blocks = split_points(read_text(path), "xdrive", path)
-    if gain not in blocks:
-        raise MeasureError(f"no impedance table for G = {gain}")
-    rows = sweep(blocks[gain], gain, xdrive.SWEEP_HZ)
+    rows = xdrive.table(*xdrive.read_run(run_folder), gain)
     return xdrive.modes([hz for hz, _ in rows], [value for _, value in rows]).judged
 
 

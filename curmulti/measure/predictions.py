@@ -7,10 +7,9 @@ import subprocess
 import sys
 import tomllib
 
-import numpy as np
-
 from curmulti.measure import ac as ac_post
 from curmulti.measure.readings import MeasureError, number, read_text, split_points
+from curmulti.sizing import model
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CONFIG = "signoff/curmulti.toml"
@@ -189,10 +188,8 @@ def real_part_split(path, gain=SPLIT_GAIN, top=SPLIT_TOP_HZ):
     rows = [(hz, value) for hz, value in ac_post.sweep(blocks[gain], gain) if hz <= top * (1 + 1e-9)]
     if len(rows) < SPLIT_POINTS:
         raise MeasureError(f"{path}: {len(rows)} points of G = {gain} up to {top:g} Hz, under {SPLIT_POINTS}")
-    frequency = np.array([hz for hz, _ in rows])
-    real = np.array([value.real for _, value in rows])
-    (zero, slope), *_ = np.linalg.lstsq(np.vstack([np.ones_like(frequency), frequency ** 2]).T, real, rcond=None)
-    return float(zero * 1e6), float(slope * 1e8 * 1e6)
+    zero, square = model.split_real_part([hz for hz, _ in rows], [value.real for _, value in rows])
+    return zero * 1e6, square * 1e6
 
 
 def schematic_text(gm, ac, made_at, split):

@@ -118,19 +118,28 @@ def held_at(guard, gain):
         raise MeasureError(f"X sits {offset:+.3f} V from vdd/2 at G = {gain}, over {X_WINDOW_V} V")
 
 
+def read_run(run_folder):
+    """A run's guard and its impedance tables by gain."""
+    path = f"{run_folder}/xdrive_points.txt"
+    return Guard(run_folder, "xdrive"), split_points(read_text(path), "xdrive", path)
+
+
+def table(guard, blocks, gain):
+    """One code's impedance rows, after its guard line and X's level pass."""
+    guard.require(gain)
+    held_at(guard, gain)
+    if gain not in blocks:
+        raise MeasureError(f"no impedance table for G = {gain}")
+    return sweep(blocks[gain], gain, SWEEP_HZ)
+
+
 def figures(run_folder):
     """Every figure of one run, as name to a number or a failure's reason."""
-    guard = Guard(run_folder, "xdrive")
-    path = f"{run_folder}/xdrive_points.txt"
-    blocks = split_points(read_text(path), "xdrive", path)
+    guard, blocks = read_run(run_folder)
     results = {}
     for gain in OCTAVE_GAINS:
         try:
-            guard.require(gain)
-            held_at(guard, gain)
-            if gain not in blocks:
-                raise MeasureError(f"no impedance table for G = {gain}")
-            results[f"zeta_g{gain}"] = least_damping(sweep(blocks[gain], gain, SWEEP_HZ), gain)
+            results[f"zeta_g{gain}"] = least_damping(table(guard, blocks, gain), gain)
         except MeasureError as error:
             results[f"zeta_g{gain}"] = str(error)
     return results

@@ -75,15 +75,14 @@ def figures(table, passives, choice):
         "headroom_v": headroom,
         "area_um2": {"estimate": area},
     }
-    drain, source = choice.drain_pf * 1e-12, follower.SOURCE_DESIGN_FF * 1e-15
-    mode = follower.least_mode(follower.values(table, typical), drain, source)
+    study = follower.study(table, biases, choice.drain_pf)
     return {
         "table": table, "cn_estimate": design.parasitic_n_estimate(table, typical),
-        "follower": follower.study(table, biases, choice.drain_pf),
+        "follower": study,
         "follower_typical": {f"{drain_pf:g}_{source_ff:g}": follower.follower_modes(
             follower.values(table, typical), drain_pf * 1e-12, source_ff * 1e-15)
             for drain_pf in (0.0, choice.drain_pf) for source_ff in follower.SOURCE_STUDY_FF},
-        "follower_mode": mode,
+        "follower_mode": study[typical.corner.name][(choice.drain_pf, follower.SOURCE_DESIGN_FF)],
         "places": places, "biases": biases, "spec": spec, "typical": typical, "judged": judged,
         "rows": budgets.check(judged), "nominal_damping": nominal, "spread_damping": spread,
         "margins": margins, "quality": quality, "sigma": (sigma_n, sigma_p),

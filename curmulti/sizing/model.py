@@ -162,3 +162,10 @@ def phase_margin(core, start=1e2, stop=1e10, points=4001):
     unity = 10 ** (0.5 * (low + high))
     phase = np.unwrap(np.angle(loop_gain(core, np.append(frequency[frequency < unity], unity))))
     return float(unity), float(180 + np.degrees(phase[-1]))
+
+
+def split_real_part(frequency, real):
+    """Re(Y) fitted as g0 + a f^2 by least squares: g0 and a f^2 at 10 kHz, in the units of real."""
+    frequency, real = np.asarray(frequency, dtype=float), np.asarray(real, dtype=float)
+    (zero, slope), *_ = np.linalg.lstsq(np.vstack([np.ones_like(frequency), frequency ** 2]).T, real, rcond=None)
+    return float(zero), float(slope * 1e8)

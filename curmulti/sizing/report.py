@@ -315,7 +315,6 @@ def bench_section(result, path=SCHEMATIC):
 def real_part_split(core, top=20e3):
     """Re(Y) = g0 + a f^2 fitted over the ac sweep's points up to top: g0 and a f^2 at 10 kHz, uS."""
     frequency = np.array([hz for hz in 10 ** (3 + np.arange(0, 41) / 20) if hz <= top * (1 + 1e-9)])
-    real = np.real(model.admittance(core, frequency))
-    (zero, slope), *_ = np.linalg.lstsq(np.vstack([np.ones_like(frequency), frequency ** 2]).T, real, rcond=None)
-    return float(zero * 1e6), float(slope * 1e8 * 1e6)
+    zero, square = model.split_real_part(frequency, np.real(model.admittance(core, frequency)))
+    return zero * 1e6, square * 1e6
 
