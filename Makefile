@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/curmulti.toml
 
-.PHONY: all build check-layout margins signoff sizing test clean
+.PHONY: all build check-layout margins mc signoff sizing test clean
 
 all: signoff
 
@@ -15,6 +15,16 @@ check-layout: build
 
 margins: build
 	$(PYTHON) -m curmulti.checks.margins build
+
+# Monte Carlo of the ac and dc benches at tt_27. signoff sim exits non-zero when a stretch row
+# misses, so its status is left to the page's script, which refuses a run that lacks a sample.
+MC_SAMPLES ?= 500
+MC_CORES ?= 2
+MC_OUT := build/mc
+
+mc: build
+	-signoff sim $(CONFIG) ac dc --corner tt_27 --schematic --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT)
+	$(PYTHON) -m curmulti.measure.mc $(MC_OUT)/spec/values.csv --samples $(MC_SAMPLES) --out doc/mc.md
 
 sizing:
 	$(PYTHON) -m curmulti.sizing.characterise
