@@ -12,7 +12,7 @@ RCFILE = os.path.join(XSCHEM, "xschemrc")
 
 # Blocks in the order that the top needs them, and the benches
 BLOCKS = ("cap_array", "gm_cell", "mirror_bank", "bias", "curmulti")
-BENCHES = ("dc", "ac", "xdrive", "loop", "gm", "startup")
+BENCHES = ("dc", "ac", "xdrive", "loop", "gm", "startup", "sine", "sine_long")
 
 
 class NetlistError(Exception):

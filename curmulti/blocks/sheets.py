@@ -116,18 +116,20 @@ def held(x_value):
     return (SUPPLY, ("VX", "vsource", f'"{x_value}"', "x", "0"), *CODE_SOURCES)
 
 
-def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES, settle=""):
+def control(bench, step, codes, steps, appended=True, nodes=TOP_NODES, settle="", before=""):
     """A bench's control script: the shared start, then each code's operating point, guard and steps.
 
     settle holds lines that run after each code's first operating point and end with the one
-    that the guard reads.
+    that the guard reads. before holds lines that run once, ahead of the codes.
     """
     lines = [".control", "set num_threads=1"]
     if appended:
         lines += ["set appendwrite", "set wr_singlescale"]
-    lines += [f"set node_n = {nodes[0]}", f"set node_vref = {nodes[1]}", f"echo bench {bench} > op_points.txt",
-              f"echo bench {bench} > {bench}_points.txt", "op", "let vdd_level = v(vdd)", "set vdd_v = $&vdd_level",
-              "", f"* {step}", f"foreach code {' '.join(str(code) for code in codes)}",
+    lines += [f"set node_n = {nodes[0]}", f"set node_vref = {nodes[1]}", f"set bench_points = {bench}_points.txt",
+              f"echo bench {bench} > op_points.txt", f"echo bench {bench} > $bench_points", "op",
+              "let vdd_level = v(vdd)", "set vdd_v = $&vdd_level"]
+    lines += before.splitlines()
+    lines += ["", f"* {step}", f"foreach code {' '.join(str(code) for code in codes)}",
               "  .include $ROOT/xschem/tb/code.spice", "  op"]
     lines += [f"  {line}" if line else "" for line in settle.splitlines()]
     lines += ["  .include $ROOT/xschem/tb/guard.spice"]
@@ -214,6 +216,54 @@ def startup_control():
     return "\n".join(lines + [".endc"])
 
 
+# sine bench forms: time step, settling time, whole periods read after it and the transient's tolerances.
+# The short form runs in the sign-off; the long form runs from make with the same post script as the
+# reference that the short form is checked against.
+SINE_FORMS = {"sine": ("short form", 50e-9, 60e-6, 1, ""),
+              "sine_long": ("long form", 10e-9, 100e-6, 4, "reltol=1e-5 abstol=1e-14 vntol=1e-9")}
+SINE_HZ = 10e3
+SINE_AMPLITUDE_V = 0.2
+
+# Tolerances restored after a tight transient, so that the next code's AC point runs as in the ac bench
+DEFAULT_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+
+def seconds(value):
+    """A time in SPICE's units, exactly as written."""
+    for scale, unit in ((1e-6, "u"), (1e-9, "n")):
+        count = value / scale
+        if abs(count - round(count)) < 1e-9 * count:
+            return f"{round(count)}{unit}"
+    raise ValueError(f"{value} s is not a whole number of ns or us")
+
+
+def sine_bench(form):
+    """The sine bench in one form: an AC point at 10 kHz, then the transient, at each octave code."""
+    words, step, settle, periods, options = SINE_FORMS[form]
+    stop = settle + periods / SINE_HZ
+    tran = [f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}", "linearize"]
+    if options:
+        tran = [f"option {options}", *tran, f"option {DEFAULT_OPTIONS}"]
+    tran = "\n".join(tran)
+    before = "\n".join([
+        "", "* Record the form for the post",
+        f"echo step_s = {step:g} > sine_form.txt", f"echo settle_s = {settle:g} >> sine_form.txt",
+        f"echo periods = {periods} >> sine_form.txt", "echo bench sine > sine_tran.txt"])
+    return (f"sine bench, {words}: 0.4 Vpp at 10 kHz on X about vdd/2 at each octave code, with an AC point at 10 kHz",
+            "top", held(f"dc \\{{vdd/2\\}} ac 1 sin(\\{{vdd/2\\}} {SINE_AMPLITUDE_V:g} {SINE_HZ / 1e3:g}k)"),
+            control("sine", "Step the octave codes", (0, 1, 3, 7), f"""
+* Read the admittance at 10 kHz as the ac bench does
+ac lin 1 10k 10k
+.include $ROOT/xschem/tb/admittance.spice
+
+* Run {seconds(settle)} of settling and {periods} period{'s' if periods > 1 else ''} at a fixed {seconds(step)} step
+{tran}
+echo point g$gain_v >> sine_tran.txt
+set wr_vecnames
+wrdata sine_tran.txt v(x) i(vx)
+unset wr_vecnames""", before=before))
+
+
 # Benches: title, device under test (the top cell, its blocks with the N copy's port apart, or the bench's
 # own instances), sources (name, symbol, value and a net for each pin) and the control script
 BENCHES = {
@@ -227,9 +277,8 @@ echo point g$gain_v supply_ua $&supply_ua x_ua $&x_ua >> dc_points.txt""", appen
            "top", held("dc \\{vdd/2\\} ac 1"), control("ac", "Step all eight codes", range(8), """
 * Sweep the admittance into X, 20 points a decade so that 10 kHz is on the grid
 ac dec 20 1k 100k
-let y = -i(vx) / v(x)
-echo point g$gain_v >> ac_points.txt
-wrdata ac_points.txt y""")),
+.include $ROOT/xschem/tb/admittance.spice""")),
+    **{form: sine_bench(form) for form in SINE_FORMS},
     "xdrive": ("xdrive bench: impedance at X driven by a current at each octave code, X held at vdd/2 through 1 MOhm",
                "top", (SUPPLY, ("IX", "isource", '"dc 0 ac 1"', "0", "x"),
                 ("RDC", "res", "1meg", "x", "xdc"), ("VDC", "vsource", '"dc \\{vdd/2\\}"', "xdc", "0"),

@@ -13,7 +13,12 @@ HIGHEST = 10
 
 def table(path, names):
     """A wrdata table with its header line, as arrays by column; every name must be a column."""
-    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    return columns(read_text(path).splitlines(), names, path)
+
+
+def columns(lines, names, path):
+    """The lines of one wrdata table with its header line, as arrays by column."""
+    lines = [line for line in lines if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty")
     header = lines[0].split()
