@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/curmulti.toml
 
-.PHONY: all build check-layout margins mc signoff sizing test clean
+.PHONY: all build check-layout margins mc signoff sine-forms sizing test clean
 
 all: signoff
 
@@ -25,6 +25,15 @@ MC_OUT := build/mc
 mc: build
 	-signoff sim $(CONFIG) ac dc --corner tt_27 --schematic --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT)
 	$(PYTHON) -m curmulti.measure.mc $(MC_OUT)/spec/values.csv --samples $(MC_SAMPLES) --out doc/mc.md
+
+# The sine bench in its short and long form at three corners, compared through the same post
+SINE_CORNERS := tt_27,ff_m40,ss_125
+SINE_OUT := build/sine_forms
+
+sine-forms: build
+	-signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) --schematic -j 2 --out $(SINE_OUT)/short
+	-signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) --schematic -j 2 -D sine_deck=sine_long --out $(SINE_OUT)/long
+	$(PYTHON) -m curmulti.measure.sine_forms $(SINE_OUT)
 
 sizing:
 	$(PYTHON) -m curmulti.sizing.characterise
