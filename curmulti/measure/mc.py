@@ -79,7 +79,7 @@ def spread_pair(values, row, count):
                 raise MeasureError(f"{row}: 3 sigma of {match.group(1)} samples, not {count}")
             pair.append(value)
     if len(pair) != 2:
-        raise MeasureError(f"{row}: {len(pair)} values of mean and 3 sigma, not two")
+        raise MeasureError(f"{row}: {len(pair)} of the two values of mean and 3 sigma")
     return tuple(sorted(pair))
 
 
@@ -140,8 +140,7 @@ def page(ratios, currents, count, bounds, made_at):
         f"of one `signoff sim` of the ac and dc benches with {count} mismatch samples at {CORNER} on the schematic. "
         f"Do not edit it. The run was made at commit {made_at}.", "",
         "The kit's mismatch models act on every device, so the spread covers the mirror bank and the Gm cell's "
-        f"pair alike. Sigma is taken with n - 1. The sign-off's own rows in CI judge 40 fixed samples; this page "
-        f"does not replace them.", "",
+        f"pair alike. Sigma is taken with n - 1. The sign-off's own rows in CI still judge their 40 fixed samples.", "",
         "## Code ratios", "",
         f"Each sample must hold {every_band}. The stretch rows ask that the mean plus and minus 3 sigma lie within "
         f"{ratio_band}.", "",

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 from curmulti.measure import ac as ac_post
-from curmulti.measure.readings import MeasureError, number, read_text, split_points
+from curmulti.measure.readings import MeasureError, number, read_post, read_text, split_points
 from curmulti.sizing import model
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -44,22 +44,7 @@ def simulate(bench, samples):
 
 def post_figures(folder, bench):
     """The figures that a bench's post printed at the typical corner."""
-    path = os.path.join(folder, bench, CORNER, "post.log")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.fullmatch(r"(\w+) = (.+)", line.strip())
-            if not match:
-                continue
-            name, value = match.groups()
-            if name in found:
-                raise MeasureError(f"{path}: {name} printed twice")
-            if value.startswith("failed"):
-                raise MeasureError(f"{path}: {name} {value}")
-            found[name] = number(value, f"{path} {name}")
-    return found
+    return read_post(os.path.join(folder, bench, CORNER, "post.log"))
 
 
 def spread(folder, row):

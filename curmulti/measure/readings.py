@@ -70,6 +70,22 @@ def assignments(lines, what):
     return found
 
 
+def read_post(path):
+    """The figures of one post log; a failed figure or a name printed twice fails."""
+    found = {}
+    for line in read_text(path).splitlines():
+        match = re.fullmatch(r"(\w+) = (.+)", line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{path}: {name} printed twice")
+        if value.startswith("failed"):
+            raise MeasureError(f"{path}: {name} {value}")
+        found[name] = number(value, f"{path} {name}")
+    return found
+
+
 def write_figure(name, value, digits=6):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.{digits}g}")

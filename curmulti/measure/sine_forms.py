@@ -2,11 +2,10 @@
 
 import argparse
 import os
-import re
 import sys
 
 from curmulti.measure import mc
-from curmulti.measure.readings import OCTAVE_GAINS, MeasureError, number, read_text
+from curmulti.measure.readings import OCTAVE_GAINS, MeasureError, read_post
 
 CORNERS = ("tt_27", "ff_m40", "ss_125")
 FORMS = ("short", "long")
@@ -16,22 +15,6 @@ THD_DB = 1.0
 Q_PCT = 0.5
 
 SUMMARY = "forms.txt"
-
-
-def read_post(path):
-    """The figures of one post log; a failed figure or a name printed twice fails."""
-    found = {}
-    for line in read_text(path).splitlines():
-        match = re.fullmatch(r"(\w+) = (.+)", line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise MeasureError(f"{path}: {name} printed twice")
-        if value.startswith("failed"):
-            raise MeasureError(f"{path}: {name} {value}")
-        found[name] = number(value, f"{path} {name}")
-    return found
 
 
 def figure(figures, name, path):
@@ -49,6 +32,8 @@ def compare(folder, corners=CORNERS):
         for gain in OCTAVE_GAINS:
             thd = {form: figure(posts[form], f"thd_g{gain}_db", paths[form]) for form in FORMS}
             q = {form: figure(posts[form], f"q_tran_g{gain}", paths[form]) for form in FORMS}
+            if q["long"] == 0:
+                raise MeasureError(f"{paths['long']}: q_tran_g{gain} is zero")
             thd_gap = abs(thd["short"] - thd["long"])
             q_gap = abs(q["short"] / q["long"] - 1) * 100
             agree = thd_gap <= THD_DB and q_gap <= Q_PCT

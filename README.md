@@ -2,7 +2,7 @@
 
 curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
-At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, the dc, ac, xdrive and loop benches judge the core on the schematic at all 15 corners, and the gm and startup benches judge the transconductor and the reference there. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
+At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, the dc, ac, sine, xdrive and loop benches judge the core on the schematic at all 15 corners, and the gm and startup benches judge the transconductor and the reference there. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
 
 ## Ports
 
@@ -23,6 +23,8 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
 | `make margins` | Builds, then checks the saturation margin of every signal-path device at the 15 corners and the five crossings |
 | `make signoff` | Builds, then runs the sign-off |
+| `make mc` | Builds, then runs the ac and dc benches over 500 mismatch samples at tt_27 and writes doc/mc.md (about 75 minutes on two cores) |
+| `make sine-forms` | Builds, then runs the sine bench in its short and long form at tt_27, ff_m40 and ss_125 and compares them |
 | `make sizing` | Characterises the kit's devices, sizes the core, writes the sizes file and doc/sizing.md, and load-checks every chosen size (about a minute on two cores) |
 
 You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, xschem, ngspice, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
@@ -232,7 +234,7 @@ python3 -m curmulti.blocks.mirror_bank        # writes xschem/mirror_bank.sch
 python3 -m curmulti.blocks.top                # writes xschem/curmulti.sch from the pin table
 ```
 
-The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that every committed schematic and symbol equals a fresh one from its script. xschem/tb/code.spice, xschem/tb/guard.spice and xschem/tb/probe.spice, the includes of the benches, have no script in the project, and you edit them as text.
+The tests compare every netlisted device with the sizes file (kind, W, L, nf and count), count the units of each group and trace each group's cascode switch back to its code bit, check the diffusion areas of every MOS line, and check that every committed schematic and symbol equals a fresh one from its script. xschem/tb/code.spice, xschem/tb/guard.spice, xschem/tb/admittance.spice and xschem/tb/probe.spice, the includes of the benches, have no script in the project, and you edit them as text.
 
 ## Benches
 
@@ -242,15 +244,31 @@ The benches are xschem schematics in xschem/tb, netlisted into build/bench, and 
 |---|---|---|
 | dc | 0, 1, 3, 7, X held at vdd/2 | iq_g64_ua (supply current at G = 64), ix_g8_ua to ix_g64_ua (current into X, positive into the pin) |
 | ac | 0 to 7, X held at vdd/2, 1 kHz to 100 kHz at 20 points a decade | ceq_gN_pf and q_gN at 10 kHz for G = 8 to 64, ratio_16_8, ratio_32_16, ratio_64_32, flat_dev_pct, c_fit_pf and cp_fit_pf (slope and intercept of C_eq against G) |
+| sine | 0, 1, 3, 7, 0.4 Vpp at 10 kHz on X about vdd/2, one AC point at 10 kHz, then 60 us of settling and one period at a fixed 50 ns step | thd_gN_db (THD of the current into X), xcheck_ceq_gN_pct and xcheck_q_gN_pct (the transient's C_eq and Q against the AC point's), with ceq_ac_gN_pf, ceq_tran_gN_pf, q_ac_gN and q_tran_gN |
 | xdrive | 0, 1, 3, 7, 1 A of AC current into X, X held at vdd/2 through 1 MOhm, 10 kHz to 1 GHz at 40 points a decade | zeta_g8 to zeta_g64 (least damping ratio of the modes at X from 10 kHz to 300 MHz) |
 | loop | 0 and 7, the four blocks joined as in the top, X held at vdd/2, a Tian probe between the N copy's port and N, 1 Hz to 1 GHz at 40 points a decade | pm_g8_deg and pm_g64_deg (phase margin of the loop at N), unity_g8_khz and unity_g64_khz |
 
-C_eq and Q come from curmulti/measure/admittance.py, which the sine bench will use too, so that both benches read the admittance the same way. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run of the dc, ac and gm benches at tt_27, and names the run.
+C_eq and Q come from curmulti/measure/admittance.py. The ac and sine decks both write the admittance through xschem/tb/admittance.spice and both posts read it through the same function, so that the sine bench compares its transient with the figures that the ac bench reports. It refuses a C_eq that is not positive, because a current read with the wrong sense would otherwise give ratios that pass. The dc bench also runs 40 mismatch samples at tt_27 for the stretch row ix_g64_3sigma, and the ac bench 40 for the ratio rows. doc/core_figures.md sets the sizing's predictions beside the figures of one run of the dc, ac and gm benches at tt_27, and names the run.
 
 ```
 signoff sim signoff/curmulti.toml ac --corner tt_27 --schematic --samples 0
 python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, about a minute
 ```
+
+### Sine bench
+
+The sine bench drives X with 0.4 Vpp at 10 kHz about vdd/2 at each octave code. At each code it first runs one AC point at 10 kHz, then a transient. The post, curmulti/measure/sine.py, takes the drive and the current into X over the whole periods after settling and prints the THD of the current over harmonics 2 to 10. It forms Y1, the current's fundamental over the drive's, and prints the absolute deviation in percent of C_eq = Im(Y1)/w and of Q = Im(Y1)/Re(Y1) from the AC point's. The sign of Q is kept, so a Re(Y) of the wrong sign reads near 200%. The deck writes its step, settling time and count of periods to sine_form.txt, and the post refuses a record whose step or count differs from it, a step that is not fixed, a part of a period, a drive more than 1% from 0.2 V in amplitude or more than 5 mV from vdd/2 in its mean, and a code without its guard line.
+
+| Form | Step | Settling | Periods | Tolerances | Runs from |
+|---|---|---|---|---|---|
+| short (xschem/tb/sine.sch) | 50 ns | 60 us | 1 (3,201 points a code) | ngspice's defaults | the sign-off |
+| long (xschem/tb/sine_long.sch) | 10 ns | 100 us | 4 | reltol 1e-5, abstol 1e-14, vntol 1e-9 | `make sine-forms` |
+
+Both forms come from curmulti.blocks.sheets. signoff/curmulti.toml picks the deck through its variable sine_deck, so `make sine-forms` runs the long form with `-D sine_deck=sine_long` and the same post, and curmulti/measure/sine_forms.py fails when the two forms differ by more than 1 dB in THD or 0.5% in Q at any code of tt_27, ff_m40 or ss_125. The long form restores the default tolerances after each transient, so that the next code's AC point runs as in the ac bench. tests/test_sine.py holds the post's tests on synthetic records and one run of G = 8 at tt_27 with ngspice's fourier analysis after the transient, whose THD, C_eq and Q the post must match (a second calculation).
+
+### Monte Carlo
+
+`make mc` runs the ac and dc benches with 500 mismatch samples at tt_27 through `signoff sim --samples 500` and writes doc/mc.md from the run's spec/values.csv with curmulti/measure/mc.py. The page gives the least, the greatest, the mean, sigma and the mean plus and minus 3 sigma of each code ratio, and the mean and sigma of the DC current into X at G = 64, each against its stretch row. signoff sim exits non-zero when a stretch row misses, so make goes on to the page's script, and the script fails a run that lacks any of the 500 samples or whose mean and 3 sigma disagree with signoff's own. The sign-off's rows in CI keep their 40 samples.
 
 ### Stability benches
 
@@ -275,7 +293,7 @@ The gm and startup benches hold blocks of their own rather than the core, so the
 | gm | gm_cell, biased by the bias cell | Inputs 0.05 V peak each, in opposite phase about VREF (0.2 Vpp differential) at 10 kHz, both outputs held at VREF by a copy of it through ammeters, two periods at a fixed 50 ns step | gm_us, gm_thd_db, branch_mod_a, branch_mod_b |
 | startup | Four copies of the bias cell, each with its own supply | VDD ramped from 0 in 10 us, 1 ms and 100 ms, and dipped from vdd to 0.5 V in 1 us, held 1 ms and brought back over 10 ms, all in one transient | iref_ratio and release_ratio for each waveform, also printed as iref_ratio_WAVE and release_ratio_WAVE |
 
-The gm post, curmulti/measure/gm.py, reads the second period. gm_us is the differential output current (the current sunk at PL less the current sourced at NL) over the differential input, with the sign that a negative loop at N needs. gm_thd_db is the THD of that current over harmonics 2 to 10. branch_mod_a and branch_mod_b are the peak deviation of each output from its mean, over that mean; the outputs mirror the followers' shunt currents 1:1, so a value of 1 means a shunt cut off, and gm_thd_db is then printed as failed. Before it reads anything the post refuses a node more than 10 mV past a rail and an output at rest outside 0.5 to 2 times the sizing's typical reference current. curmulti/measure/harmonics.py, which the sine bench will share, takes the harmonics of a record with a fixed step over a whole number of periods after settling, and refuses any other record.
+The gm post, curmulti/measure/gm.py, reads the second period. gm_us is the differential output current (the current sunk at PL less the current sourced at NL) over the differential input, with the sign that a negative loop at N needs. gm_thd_db is the THD of that current over harmonics 2 to 10. branch_mod_a and branch_mod_b are the peak deviation of each output from its mean, over that mean; the outputs mirror the followers' shunt currents 1:1, so a value of 1 means a shunt cut off, and gm_thd_db is then printed as failed. Before it reads anything the post refuses a node more than 10 mV past a rail and an output at rest outside 0.5 to 2 times the sizing's typical reference current. curmulti/measure/harmonics.py, which the sine bench shares, takes the harmonics of a record with a fixed step over a whole number of periods after settling, and refuses any other record.
 
 The startup post, curmulti/measure/startup.py, reads each waveform 1 ms after its supply reaches vdd. Without the start-up device the beta multiplier still leaves its zero-current state through leakage, slowly in the cold and quickly when hot, so a reading taken long after the supply settles would not tell a working start-up from a dead one (doc/design_review.rst, finding 4, gives the fault's run). iref_ratio is the bias cell's VDD current over the sizing's predicted value at tt_27. The VDD pin carries four branches of the reference current (MB3, MB4, MVS, and MCPB with MCNS), so release_ratio is the VDDS current over a quarter of the VDD current. A supply more than 1 mV from vdd at the reading fails both figures of its waveform, and release_ratio is not read when iref_ratio is under 0.5, because the reference is then not running.
 
