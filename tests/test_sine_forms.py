@@ -2,7 +2,7 @@
 
 import pytest
 
-from curmulti.measure import mc, sine_forms
+from curmulti.measure import mc, predictions, sine_forms
 from curmulti.measure.readings import MeasureError
 
 THD = {8: -74.57, 16: -72.79, 32: -71.96, 64: -71.54}
@@ -96,3 +96,35 @@ def test_missing_post_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         sine_forms.compare(str(tmp_path))
     assert sine_forms.main([str(tmp_path)]) == 1
+
+
+# Section of the core figures page
+
+def test_core_figures_section_reads_the_runs(tmp_path):
+    print("forms.txt and both forms alike")
+    write_forms(tmp_path)
+    assert sine_forms.main([str(tmp_path)]) == 0
+    made_at, table = predictions.forms_section(str(tmp_path))
+    assert made_at == "test"
+    assert table.count("| yes |") == 12
+
+
+@pytest.mark.parametrize("summary, message", [
+    (None, "missing"), ("", "does not begin with the commit"), ("| Corner |\n", "does not begin with the commit"),
+], ids=["no summary", "empty summary", "no commit line"])
+def test_core_figures_section_refuses_a_bad_summary(tmp_path, summary, message):
+    print(f"forms.txt: {summary!r}")
+    write_forms(tmp_path)
+    if summary is not None:
+        (tmp_path / "forms.txt").write_text(summary)
+    with pytest.raises(MeasureError, match=message):
+        predictions.forms_section(str(tmp_path))
+
+
+def test_core_figures_section_refuses_forms_apart(tmp_path):
+    print("forms.txt written, then the long form's THD at tt_27 G = 8 moved by 2 dB")
+    write_forms(tmp_path)
+    assert sine_forms.main([str(tmp_path)]) == 0
+    replace(tmp_path, "long", "tt_27", "thd_g8_db = -74.57", "thd_g8_db = -72.57")
+    with pytest.raises(MeasureError, match="disagree at tt_27 G = 8"):
+        predictions.forms_section(str(tmp_path))

@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 from curmulti.measure import ac as ac_post
+from curmulti.measure import sine_forms
 from curmulti.measure.readings import MeasureError, number, read_post, read_text, split_points
 from curmulti.sizing import model
 
@@ -17,7 +18,9 @@ SIZES = os.path.join(ROOT, "curmulti", "sizing", "sizes.toml")
 OUTPUT = os.path.join(ROOT, "doc", "core_figures.md")
 SCHEMATIC = os.path.join(ROOT, "curmulti", "sizing", "schematic_figures.toml")
 VALUES = os.path.join(ROOT, "build", "signoff", "curmulti", "spec", "values.csv")
-ROWS = ("iq_g64", "ratio_16_8", "ratio_32_16", "ratio_64_32", "ceq_g64", "q_g64", "flatness")
+ROWS = ("iq_g64", "ratio_16_8", "ratio_32_16", "ratio_64_32", "ceq_g64", "q_g64", "flatness",
+        *(f"{name}_g{gain}" for name in ("thd", "xcheck_ceq", "xcheck_q") for gain in (8, 16, 32, 64)))
+SINE_FORMS = os.path.join(ROOT, "build", "sine_forms")
 CORNER = "tt_27"
 SAMPLES = 40
 COMMAND = "python3 -m curmulti.measure.predictions"
@@ -129,7 +132,20 @@ def rows(predicted, dc, ac, ix_mean, ix_sigma, gm=None):
     return table
 
 
-def text(table, spans, made_at):
+def forms_section(folder=SINE_FORMS):
+    """The commit of the last make sine-forms and its table of both forms, checked again from its runs."""
+    path = os.path.join(folder, sine_forms.SUMMARY)
+    first = (read_text(path).splitlines() or [""])[0]
+    if not first.startswith("commit "):
+        raise MeasureError(f"{path}: does not begin with the commit of its runs")
+    rows = sine_forms.compare(folder)
+    apart = [f"{corner} G = {gain}" for corner, gain, *_, agree in rows if not agree]
+    if apart:
+        raise MeasureError(f"the sine bench's two forms disagree at {', '.join(apart)}")
+    return first.removeprefix("commit "), sine_forms.table(rows)
+
+
+def text(table, spans, made_at, forms=None):
     lines = [
         "# Core figures against the sizing",
         "",
@@ -154,7 +170,7 @@ def text(table, spans, made_at):
             lines.append(f"| {name} | {unit} | {predicted:.4g} | {simulated:.4g} | {change:+.1f}% |")
     lines += [
         "",
-        "The rows of the specification that the two benches judge spread over the 15 corners as below, "
+        "The rows of the specification that the ac, dc and sine benches judge spread over the 15 corners as below, "
         f"from the last whole `signoff run {CONFIG}` before the table was made (its spec/values.csv).",
         "",
         "| Row | Least | Where | Greatest | Where |",
@@ -162,6 +178,14 @@ def text(table, spans, made_at):
     ]
     for name, ((low, low_at), (high, high_at)) in spans.items():
         lines.append(f"| {name} | {low:.4g} | {low_at} | {high:.4g} | {high_at} |")
+    if forms is not None:
+        forms_commit, forms_table = forms
+        lines += [
+            "", "## Short and long form of the sine bench", "",
+            "The sign-off runs the sine bench's short form. The long form runs at a fifth of the step, over four "
+            "periods after 100 us of settling, with tight tolerances. Both are read by the same post, and must "
+            f"agree within {sine_forms.THD_DB:g} dB in THD and {sine_forms.Q_PCT:g}% in the transient's Q. The "
+            f"runs are those of `make sine-forms` at commit {forms_commit}.", "", forms_table]
     return "\n".join(lines) + "\n"
 
 
@@ -194,6 +218,7 @@ def main(argv):
         predicted = tomllib.load(handle)["predicted"]
     made_at = commit()
     spans = row_spans(VALUES)
+    forms = forms_section()
 
     # Simulate the nominal point, then the mismatch samples
     dc = post_figures(simulate("dc", 0), "dc")
@@ -205,7 +230,7 @@ def main(argv):
     check_sigma(entry(predicted, PREDICTED, "dc_sigma_ua_tt_27", "g64"), ix_sigma)
 
     with open(output, "w") as handle:
-        handle.write(text(rows(predicted, dc, ac, ix_mean, ix_sigma, gm), spans, made_at))
+        handle.write(text(rows(predicted, dc, ac, ix_mean, ix_sigma, gm), spans, made_at, forms))
     print(f"predictions: wrote {output}")
     with open(SCHEMATIC, "w") as handle:
         handle.write(schematic_text(gm, ac, made_at, split))
