@@ -9,6 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 
+from curmulti import spice
 from curmulti.blocks import sheets
 from curmulti.measure import sine
 from curmulti.measure.readings import OCTAVE_GAINS, MeasureError
@@ -286,3 +287,60 @@ def test_thd_and_phase_against_ngspice_fourier(tmp_path):
     assert found["ceq_tran_g8_pf"] == pytest.approx(ceq_pf, rel=1e-3)
     assert found["q_tran_g8"] == pytest.approx(value.imag / value.real, rel=5e-3)
     assert found["thd_g16_db"] == "no guard line for G = 16"
+
+
+# The bench's own deck on an ideal stand-in for the top
+
+IDEAL_PF = 16.0
+IDEAL_Q = 16.0
+PATCH = os.path.join(ROOT, "tests", "faults", "admittance_real_doubled.patch")
+
+
+def ideal_top():
+    """The top's ports on C in parallel with R for Q = 16 at 10 kHz, with N and VREF held apart from X."""
+    farad = IDEAL_PF * 1e-12
+    ohm = IDEAL_Q / (OMEGA * farad)
+    return [".param vdd = 1.8", ".subckt curmulti X B0 B1 B2 VDD VSS", f"CX X VSS {farad:.6g}", f"RX X VSS {ohm:.6g}",
+            f"VN n VSS {VREF}", f"VR vref VSS {VREF}", ".ends"]
+
+
+def ideal_run(folder, patch=None):
+    """Run the built sine deck on the ideal top with the benches' includes, patched if asked; return the figures."""
+    root = folder / "root"
+    (root / "xschem" / "tb").mkdir(parents=True)
+    for name in ("code.spice", "guard.spice", "admittance.spice"):
+        (root / "xschem" / "tb" / name).write_text(open(os.path.join(ROOT, "xschem", "tb", name)).read())
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", patch], cwd=root, check=True, capture_output=True)
+    deck = os.path.join(ROOT, "build", "bench", "sine.spice")
+    if not os.path.isfile(deck):
+        pytest.fail(f"{deck}: missing; run make build first")
+    with open(deck) as handle:
+        lines = handle.read().replace("$ROOT", str(root)).splitlines()
+    lines[1:1] = ideal_top()
+    _, errors, output = spice.run("sine", "\n".join(lines) + "\n", str(folder))
+    assert not errors, output
+    (folder / "run.log").write_text(output)
+    return sine.figures(str(folder))
+
+
+def test_deck_on_an_ideal_top_reads_c_and_q(tmp_path):
+    found = ideal_run(tmp_path)
+    for gain in OCTAVE_GAINS:
+        print(f"G = {gain}: C_eq {found[f'ceq_tran_g{gain}_pf']:.5f} pF and Q {found[f'q_tran_g{gain}']:.4f} from the "
+              f"transient, {found[f'ceq_ac_g{gain}_pf']:.5f} pF and {found[f'q_ac_g{gain}']:.4f} from the AC point")
+        assert found[f"ceq_tran_g{gain}_pf"] == pytest.approx(IDEAL_PF, rel=1e-3)
+        assert found[f"q_tran_g{gain}"] == pytest.approx(IDEAL_Q, rel=5e-3)
+        assert found[f"ceq_ac_g{gain}_pf"] == pytest.approx(IDEAL_PF, rel=1e-6)
+        assert found[f"q_ac_g{gain}"] == pytest.approx(IDEAL_Q, rel=1e-6)
+        assert found[f"xcheck_q_g{gain}_pct"] < 0.5
+
+
+def test_planted_real_part_doubled_fails_every_q_row(tmp_path):
+    found = ideal_run(tmp_path, PATCH)
+    for gain in OCTAVE_GAINS:
+        bound = limit(f"xcheck_q_g{gain}")
+        print(f"G = {gain} with Re(Y) doubled in the shared include: xcheck_q {found[f'xcheck_q_g{gain}_pct']:.1f}% "
+              f"against at most {bound}, xcheck_ceq {found[f'xcheck_ceq_g{gain}_pct']:.3f}%")
+        assert found[f"xcheck_q_g{gain}_pct"] > bound
+        assert found[f"xcheck_ceq_g{gain}_pct"] < limit(f"xcheck_ceq_g{gain}")
