@@ -80,8 +80,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - At G = 8 Re(Y) is almost all gX, so a slip in its handling shows there first, yet Q was cross-checked at G = 64 only.
      - minor
      - xcheck_q_g8 to xcheck_q_g64 cover every octave code.
-     - Not built yet
-     - Part 3, the sine bench and a test of its post-processing in which Re(Y) has the wrong sign, which must fail; not built yet.
+     - Partly covered
+     - The sine bench judges xcheck_q_g8 to xcheck_q_g64 on the schematic at the 15 corners in every sign-off. tests/test_sine.py feeds its post a transient whose Re(Y) has the wrong sign, which reads about 200% against the limit of 20%, and holds it to an admittance of Q = 16 within 0.1% at every code. Part 4, the rows on the extracted netlist; not built yet.
    * - 11
      - With 1 pF at X the mean ratio 16/8 is 1.941 with a 3 sigma of 0.027 for 4/2 units, which leaves 1.915 against the 1.9 of the 3-sigma row, and units of 2 um2 bring it to 1.886.
      - minor
@@ -98,8 +98,8 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - N moves only about 2.5 mV, so the bank sets the terminal's THD (near -55 dB) whether or not the pair is degenerated.
      - minor
      - degeneration_short is aimed at gm_thd, which drives the transconductor over its rated input.
-     - Not built yet
-     - Part 4, the fault degeneration_short and one recorded run of its patch against the thd rows, whose result goes in this row; not built yet.
+     - Partly covered
+     - The fault degeneration_short fails gm_thd in every sign-off (row 12). Its patch was run once against the thd rows, with `signoff sim signoff/curmulti.toml sine --schematic` at the 15 corners on a clone of commit 1c6cf39 with tests/faults/degeneration_short.patch applied. The short does not leave the terminal's THD to the bank as this case expected. It makes X unstable (the same patch as degeneration_short_xdrive, row 19), and the current into X swings far from a sine, so thd_g8 read -27.1 to -1.9 dB at all 15 corners and each of thd_g16 to thd_g64 missed -40 dB at 14 or 15 of them (thd_g64 -54.8 dB at best). The xcheck rows missed too, with Q from the transient of the wrong sign at some codes. The fault is not a [[fault]] entry against the thd rows, so no sign-off repeats this run. Part 4, the fault in the layout; not built yet.
    * - 14
      - LVS merges parallel devices and accepts 1% in W, and one finger of a merged group of 32 units is under 1%.
      - minor
@@ -129,7 +129,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The ac and sine decks include one shared file that measures C_eq and Q at 10 kHz.
      - Partly covered
-     - The ac bench reads C_eq and Q through curmulti/measure/admittance.py, which tests/test_measure.py holds to 128 pF in series with 10 kOhm within 1% and refuses with the current's sense reversed. The sine bench, which must use the same file, and the planted patch of that file that doubles Re(Y) and must fail the xcheck_q rows; not built yet.
+     - The ac and sine decks write the admittance at 10 kHz through one include, xschem/tb/admittance.spice, and both posts read it through curmulti/measure/admittance.py, which tests/test_measure.py holds to 128 pF in series with 10 kOhm within 1% and refuses with the current's sense reversed. tests/faults/admittance_real_doubled.patch doubles Re(Y) in the include. tests/test_sine.py applies it to a copy of the includes and runs the built sine deck on an ideal 16 pF top of Q = 16, where every xcheck_q reading becomes 100% against the limit of 20%. The patch is a test of its own, not a [[fault]] of the sign-off, because a fault entry would run the sine bench at 15 more corners (about 6 minutes of the sign-off's budget on two cores). Part 4, the rows on the extracted netlist; not built yet.
    * - 19
      - A square-law pair at 0.2 V overdrive without degeneration gives about -42 dB at 0.1 V peak, which passes gm_thd.
      - minor
@@ -177,7 +177,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - Every deck that reads the core (dc, ac, sine, xdrive, loop, model) prints abs(V(N) - VREF) for each code, and a reading is failed where that exceeds 0.2 V, a node lies more than 10 mV outside the rails or a guard line is missing. N and VREF carry text labels in the top layout, and the follower's current sources are PMOS devices.
      - Partly covered
-     - xschem/tb/guard.spice runs after every operating point of the dc, ac, xdrive and loop benches, and their post scripts print a figure of a code only when its guard passes. tests/test_measure.py holds the guard to its cases: N 0.21 V above and below VREF and N at VSS fail, N 0.19 V either side reads, a node 11 mV past either rail fails, and a missing or disagreeing guard line fails. The sine and model benches must include it too, and Part 4 confirms the labels in the layout; not built yet.
+     - xschem/tb/guard.spice runs after every operating point of the dc, ac, sine, xdrive and loop benches, and their post scripts print a figure of a code only when its guard passes. tests/test_measure.py holds the guard to its cases: N 0.21 V above and below VREF and N at VSS fail, N 0.19 V either side reads, a node 11 mV past either rail fails, and a missing or disagreeing guard line fails. tests/test_sine.py fails a sine code without its guard line. The model bench must include it too, and Part 4 confirms the labels in the layout; not built yet.
    * - S7
      - A follower's shunt device carries its branch current less the current through R, so the branch current times R must exceed the 0.1 V peak input. Under the constant-gm reference it falls to 0.093 V at -40 C at 5 uA a side and 24 kOhm, a shunt cuts off near each peak and gm_thd fails, which a gm bench on a fixed bias would hide.
      - major
