@@ -1,6 +1,7 @@
 """Core benches outside sign-off."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -29,6 +30,7 @@ def decks(tmp_path_factory):
 
 def run(decks, bench, folder, extra=()):
     """Run a bench with extra lines at X in its own folder; return the post's figures."""
+    print(f"running the {bench} bench in {folder}")
     folder.mkdir()
     deck = decks[bench]
     _, errors, output = spice.run("bench", "\n".join(deck[:1] + list(extra) + deck[1:]) + "\n", str(folder))
@@ -39,10 +41,28 @@ def run(decks, bench, folder, extra=()):
     return figures
 
 
-def test_one_megohm_at_x_adds_its_current_into_x(decks, tmp_path):
+# Runs of this file: bench, folder and the lines added at X
+RUNS = {"dc bare": ("dc", ()), "dc with 1 MOhm": ("dc", ("radded x 0 1meg",)), "ac bare": ("ac", ()),
+        "ac with 1 pF": ("ac", ("cadded x 0 1p",))}
+
+
+@pytest.fixture(scope="module")
+def runs(decks, tmp_path_factory):
+    """Every run of this file at tt_27, two at a time, with signoff's own ac run beside them."""
+    base = tmp_path_factory.mktemp("core")
+    print(f"running {', '.join(RUNS)} and signoff sim of the ac bench, two at a time")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        signed = pool.submit(lambda: predictions.post_figures(predictions.simulate("ac", 0), "ac"))
+        started = {name: pool.submit(run, decks, bench, base / name.replace(" ", "_"), extra)
+                   for name, (bench, extra) in RUNS.items()}
+        found = {name: future.result() for name, future in started.items()}
+        found["ac signed"] = signed.result()
+    return found
+
+
+def test_one_megohm_at_x_adds_its_current_into_x(runs):
     print("dc bench at tt_27, bare and with 1 MOhm from X to VSS")
-    bare = run(decks, "dc", tmp_path / "bare")
-    loaded = run(decks, "dc", tmp_path / "loaded", ["radded x 0 1meg"])
+    bare, loaded = runs["dc bare"], runs["dc with 1 MOhm"]
 
     # X sits at vdd/2, so the resistor draws 0.9 uA more out of the source, into X
     for gain in (8, 16, 32, 64):
@@ -51,16 +71,9 @@ def test_one_megohm_at_x_adds_its_current_into_x(decks, tmp_path):
     assert 50 < bare["iq_g64_ua"] < 200
 
 
-@pytest.fixture(scope="module")
-def bare_ac(decks, tmp_path_factory):
-    print("ac bench at tt_27 on the full bench netlist")
-    return run(decks, "ac", tmp_path_factory.mktemp("ac") / "bare")
-
-
-def test_one_picofarad_at_x_shifts_ratio_16_8(decks, bare_ac, tmp_path):
+def test_one_picofarad_at_x_shifts_ratio_16_8(runs):
     print("ac bench at tt_27, bare and with 1 pF added at X")
-    bare = bare_ac
-    loaded = run(decks, "ac", tmp_path / "loaded", ["cadded x 0 1p"])
+    bare, loaded = runs["ac bare"], runs["ac with 1 pF"]
 
     # The added capacitance sits beside G*C, so it adds to every C_eq and to the fitted Cp
     for gain in (8, 64):
@@ -73,7 +86,7 @@ def test_one_picofarad_at_x_shifts_ratio_16_8(decks, bare_ac, tmp_path):
     assert shift == pytest.approx(-0.029, abs=0.003)
 
 
-def test_signoff_schematic_matches_the_bench_netlist(bare_ac, tmp_path):
+def test_signoff_schematic_matches_the_bench_netlist(runs, tmp_path):
     # Check that the built netlist is the one that xschem writes now, since signoff reads it
     netlist.blocks(str(tmp_path))
     built = os.path.join(ROOT, "build", "netlist", "curmulti.spice")
@@ -83,7 +96,7 @@ def test_signoff_schematic_matches_the_bench_netlist(bare_ac, tmp_path):
             f"{built} is stale; run make build"
 
     # Compare the sign-off's schematic run with the full bench netlist, which has the diffusion areas
-    signed = predictions.post_figures(predictions.simulate("ac", 0), "ac")
-    print(f"ratio_16_8: signoff sim {signed['ratio_16_8']:.5f}, bench netlist {bare_ac['ratio_16_8']:.5f}; "
-          f"Cp {signed['cp_fit_pf']:.3f} and {bare_ac['cp_fit_pf']:.3f} pF")
-    assert signed["ratio_16_8"] == pytest.approx(bare_ac["ratio_16_8"], rel=1e-3)
+    signed, bare = runs["ac signed"], runs["ac bare"]
+    print(f"ratio_16_8: signoff sim {signed['ratio_16_8']:.5f}, bench netlist {bare['ratio_16_8']:.5f}; "
+          f"Cp {signed['cp_fit_pf']:.3f} and {bare['cp_fit_pf']:.3f} pF")
+    assert signed["ratio_16_8"] == pytest.approx(bare["ratio_16_8"], rel=1e-3)

@@ -225,33 +225,27 @@ def test_run_is_read_only_when_every_row_is_judged(returncode, verdicts, expecte
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Run the xdrive bench on a copy with the case at fs_m40, then tt_27; return each run folder."""
+    """Run the xdrive bench on a copy with the case at fs_m40 and tt_27; return each run folder."""
     assert os.path.samefile(predictions.ROOT, ROOT), \
         f"curmulti is imported from {predictions.ROOT}, not {ROOT}; set PYTHONPATH to {ROOT}"
     base = tmp_path_factory.mktemp("follower")
     project = project_with_sources(base / "project")
     print(f"project copied to {project} with {CASE} in .subckt {SUBCIRCUIT}")
 
-    # Set each run aside, because every signoff sim call empties the bench's folder first
-    for corner in CORNERS:
-        command = ["signoff", "sim", predictions.CONFIG, "xdrive", "--corner", corner, "--schematic",
-                   "--samples", "0"]
-        print(" ".join(command))
-        start = time.monotonic()
-        result = subprocess.run(command, cwd=project, capture_output=True, text=True)
-        print(f"xdrive at {corner} took {time.monotonic() - start:.0f} s")
-        assert finished(result.returncode, result.stdout), \
-            f"{' '.join(command)} exited {result.returncode}\n{result.stdout}{result.stderr}"
-        print("\n".join(line for line in result.stdout.splitlines() if line.startswith(f"xdrive {corner}")))
-        folder = os.path.join(project, RUNS, corner)
-        assert os.path.isfile(os.path.join(folder, "xdrive_points.txt")), f"{folder}: no xdrive_points.txt"
-        shutil.move(folder, base / corner)
-
-    # Put the runs back where the bench left them
+    # Run both corners side by side
+    command = ["signoff", "sim", predictions.CONFIG, "xdrive", "--corner", ",".join(CORNERS), "--schematic",
+               "--samples", "0", "-j", "2"]
+    print(" ".join(command))
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=project, capture_output=True, text=True)
+    print(f"xdrive at {' and '.join(CORNERS)} took {time.monotonic() - start:.0f} s")
+    assert finished(result.returncode, result.stdout), \
+        f"{' '.join(command)} exited {result.returncode}\n{result.stdout}{result.stderr}"
     found = {}
     for corner in CORNERS:
+        print("\n".join(line for line in result.stdout.splitlines() if line.startswith(f"xdrive {corner}")))
         found[corner] = os.path.join(project, RUNS, corner)
-        shutil.move(base / corner, found[corner])
+        assert os.path.isfile(os.path.join(found[corner], "xdrive_points.txt")), f"{found[corner]}: no xdrive_points.txt"
     return found
 
 
