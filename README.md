@@ -23,8 +23,8 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | `make check-layout` | Builds, then runs the guard-ring and dummy check on every cell with a region list |
 | `make margins` | Builds, then checks the saturation margin of every signal-path device at the 15 corners and the five crossings |
 | `make signoff` | Builds, then runs the sign-off |
-| `make mc` | Builds, then runs the ac and dc benches over 500 mismatch samples at tt_27 and writes doc/mc.md (about 75 minutes on two cores) |
-| `make sine-forms` | Builds, then runs the sine bench in its short and long form at tt_27, ff_m40 and ss_125 and compares them |
+| `make mc` | Builds, then runs the ac and dc benches over 500 mismatch samples at tt_27 and writes doc/mc.md (about two hours on two cores) |
+| `make sine-forms` | Builds, then runs the sine bench in its short and long form at tt_27, ff_m40 and ss_125 and compares them (about 35 minutes on two cores) |
 | `make sizing` | Characterises the kit's devices, sizes the core, writes the sizes file and doc/sizing.md, and load-checks every chosen size (about a minute on two cores) |
 
 You need Python 3.11 or later with the packages of pyproject.toml (`pip install -e ".[test]"`), and the machine's tools: Magic, Netgen, KLayout, xschem, ngspice, and the sign-off command `signoff`. The project does not ship `signoff`; it is the tool that judges the design. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is not a sign-off.
@@ -252,7 +252,8 @@ C_eq and Q come from curmulti/measure/admittance.py. The ac and sine decks both 
 
 ```
 signoff sim signoff/curmulti.toml ac --corner tt_27 --schematic --samples 0
-python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, about a minute
+make sine-forms                               # the sine bench's two forms, which the page below reads
+python3 -m curmulti.measure.predictions       # rewrites doc/core_figures.md, a few minutes
 ```
 
 ### Sine bench
@@ -264,7 +265,7 @@ The sine bench drives X with 0.4 Vpp at 10 kHz about vdd/2 at each octave code. 
 | short (xschem/tb/sine.sch) | 50 ns | 60 us | 1 (3,201 points a code) | ngspice's defaults | the sign-off |
 | long (xschem/tb/sine_long.sch) | 10 ns | 100 us | 4 | reltol 1e-5, abstol 1e-14, vntol 1e-9 | `make sine-forms` |
 
-Both forms come from curmulti.blocks.sheets. signoff/curmulti.toml picks the deck through its variable sine_deck, so `make sine-forms` runs the long form with `-D sine_deck=sine_long` and the same post, and curmulti/measure/sine_forms.py fails when the two forms differ by more than 1 dB in THD or 0.5% in Q at any code of tt_27, ff_m40 or ss_125. The long form restores the default tolerances after each transient, so that the next code's AC point runs as in the ac bench. tests/test_sine.py holds the post's tests on synthetic records and one run of G = 8 at tt_27 with ngspice's fourier analysis after the transient, whose THD, C_eq and Q the post must match (a second calculation).
+Both forms come from curmulti.blocks.sheets. signoff/curmulti.toml picks the deck through its variable sine_deck, so `make sine-forms` runs the long form with `-D sine_deck=sine_long` and the same post, and curmulti/measure/sine_forms.py fails when the two forms differ by more than 1 dB in THD or 0.5% in Q at any code of tt_27, ff_m40 or ss_125. The long form restores the default tolerances after each transient, so that the next code's AC point runs as in the ac bench. tests/test_sine.py holds the post's tests on synthetic records and one run of G = 8 at tt_27 with ngspice's fourier analysis after the transient, whose THD, C_eq and Q the post must match (a second calculation). It also runs the built sine deck on an ideal top of 16 pF with Q = 16, where the post must read both within 0.5%, and again with tests/faults/admittance_real_doubled.patch applied to the includes, a deliberate bug that doubles Re(Y) in the shared admittance include and must push every xcheck_q reading past its limit. `python3 -m curmulti.measure.predictions` sets the two forms side by side in doc/core_figures.md from build/sine_forms, so you run `make sine-forms` before it.
 
 ### Monte Carlo
 
