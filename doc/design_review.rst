@@ -39,7 +39,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The dc bench and the Monte Carlo print the current into X, the stretch row ix_g64_3sigma holds it within 2 uA, and the datasheet states its bound and that X needs a DC path. The integrator's loss is that path.
      - Partly covered
-     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. The dc bench prints ix_g8_ua to ix_g64_ua at every corner and runs the 40 samples of ix_g64_3sigma at tt_27, and doc/core_figures.md sets their sigma at G = 64 (2.36 uA) beside the formula's 2.43 uA. Part 6, the integrator's output DC level under mismatch; not built yet.
+     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. The dc bench prints ix_g8_ua to ix_g64_ua at every corner and runs the 40 samples of ix_g64_3sigma at tt_27, and doc/core_figures.md sets their sigma at G = 64 (1.88 uA in the table made at commit 898c8ee) beside the formula's 2.43 uA. The 500 samples of `make mc` at commit b6a8bad (doc/mc.md) give a sigma of 2.40 uA about a mean of -0.26 uA, so the mean and 3 sigma span -7.45 to 6.94 uA and the stretch row misses its 2 uA. Part 6, the integrator's output DC level under mismatch; not built yet.
    * - 4
      - At sf, -40 C a start-up device that does not fire leaves the reference at zero current, and the operating point of the same netlist can settle there too, so a ratio against it reads 1.00 and passes. A start-up device that never turns off also reads 1.00.
      - major
@@ -87,7 +87,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - minor
      - Cp is budgeted at 0.6 pF and the unit gate area at 8 um2 or more.
      - Partly covered
-     - tests/test_sizing_model.py judges the Cp estimate and the unit gate area, with every other budget, from the sizes file. The ac bench runs the 40 samples of each ratio at tt_27 for the rows ratio_*_mc and ratio_*_3sigma, and prints the fitted Cp at every corner. tests/test_core_benches.py runs the ac bench at tt_27 with 1 pF added at X and holds the shift of ratio_16_8 to -2.9% within 0.3% (it read -2.87%). The same rows on the extracted netlist come in Part 4; not built yet.
+     - tests/test_sizing_model.py judges the Cp estimate and the unit gate area, with every other budget, from the sizes file. The ac bench runs the 40 samples of each ratio at tt_27 for the rows ratio_*_mc and ratio_*_3sigma, and prints the fitted Cp at every corner. tests/test_core_benches.py runs the ac bench at tt_27 with 1 pF added at X and holds the shift of ratio_16_8 to -2.9% within 0.3% (it read -2.87%). The 500 samples of `make mc` at commit b6a8bad (doc/mc.md) put the mean less 3 sigma of ratio 16/8 at 1.958, of 32/16 at 1.974 and of 64/32 at 1.984, against 1.9. The same rows on the extracted netlist come in Part 4; not built yet.
    * - 12
      - If the pair's branch currents fed the mirror diodes at the unit current, 0.4 Vpp would drive them to cut-off (THD about -27 dB) with the resistor intact, and degeneration_short could catch nothing.
      - minor
