@@ -27,7 +27,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - blocker
      - The budget is set in 2-core wall time, at most 45 minutes for the sign-off and 10 for the rest of the CI script. Each bench is one ngspice run per corner with the codes stepped inside the deck, and the sizing characterises the devices in one deck per corner.
      - Partly covered
-     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, are measured again in each part. At commit f1c4a97 (the schematics, the dc and ac benches at 15 corners with their 40 mismatch samples, and one planted fault) the whole script took 6.6 minutes and the sign-off 4.3, and at commit bddcf5e (with the xdrive and loop benches and a second fault) 15.4 and 10.5 (doc/ci_times.md). The sine and model benches and the layout faults come later, and the table is a recorded run, not a CI check.
+     - The CI times, measured on a clean clone with the whole CI script under ``taskset -c 0,1``, are measured again in each part. At commit f1c4a97 (the schematics, the dc and ac benches at 15 corners with their 40 mismatch samples, and one planted fault) the whole script took 6.6 minutes and the sign-off 4.3, and at commit bddcf5e (with the xdrive and loop benches and a second fault) 15.4 and 10.5, and at commit 29ae949 (with the gm, startup and sine benches and five faults) 42.6 and 33.1, with 9.5 minutes in the rest of the script (doc/ci_times.md). The model bench and the layout faults come later, and the table is a recorded run, not a CI check.
    * - 2
      - Above about 1 MHz the bank looks from X like an inductance, which rings with the capacitance at X near 12 MHz with a damping of 0.08 (tt, 27 C, G = 64), and a second pole in the copy path makes it oscillate. Every bench held X with a voltage source, so none could see it.
      - major
@@ -129,7 +129,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The ac and sine decks include one shared file that measures C_eq and Q at 10 kHz.
      - Partly covered
-     - The ac and sine decks write the admittance at 10 kHz through one include, xschem/tb/admittance.spice, and both posts read it through curmulti/measure/admittance.py, which tests/test_measure.py holds to 128 pF in series with 10 kOhm within 1% and refuses with the current's sense reversed. tests/faults/admittance_real_doubled.patch doubles Re(Y) in the include. tests/test_sine.py applies it to a copy of the includes and runs the built sine deck on an ideal 16 pF top of Q = 16, where every xcheck_q reading becomes 100% against the limit of 20%. The patch is a test of its own, not a [[fault]] of the sign-off, because a fault entry would run the sine bench at 15 more corners (about 6 minutes of the sign-off's budget on two cores). Part 4, the rows on the extracted netlist; not built yet.
+     - The ac and sine decks write the admittance at 10 kHz through one include, xschem/tb/admittance.spice, and both posts read it through curmulti/measure/admittance.py, which tests/test_measure.py holds to 128 pF in series with 10 kOhm within 1% and refuses with the current's sense reversed. tests/faults/admittance_real_doubled.patch doubles Re(Y) in the include. tests/test_sine.py applies it to a copy of the includes and runs the built sine deck on an ideal 16 pF top of Q = 16, where every xcheck_q reading becomes 100% against the limit of 20%. The patch is a test of its own, not a [[fault]] of the sign-off, because a fault entry would run the sine bench at 15 more corners (its 15 runs took 798 s in the CI run of commit 29ae949, about 400 s of the sign-off on two cores). Part 4, the rows on the extracted netlist; not built yet.
    * - 19
      - A square-law pair at 0.2 V overdrive without degeneration gives about -42 dB at 0.1 V peak, which passes gm_thd.
      - minor

@@ -8,6 +8,58 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 
 | Step | Wall time (s) |
 |---|---|
+| Whole .ci/run | 2555 |
+| signoff run, as printed by .ci/run | 1987 |
+| drc, 40 cells | 18 |
+| lvs, 40 cells | 27 |
+| pex, 40 cells | 27 |
+| spec, the dc and ac benches at 15 corners and 40 mismatch samples each at tt_27, and the sine, xdrive, loop, gm and startup benches at 15 corners | 1379 |
+| faults, msb_half_width, degeneration_short_xdrive, degeneration_short, startup_disabled and startup_stuck_on | 603 |
+| lock | 0 |
+| pytest, 1110 tests and three listed misses | 337.9 |
+| make margins, 20 corners (the check's own time, build excluded) | 211.0 |
+
+Run: commit 29ae949 on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). Nothing else of this work ran during it. The rest of the script took 568 s against its 600, so that budget is still thin. `make sizing`, `make mc`, `make sine-forms`, `python3 -m curmulti.measure.predictions` and `python3 -m curmulti.measure.stability` are not part of CI.
+
+## The sine bench
+
+The run time of a bench is summed over its runs, from each run's deck to its post log, in the run above.
+
+| Bench | Runs | Sum (s) | Mean (s) | Longest (s) |
+|---|---|---|---|---|
+| sine, short form | 15 | 798 | 53.2 | 68 |
+| ac, 15 corners and 40 samples | 55 | 855 | 15.5 | 29 |
+| dc, 15 corners and 40 samples | 55 | 348 | 6.3 | 29 |
+| xdrive | 15 | 351 | 23.4 | 38 |
+| startup | 15 | 229 | 15.3 | 19 |
+| loop | 15 | 124 | 8.3 | 16 |
+| gm | 15 | 37 | 2.5 | 3 |
+
+The sine bench adds about 400 s to the sign-off on two cores. Almost all of it is the transient, 3,208 time points and two iterations each a code at 50 ns (read with `rusage` at tt_27). ngspice's KLU solver cut one tt_27 run from 50 s to 45 s on one core, and tighter tolerances (reltol 1e-5) lengthened it to 62 s with the same figures to four digits, so the short form keeps the default solver and tolerances. A [[fault]] entry against a sine row would cost about as much again, so the planted admittance patch is a test (below), not a fault of the sign-off.
+
+The tests of the sine bench, timed with `pytest --durations` on two cores beside other runs of this work:
+
+| Test | Time (s) |
+|---|---|
+| tests/test_sine.py, G = 8 at tt_27 on a copy of the project with ngspice's fourier analysis | 28.6 |
+| tests/test_sine.py, the built deck on an ideal top, as built and with the planted patch | under 1 each |
+| tests/test_sine.py, tests/test_mc.py and tests/test_sine_forms.py, every other test | under 0.4 each |
+
+The same commits run the tests' bench simulations two at a time: the xdrive and loop runs at tt_27 that several tests share, the follower test's two corners, and the five runs of tests/test_core_benches.py. In a `pytest --durations` run beside other work, the follower test's setup fell from 87.6 s to 52.3 s and the core benches' runs from about 147 s to 96 s. pytest as a whole took 337.9 s in the run above, against 352.5 s at commit b12bd85 with 92 fewer tests.
+
+## Runs from make
+
+| Command | Wall time (s) | Run |
+|---|---|---|
+| make mc, 1,002 runs (the ac and dc benches at tt_27 and 500 samples each) | 7032 | commit b6a8bad, taskset -c 6,7, -j 2 |
+| make sine-forms, three corners in each form | 2051 | commit 30a5bfa, taskset -c 2,3, -j 2 |
+
+Both ran on two cores of their own while other runs of this work (a CI run among them) used the other cores, so both are slower than they would be alone. A long-form run took 937 to 985 s and a short-form run 59 to 68 s in make sine-forms.
+
+## The run of commit b12bd85
+
+| Step | Wall time (s) |
+|---|---|
 | Whole .ci/run | 2008 |
 | signoff run, as printed by .ci/run | 1482 |
 | drc, 40 cells | 23 |
@@ -19,7 +71,7 @@ The checks run side by side, so the sign-off's wall time is less than the sum of
 | pytest, 1018 tests and three listed misses | 352.5 |
 | make margins, 20 corners (the check's own time, build excluded) | 159.3 |
 
-Run: commit b12bd85 on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). One xdrive run of about 30 s ran on a third core during it. The rest of the script took 526 s against its 600. `make sizing`, `python3 -m curmulti.measure.predictions` and `python3 -m curmulti.measure.stability` are not part of CI.
+This run was made on a clean clone beside the shared folder with an empty HOME, under taskset -c 0,1 on a machine of the project's 2-core kind (nproc shows 8 processors, so the pinning is what holds the run to two). One xdrive run of about 30 s ran on a third core during it. The rest of the script took 526 s against its 600. `make sizing`, `python3 -m curmulti.measure.predictions` and `python3 -m curmulti.measure.stability` are not part of CI.
 
 ## The followers' drain capacitors
 
