@@ -26,7 +26,8 @@ mc: build
 	-signoff sim $(CONFIG) ac dc --corner tt_27 --schematic --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT)
 	$(PYTHON) -m curmulti.measure.mc $(MC_OUT)/spec/values.csv --samples $(MC_SAMPLES) --out doc/mc.md
 
-# The sine bench in its short and long form at three corners, compared through the same post
+# The sine bench in its short and long form at three corners, compared through the same post. A row
+# that misses makes signoff sim exit non-zero, so the comparison runs anyway and refuses a missing figure.
 SINE_CORNERS := tt_27,ff_m40,ss_125
 SINE_OUT := build/sine_forms
 
