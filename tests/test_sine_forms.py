@@ -2,7 +2,7 @@
 
 import pytest
 
-from curmulti.measure import mc, predictions, sine_forms
+from curmulti.measure import predictions, readings, sine_forms
 from curmulti.measure.readings import MeasureError
 
 THD = {8: -74.57, 16: -72.79, 32: -71.96, 64: -71.54}
@@ -38,7 +38,7 @@ def replace(folder, form, corner, old, new):
 
 @pytest.fixture(autouse=True)
 def fixed_commit(monkeypatch):
-    monkeypatch.setattr(mc, "commit", lambda: "test")
+    monkeypatch.setattr(readings, "commit", lambda: "test")
 
 
 def test_forms_agree(tmp_path):

@@ -5,11 +5,10 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
-from curmulti.measure.readings import MeasureError, number
+from curmulti.measure.readings import MeasureError, commit, number
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 LIMITS = os.path.join(ROOT, "signoff", "curmulti.limits.toml")
@@ -160,16 +159,6 @@ def page(ratios, currents, count, bounds, made_at):
     for row, mean, sigma, low, high, judged in currents:
         lines.append(f"| {row} | {mean:.4f} | {sigma:.4f} | {low:.4f} | {high:.4f} | {judged} |")
     return "\n".join(lines) + "\n"
-
-
-def commit():
-    """The checked-out commit, and whether the tree differs from it."""
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if found.returncode != 0:
-        raise MeasureError("git rev-parse failed: " + found.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
 
 
 def main(argv=None):

@@ -2,14 +2,14 @@
 
 import csv
 import os
-import re
 import subprocess
 import sys
 import tomllib
 
+from curmulti.blocks import sheets
 from curmulti.measure import ac as ac_post
 from curmulti.measure import sine_forms
-from curmulti.measure.readings import MeasureError, number, read_post, read_text, split_points
+from curmulti.measure.readings import MeasureError, commit, number, read_post, read_text, split_points
 from curmulti.sizing import model
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -92,12 +92,6 @@ def row_spans(path, names=ROWS):
     return spans
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
-
-
 def entry(table, what, *keys):
     """One value of a nested table, or fail naming the key that it lacks."""
     value = table
@@ -139,9 +133,8 @@ def forms_section(folder=SINE_FORMS):
     if not first.startswith("commit "):
         raise MeasureError(f"{path}: does not begin with the commit of its runs")
     rows = sine_forms.compare(folder)
-    apart = [f"{corner} G = {gain}" for corner, gain, *_, agree in rows if not agree]
-    if apart:
-        raise MeasureError(f"the sine bench's two forms disagree at {', '.join(apart)}")
+    if sine_forms.apart(rows):
+        raise MeasureError(f"the sine bench's two forms disagree at {', '.join(sine_forms.apart(rows))}")
     return first.removeprefix("commit "), sine_forms.table(rows)
 
 
@@ -180,10 +173,13 @@ def text(table, spans, made_at, forms=None):
         lines.append(f"| {name} | {low:.4g} | {low_at} | {high:.4g} | {high_at} |")
     if forms is not None:
         forms_commit, forms_table = forms
+        _, short_step, short_settle, short_periods, _ = sheets.SINE_FORMS["sine"]
+        _, long_step, long_settle, long_periods, _ = sheets.SINE_FORMS["sine_long"]
         lines += [
             "", "## Short and long form of the sine bench", "",
-            "The sign-off runs the sine bench's short form. The long form runs at a fifth of the step, over four "
-            "periods after 100 us of settling, with tight tolerances. Both are read by the same post, and must "
+            f"The sign-off runs the sine bench's short form, {short_periods} period at {short_step * 1e9:g} ns after "
+            f"{short_settle * 1e6:g} us of settling. The long form runs {long_periods} periods at {long_step * 1e9:g} ns "
+            f"after {long_settle * 1e6:g} us, with tight tolerances. Both are read by the same post, and must "
             f"agree within {sine_forms.THD_DB:g} dB in THD and {sine_forms.Q_PCT:g}% in the transient's Q. The "
             f"runs are those of `make sine-forms` at commit {forms_commit}.", "", forms_table]
     return "\n".join(lines) + "\n"

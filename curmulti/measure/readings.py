@@ -3,6 +3,9 @@
 import math
 import os
 import re
+import subprocess
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 # Codes by gain, G = 8 * (code + 1)
 GAINS = tuple(8 * (code + 1) for code in range(8))
@@ -84,6 +87,15 @@ def read_post(path):
             raise MeasureError(f"{path}: {name} {value}")
         found[name] = number(value, f"{path} {name}")
     return found
+
+
+def commit():
+    """The checked-out commit, and whether the tree differs from it, for a generated page's label."""
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if found.returncode != 0:
+        raise MeasureError("git rev-parse failed: " + found.stderr.strip())
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.strip() else "")
 
 
 def write_figure(name, value, digits=6):

@@ -2,19 +2,20 @@
 
 import sys
 
+from curmulti.blocks import sheets
 from curmulti.measure import admittance, harmonics
 from curmulti.measure.ac import sweep
 from curmulti.measure.guard import Guard
 from curmulti.measure.readings import (OCTAVE_GAINS, MeasureError, assignments, post, read_text,
                                        split_points)
 
-FREQUENCY = 10e3
+FREQUENCY = sheets.SINE_HZ
 
 # Columns of the record: the drive at X, and the current of its source (out of X)
 VOLTAGE, CURRENT = "v(x)", "i(vx)"
 
 # Drive amplitude, V, and the largest error of the record's fundamental from it
-DRIVE_V = 0.2
+DRIVE_V = sheets.SINE_AMPLITUDE_V
 DRIVE_TOLERANCE = 0.01
 
 # Largest distance of the record's mean from vdd/2, V

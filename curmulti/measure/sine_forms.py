@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from curmulti.measure import mc
+from curmulti.measure import readings
 from curmulti.measure.readings import OCTAVE_GAINS, MeasureError, read_post
 
 CORNERS = ("tt_27", "ff_m40", "ss_125")
@@ -41,6 +41,11 @@ def compare(folder, corners=CORNERS):
     return rows
 
 
+def apart(rows):
+    """The corners and codes where the two forms disagree."""
+    return [f"{corner} G = {gain}" for corner, gain, *_, agree in rows if not agree]
+
+
 def table(rows):
     lines = ["| Corner | G | THD short (dB) | THD long (dB) | Difference (dB) | Q short | Q long | "
              "Difference (%) | Agree |", "|---|---|---|---|---|---|---|---|---|"]
@@ -56,7 +61,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = compare(args.folder)
-        made_at = mc.commit()
+        made_at = readings.commit()
     except MeasureError as error:
         print(f"sine forms: {error}")
         return 1
@@ -64,10 +69,10 @@ def main(argv=None):
     print(text)
     with open(os.path.join(args.folder, SUMMARY), "w") as handle:
         handle.write(f"commit {made_at}\n{text}\n")
-    apart = [f"{corner} G = {gain}" for corner, gain, *_, agree in rows if not agree]
-    if apart:
-        print(f"sine forms: {len(apart)} of {len(rows)} disagree beyond {THD_DB} dB or {Q_PCT}% in Q: "
-              + ", ".join(apart))
+    found = apart(rows)
+    if found:
+        print(f"sine forms: {len(found)} of {len(rows)} disagree beyond {THD_DB} dB or {Q_PCT}% in Q: "
+              + ", ".join(found))
         return 1
     print(f"sine forms: all {len(rows)} agree within {THD_DB} dB in THD and {Q_PCT}% in Q")
     return 0
