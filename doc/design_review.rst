@@ -39,7 +39,7 @@ The figures in the failing cases are the design review's. Findings 1 to 20 keep 
      - major
      - The dc bench and the Monte Carlo print the current into X, the stretch row ix_g64_3sigma holds it within 2 uA, and the datasheet states its bound and that X needs a DC path. The integrator's loss is that path.
      - Partly covered
-     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. The dc bench prints ix_g8_ua to ix_g64_ua at every corner and runs the 40 samples of ix_g64_3sigma at tt_27, and doc/core_figures.md sets their sigma at G = 64 (1.88 uA in the table made at commit 898c8ee) beside the formula's 2.43 uA. The 500 samples of `make mc` at commit b6a8bad (doc/mc.md) give a sigma of 2.40 uA about a mean of -0.26 uA, so the mean and 3 sigma span -7.45 to 6.94 uA and the stretch row misses its 2 uA. Part 6, the integrator's output DC level under mismatch; not built yet.
+     - tests/test_sizing_mismatch.py checks the formula for its sigma against a direct sum over random draws with a fixed seed. The dc bench prints ix_g8_ua to ix_g64_ua at every corner and runs the 40 samples of ix_g64_3sigma at tt_27, and doc/core_figures.md sets their sigma at G = 64 (1.88 uA in the table made at commit 22673f7) beside the formula's 2.43 uA. The 500 samples of `make mc` at commit b6a8bad (doc/mc.md) give a sigma of 2.40 uA about a mean of -0.26 uA, so the mean and 3 sigma span -7.45 to 6.94 uA and the stretch row misses its 2 uA. Part 6, the integrator's output DC level under mismatch; not built yet.
    * - 4
      - At sf, -40 C a start-up device that does not fire leaves the reference at zero current, and the operating point of the same netlist can settle there too, so a ratio against it reads 1.00 and passes. A start-up device that never turns off also reads 1.00.
      - major

@@ -1,6 +1,6 @@
 # Core figures against the sizing
 
-This table is generated; do not edit it. It sets the sizing's predictions from the sizes file beside the schematic's figures at tt_27, as the dc, ac and gm benches print them. It was made at commit 898c8ee by `python3 -m curmulti.measure.predictions`, which runs `signoff sim` on the three benches at tt_27 on the schematic, and the dc bench again over 40 mismatch samples for the spread of ix.
+This table is generated; do not edit it. It sets the sizing's predictions from the sizes file beside the schematic's figures at tt_27, as the dc, ac and gm benches print them. It was made at commit 22673f7 by `python3 -m curmulti.measure.predictions`, which runs `signoff sim` on the three benches at tt_27 on the schematic, and the dc bench again over 40 mismatch samples for the spread of ix.
 
 The prediction of Cp holds the layout's wiring budget, which the schematic does not have, and the sizing predicts no systematic ix, only its spread from mismatch.
 
@@ -51,7 +51,7 @@ The rows of the specification that the ac, dc and sine benches judge spread over
 
 ## Short and long form of the sine bench
 
-The sign-off runs the sine bench's short form. The long form runs at a fifth of the step, over four periods after 100 us of settling, with tight tolerances. Both are read by the same post, and must agree within 1 dB in THD and 0.5% in the transient's Q. The runs are those of `make sine-forms` at commit 30a5bfa.
+The sign-off runs the sine bench's short form, 1 period at 50 ns after 60 us of settling. The long form runs 4 periods at 10 ns after 100 us, with tight tolerances. Both are read by the same post, and must agree within 1 dB in THD and 0.5% in the transient's Q. The runs are those of `make sine-forms` at commit 30a5bfa.
 
 | Corner | G | THD short (dB) | THD long (dB) | Difference (dB) | Q short | Q long | Difference (%) | Agree |
 |---|---|---|---|---|---|---|---|---|

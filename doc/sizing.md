@@ -151,7 +151,7 @@ At tt_27 the followers' modes are as below. Without the drain capacitor the loop
 
 ## Against the benches
 
-The schematic's figures are from `signoff sim` runs of the gm and ac benches at tt_27 on the schematic, made at commit 898c8ee by `python3 -m curmulti.measure.predictions`, which writes curmulti/sizing/schematic_figures.toml. The sizing's Gm of the gm_cell holds the followers' gain from gate to source (their body effect and output conductance) and each output copy's gain from its drain voltage.
+The schematic's figures are from `signoff sim` runs of the gm and ac benches at tt_27 on the schematic, made at commit 22673f7 by `python3 -m curmulti.measure.predictions`, which writes curmulti/sizing/schematic_figures.toml. The sizing's Gm of the gm_cell holds the followers' gain from gate to source (their body effect and output conductance) and each output copy's gain from its drain voltage.
 
 | Figure | Sizing | Schematic | Difference |
 |---|---|---|---|
