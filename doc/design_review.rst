@@ -260,3 +260,15 @@ Besides S13 and S14, the readers of the xdrive and loop benches had four weaknes
    * - The block sheets imported the top's node names from the guard, so the design imported a bench reader.
      - The names N and VREF of the bench's top instance are defined with the bench sheets, and tests/test_schematics.py fails any import of curmulti.measure or curmulti.checks in curmulti/blocks, curmulti/primitives or curmulti/sizing.
      - Failed on curmulti/blocks/sheets.py
+
+Repairs to the documents
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Now
+   * - The Ports section called X a capacitor to VSS alone, and gave neither the level and DC impedance that X needs nor the code of each G.
+     - It states all three, from ngspice runs at commit f60ac8c outside the sign-off.

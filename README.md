@@ -1,6 +1,6 @@
 # curmulti
 
-curmulti emulates a large grounded capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G to 8, 16, 32 or 64. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
+curmulti emulates a large capacitor on SKY130. A 2 pF MIM capacitor, one source-degenerated transconductor and a switched current-mirror bank present G times the placed capacitance at the terminal X, where a 3-bit code sets G from 8 to 64 in steps of 8. Every device is a 1.8 V device of the kit, drawn by the project's own klayout.db primitives.
 
 At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 and pfet_01v8), the MIM capacitor cap_mim_m3_1, the poly resistor res_high_po, the P+ and N+ guard rings, the common-centroid differential pair and the interdigitated mirror array. A check of the project's own confirms the rings and dummies on every GDS that carries them. Every block is drawn as an xschem schematic, the dc, ac, sine, xdrive and loop benches judge the core on the schematic at all 15 corners, and the gm and startup benches judge the transconductor and the reference there. The layouts, the remaining benches and the views follow, and signoff/pending lists every part that is not built or not met yet.
 
@@ -8,10 +8,23 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 
 | Port | Direction | Description |
 |---|---|---|
-| X | inout | Terminal of the emulated capacitor; the other terminal is VSS |
-| B0, B1, B2 | input | Code, static CMOS levels, B0 the least significant bit |
+| X | inout | Terminal of the emulated capacitor. Its other terminal is not VSS alone, because ripple on VDD also drives a current into X |
+| B0, B1, B2 | input | Code B = 4 B2 + 2 B1 + B0, static CMOS levels. G = 8 (B + 1), so codes 0, 1, 3 and 7 give G = 8, 16, 32 and 64, and codes 2, 4, 5 and 6 give 24, 40, 48 and 56 |
 | VDD | supply | 1.8 V |
 | VSS | supply | Ground and substrate |
+
+Hold X at vdd/2 through a low DC impedance. Every bench of the core holds X there, and the specification's figures are judged at that level. The pin carries a DC current of its own from the mismatch of the bank, with a sigma of 2.40 uA at G = 64 (Monte Carlo at the typical corner, section DC current into X at G = 64), and a DC resistance R on the pin moves X by R times that current. The THD row holds about vdd/2 and fails well away from it, as the THD of the current into X for 0.4 Vpp at 10 kHz shows at tt_27 and G = 64:
+
+| Centre of the swing (V) | THD (dB) |
+|---|---|
+| 0.35 | -13.9 |
+| 0.5 | -48.3 |
+| 0.9 | -71.5 |
+| 1.3 | -28.4 |
+
+VREF follows VDD by about 0.05 V/V, and the loop holds N on VREF, so ripple on VDD drives the capacitors at N (the 2 pF and the compensation branch) and the bank repeats that current at X. At tt_27 and 10 kHz, 1 V of AC on VDD with X held draws 0.187 uA into X at G = 8 and 1.57 uA at G = 64, against 1.02 uA and 8.03 uA for 1 V of AC on X, with the sign of a capacitor from X to VDD. The specification sets no supply rejection.
+
+The THD and supply figures above come from one set of ngspice runs of the top's schematic at commit f60ac8c, outside the sign-off: the sine bench's drive centred at each level, and the ac bench's source moved to VDD.
 
 ## Commands
 
