@@ -13,7 +13,7 @@ At present the primitives are drawn and signed off: the MOS devices (nfet_01v8 a
 | VDD | supply | 1.8 V |
 | VSS | supply | Ground and substrate |
 
-Hold X at vdd/2 through a low DC impedance. Every bench of the core holds X there, and the specification's figures are judged at that level. The pin carries a DC current of its own from the mismatch of the bank, with a sigma of 2.40 uA at G = 64 (Monte Carlo at the typical corner, section DC current into X at G = 64), and a DC resistance R on the pin moves X by R times that current. The THD row holds about vdd/2 and fails well away from it, as the THD of the current into X for 0.4 Vpp at 10 kHz shows at tt_27 and G = 64:
+Hold X at vdd/2 through a low DC impedance. Every bench of the core holds X there, and the specification's figures are judged at that level. The pin carries a DC current of its own from the mismatch of the bank, whose spread the page Monte Carlo at the typical corner gives in its section DC current into X at G = 64, and a DC resistance R on the pin moves X by R times that current. The THD row holds about vdd/2 and fails well away from it, as the THD of the current into X for 0.4 Vpp at 10 kHz shows at tt_27 and G = 64:
 
 | Centre of the swing (V) | THD (dB) |
 |---|---|
